@@ -1,0 +1,45 @@
+* miyodac full scale: codes 255 and 0 clocked in after reset and warm-up
+.model code_sequence d_source(input_file="$ROOT/tests/cases/fullscale.vec")
+.model miyodac_decoder_vvp d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/miyodac_decoder.vvp"]
+.param cref=0.2p
+.include $ROOT/benches/decoder_cosim.spice
+.include $ROOT/ip/miyodac_core.spice
+.include $ROOT/benches/sources.spice
+.include $ROOT/benches/whole_dac.spice
+vpd pdsrc 0 0
+
+.control
+set num_threads=1
+save i(vprobe_p) i(vprobe_n) v(clk) v(vdda) v(xcore.vbn) v(xcore.vcas) v(xcore.xbias.pg) v(xcore.xbias.pcas)
++ v(xcore.xbias.xp1) v(xcore.xbias.xp3) v(xcore.gp_t0) v(xcore.tm0) v(outp) v(xcore.xarray.sm0_0)
+tran 100p 126n
+
+* code 255 is held from 45 ns to 85 ns and code 0 from 85 ns to 125 ns
+meas tran outp_a avg i(vprobe_p) from=82n to=85n
+meas tran outn_a avg i(vprobe_n) from=122n to=125n
+let outp_ma = outp_a*1e3
+let outn_ma = outn_a*1e3
+print outp_ma outn_ma
+
+* operating point at code 255
+meas tran supply find v(vdda) at=84n
+meas tran vbn find v(xcore.vbn) at=84n
+meas tran pg find v(xcore.xbias.pg) at=84n
+meas tran pcas find v(xcore.xbias.pcas) at=84n
+meas tran xp1 find v(xcore.xbias.xp1) at=84n
+meas tran xp3 find v(xcore.xbias.xp3) at=84n
+meas tran gate find v(xcore.gp_t0) at=84n
+meas tran tail find v(xcore.tm0) at=84n
+meas tran outp_v find v(outp) at=84n
+meas tran unit find v(xcore.xarray.sm0_0) at=84n
+meas tran vcas find v(xcore.vcas) at=84n
+let headroom_v = supply - vbn
+let pmos_diode_vds_v = supply - xp1
+let pmos_out_vds_v = supply - xp3
+let pmos_out_cascode_vds_v = xp3 - vbn
+let switch_vgs_v = gate - tail
+let switch_vds_v = outp_v - tail
+let cascode_vds_v = tail - unit
+print headroom_v pmos_diode_vds_v pmos_out_vds_v pmos_out_cascode_vds_v switch_vgs_v switch_vds_v cascode_vds_v unit vcas tail
+.endc
+.end

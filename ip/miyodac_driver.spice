@@ -1,0 +1,3 @@
+.subckt miyodac_driver a b
+r1 a b 1k
+.ends
