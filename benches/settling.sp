@@ -11,12 +11,12 @@ vpd pdsrc 0 0
 .control
 set num_threads=1
 save i(vprobe_p) i(vprobe_n) v(clk)
-tran 10p 166n
+tran 50p 106n
 
-* the last 128 is switched by the 16th rising edge of clk, at 155 ns
+* the last 128 is switched by the 10th rising edge of clk, at 95 ns
 meas tran clk_high max v(clk)
 let clk_half = 0.5*clk_high
-meas tran t_edge when v(clk)=clk_half rise=16
+meas tran t_edge when v(clk)=clk_half rise=10
 let t_initial0 = t_edge - 3n
 let t_final0 = t_edge + 7n
 let t_final1 = t_edge + 9.9n

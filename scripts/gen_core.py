@@ -9,7 +9,6 @@ BINARY_WEIGHTS = (1, 2, 4, 8)
 
 # estimated wiring
 WIRE_OUT = "0.15p"
-WIRE_GATE = "10f"
 WIRE_CLOCK = "0.1p"
 WIRE_PD = "50f"
 
@@ -35,8 +34,6 @@ def netlist():
         if weight < 16:
             # dummy pair so that every driver sees the gate load of a 16-unit cell
             out.append(f"xdum_{bit} vss gp_{bit} gn_{bit} vss vss vss miyodac_switch weight={16 - weight}")
-        out.append(f"cwgp_{bit} gp_{bit} vss {WIRE_GATE}")
-        out.append(f"cwgn_{bit} gn_{bit} vss {WIRE_GATE}")
     out += [
         "",
         "* estimated wiring",

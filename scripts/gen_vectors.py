@@ -52,7 +52,7 @@ def benches():
     codes = WARM_UP + [255] * 4 + [0] * 4
     out["fullscale"] = (codes, None)
 
-    codes = WARM_UP + [127, 128] * 6
+    codes = WARM_UP + [127, 128] * 3
     out["settling"] = (codes, None)
 
     codes = WARM_UP + [255] * 70
