@@ -12,6 +12,7 @@ vpd pdsrc 0 0
 set num_threads=1
 save i(vprobe_p) i(vprobe_n) v(clk) v(vdda) v(xcore.vbn) v(xcore.vcas) v(xcore.xbias.pg) v(xcore.xbias.pcas)
 + v(xcore.xbias.xp1) v(xcore.xbias.xp3) v(xcore.gp_t0) v(xcore.tm0) v(outp) v(xcore.xarray.sm0_0)
++ @n.xcore.xbias.xmp1.nsg13_lv_pmos[vdss] @n.xcore.xbias.xmp3.nsg13_lv_pmos[vdss] @n.xcore.xbias.xmp4.nsg13_lv_pmos[vdss]
 tran 100p 126n
 
 * code 255 is held from 45 ns to 85 ns and code 0 from 85 ns to 125 ns
@@ -33,13 +34,21 @@ meas tran tail find v(xcore.tm0) at=84n
 meas tran outp_v find v(outp) at=84n
 meas tran unit find v(xcore.xarray.sm0_0) at=84n
 meas tran vcas find v(xcore.vcas) at=84n
+meas tran mp1_vdsat find @n.xcore.xbias.xmp1.nsg13_lv_pmos[vdss] at=84n
+meas tran mp3_vdsat find @n.xcore.xbias.xmp3.nsg13_lv_pmos[vdss] at=84n
+meas tran mp4_vdsat find @n.xcore.xbias.xmp4.nsg13_lv_pmos[vdss] at=84n
 let headroom_v = supply - vbn
 let pmos_diode_vds_v = supply - xp1
 let pmos_out_vds_v = supply - xp3
 let pmos_out_cascode_vds_v = xp3 - vbn
+let pmos_diode_margin_v = pmos_diode_vds_v - mp1_vdsat
+let pmos_out_margin_v = pmos_out_vds_v - mp3_vdsat
+let pmos_out_cascode_margin_v = pmos_out_cascode_vds_v - mp4_vdsat
 let switch_vgs_v = gate - tail
 let switch_vds_v = outp_v - tail
 let cascode_vds_v = tail - unit
-print headroom_v pmos_diode_vds_v pmos_out_vds_v pmos_out_cascode_vds_v switch_vgs_v switch_vds_v cascode_vds_v unit vcas tail
+print headroom_v pmos_diode_vds_v pmos_out_vds_v pmos_out_cascode_vds_v
+print pmos_diode_margin_v pmos_out_margin_v pmos_out_cascode_margin_v
+print switch_vgs_v switch_vds_v cascode_vds_v unit vcas tail
 .endc
 .end

@@ -19,76 +19,92 @@ xbias iref vbn vcas pd vdda 0 miyodac_bias
 xarray vbn vcas tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tb0 tb1 tb2 tb3 0 miyodac_array
 
 * code sweep, switch gates held at driver levels (0 and vddd)
+* The sweep runs in quarter codes and the gates ramp between the levels of two
+* neighbouring codes, because a full-swing jump from one point to the next makes
+* the solver fall back to gmin stepping. Only whole codes are written out.
+.func segment(x) {floor(x/16 + 1e-6)}
+.func nibble(x) {x - 16*segment(x)}
+.func bitv(x, w) {floor(nibble(x)/w + 1e-6) - 2*floor(nibble(x)/(2*w) + 1e-6)}
+.func ramp(x) {x - floor(x + 1e-6)}
 vcode code 0 0
-bmsb msb 0 v=floor(v(code)/16 + 1e-3)
-blsb lsb 0 v=v(code) - 16*v(msb)
-bgp_t0 gp_t0 0 v={vddd}*(v(msb) > 0 + 0.5 ? 1 : 0)
+bgp_t0 gp_t0 0 v={vddd}*min(max(v(code) - 15, 0), 1)
 bgn_t0 gn_t0 0 v={vddd} - v(gp_t0)
 xsw_t0 tm0 gp_t0 gn_t0 outp outn 0 miyodac_switch weight=16
-bgp_t1 gp_t1 0 v={vddd}*(v(msb) > 1 + 0.5 ? 1 : 0)
+bgp_t1 gp_t1 0 v={vddd}*min(max(v(code) - 31, 0), 1)
 bgn_t1 gn_t1 0 v={vddd} - v(gp_t1)
 xsw_t1 tm1 gp_t1 gn_t1 outp outn 0 miyodac_switch weight=16
-bgp_t2 gp_t2 0 v={vddd}*(v(msb) > 2 + 0.5 ? 1 : 0)
+bgp_t2 gp_t2 0 v={vddd}*min(max(v(code) - 47, 0), 1)
 bgn_t2 gn_t2 0 v={vddd} - v(gp_t2)
 xsw_t2 tm2 gp_t2 gn_t2 outp outn 0 miyodac_switch weight=16
-bgp_t3 gp_t3 0 v={vddd}*(v(msb) > 3 + 0.5 ? 1 : 0)
+bgp_t3 gp_t3 0 v={vddd}*min(max(v(code) - 63, 0), 1)
 bgn_t3 gn_t3 0 v={vddd} - v(gp_t3)
 xsw_t3 tm3 gp_t3 gn_t3 outp outn 0 miyodac_switch weight=16
-bgp_t4 gp_t4 0 v={vddd}*(v(msb) > 4 + 0.5 ? 1 : 0)
+bgp_t4 gp_t4 0 v={vddd}*min(max(v(code) - 79, 0), 1)
 bgn_t4 gn_t4 0 v={vddd} - v(gp_t4)
 xsw_t4 tm4 gp_t4 gn_t4 outp outn 0 miyodac_switch weight=16
-bgp_t5 gp_t5 0 v={vddd}*(v(msb) > 5 + 0.5 ? 1 : 0)
+bgp_t5 gp_t5 0 v={vddd}*min(max(v(code) - 95, 0), 1)
 bgn_t5 gn_t5 0 v={vddd} - v(gp_t5)
 xsw_t5 tm5 gp_t5 gn_t5 outp outn 0 miyodac_switch weight=16
-bgp_t6 gp_t6 0 v={vddd}*(v(msb) > 6 + 0.5 ? 1 : 0)
+bgp_t6 gp_t6 0 v={vddd}*min(max(v(code) - 111, 0), 1)
 bgn_t6 gn_t6 0 v={vddd} - v(gp_t6)
 xsw_t6 tm6 gp_t6 gn_t6 outp outn 0 miyodac_switch weight=16
-bgp_t7 gp_t7 0 v={vddd}*(v(msb) > 7 + 0.5 ? 1 : 0)
+bgp_t7 gp_t7 0 v={vddd}*min(max(v(code) - 127, 0), 1)
 bgn_t7 gn_t7 0 v={vddd} - v(gp_t7)
 xsw_t7 tm7 gp_t7 gn_t7 outp outn 0 miyodac_switch weight=16
-bgp_t8 gp_t8 0 v={vddd}*(v(msb) > 8 + 0.5 ? 1 : 0)
+bgp_t8 gp_t8 0 v={vddd}*min(max(v(code) - 143, 0), 1)
 bgn_t8 gn_t8 0 v={vddd} - v(gp_t8)
 xsw_t8 tm8 gp_t8 gn_t8 outp outn 0 miyodac_switch weight=16
-bgp_t9 gp_t9 0 v={vddd}*(v(msb) > 9 + 0.5 ? 1 : 0)
+bgp_t9 gp_t9 0 v={vddd}*min(max(v(code) - 159, 0), 1)
 bgn_t9 gn_t9 0 v={vddd} - v(gp_t9)
 xsw_t9 tm9 gp_t9 gn_t9 outp outn 0 miyodac_switch weight=16
-bgp_t10 gp_t10 0 v={vddd}*(v(msb) > 10 + 0.5 ? 1 : 0)
+bgp_t10 gp_t10 0 v={vddd}*min(max(v(code) - 175, 0), 1)
 bgn_t10 gn_t10 0 v={vddd} - v(gp_t10)
 xsw_t10 tm10 gp_t10 gn_t10 outp outn 0 miyodac_switch weight=16
-bgp_t11 gp_t11 0 v={vddd}*(v(msb) > 11 + 0.5 ? 1 : 0)
+bgp_t11 gp_t11 0 v={vddd}*min(max(v(code) - 191, 0), 1)
 bgn_t11 gn_t11 0 v={vddd} - v(gp_t11)
 xsw_t11 tm11 gp_t11 gn_t11 outp outn 0 miyodac_switch weight=16
-bgp_t12 gp_t12 0 v={vddd}*(v(msb) > 12 + 0.5 ? 1 : 0)
+bgp_t12 gp_t12 0 v={vddd}*min(max(v(code) - 207, 0), 1)
 bgn_t12 gn_t12 0 v={vddd} - v(gp_t12)
 xsw_t12 tm12 gp_t12 gn_t12 outp outn 0 miyodac_switch weight=16
-bgp_t13 gp_t13 0 v={vddd}*(v(msb) > 13 + 0.5 ? 1 : 0)
+bgp_t13 gp_t13 0 v={vddd}*min(max(v(code) - 223, 0), 1)
 bgn_t13 gn_t13 0 v={vddd} - v(gp_t13)
 xsw_t13 tm13 gp_t13 gn_t13 outp outn 0 miyodac_switch weight=16
-bgp_t14 gp_t14 0 v={vddd}*(v(msb) > 14 + 0.5 ? 1 : 0)
+bgp_t14 gp_t14 0 v={vddd}*min(max(v(code) - 239, 0), 1)
 bgn_t14 gn_t14 0 v={vddd} - v(gp_t14)
 xsw_t14 tm14 gp_t14 gn_t14 outp outn 0 miyodac_switch weight=16
-bgp_b0 gp_b0 0 v={vddd}*(floor(v(lsb)/1 + 1e-3) - 2*floor(v(lsb)/2 + 1e-3))
+bgp_b0 gp_b0 0 v={vddd}*(bitv(floor(v(code) + 1e-6), 1) + ramp(v(code))*(bitv(floor(v(code) + 1e-6) + 1, 1) - bitv(floor(v(code) + 1e-6), 1)))
 bgn_b0 gn_b0 0 v={vddd} - v(gp_b0)
 xsw_b0 tb0 gp_b0 gn_b0 outp outn 0 miyodac_switch weight=1
-bgp_b1 gp_b1 0 v={vddd}*(floor(v(lsb)/2 + 1e-3) - 2*floor(v(lsb)/4 + 1e-3))
+bgp_b1 gp_b1 0 v={vddd}*(bitv(floor(v(code) + 1e-6), 2) + ramp(v(code))*(bitv(floor(v(code) + 1e-6) + 1, 2) - bitv(floor(v(code) + 1e-6), 2)))
 bgn_b1 gn_b1 0 v={vddd} - v(gp_b1)
 xsw_b1 tb1 gp_b1 gn_b1 outp outn 0 miyodac_switch weight=2
-bgp_b2 gp_b2 0 v={vddd}*(floor(v(lsb)/4 + 1e-3) - 2*floor(v(lsb)/8 + 1e-3))
+bgp_b2 gp_b2 0 v={vddd}*(bitv(floor(v(code) + 1e-6), 4) + ramp(v(code))*(bitv(floor(v(code) + 1e-6) + 1, 4) - bitv(floor(v(code) + 1e-6), 4)))
 bgn_b2 gn_b2 0 v={vddd} - v(gp_b2)
 xsw_b2 tb2 gp_b2 gn_b2 outp outn 0 miyodac_switch weight=4
-bgp_b3 gp_b3 0 v={vddd}*(floor(v(lsb)/8 + 1e-3) - 2*floor(v(lsb)/16 + 1e-3))
+bgp_b3 gp_b3 0 v={vddd}*(bitv(floor(v(code) + 1e-6), 8) + ramp(v(code))*(bitv(floor(v(code) + 1e-6) + 1, 8) - bitv(floor(v(code) + 1e-6), 8)))
 bgn_b3 gn_b3 0 v={vddd} - v(gp_b3)
 xsw_b3 tb3 gp_b3 gn_b3 outp outn 0 miyodac_switch weight=8
 
 .control
 set num_threads=1
-dc vcode 0 255 1
-let code = v(code)
-let ip = i(vprobe_p)
-let in = i(vprobe_n)
+dc vcode 0 255 0.25
+let sweep_ip = i(vprobe_p)
+let sweep_in = i(vprobe_n)
+
+* whole codes only, with code as the scale of the new plot
+setplot new
+let code = vector(256)
+let ip = vector(256)
+let in = vector(256)
+let k = 0
+while k < 256
+  let ip[k] = dc1.sweep_ip[4*k]
+  let in[k] = dc1.sweep_in[4*k]
+  let k = k + 1
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata linearity.dat code ip in
+wrdata linearity.dat ip in
 .endc
 .end

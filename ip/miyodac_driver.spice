@@ -26,31 +26,37 @@ xckn ck ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ; ck fall is not critical
 * master latch
 xmtn d ckb ma vss sg13_lv_nmos w=0.3u l=0.13u ; half a period to settle
 xmtp d ck ma vddd sg13_lv_pmos w=0.3u l=0.15u ; same as xmtn
-xmip mb ma vddd vddd sg13_lv_pmos w=0.6u l=0.15u ; drives 4.7 um of output gates
+xmip mb ma vddd vddd sg13_lv_pmos w=0.6u l=0.15u ; drives the inner stage
 xmin mb ma vss vss sg13_lv_nmos w=0.5u l=0.13u ; same as xmip
 xmfp1 mfp ckb vddd vddd sg13_lv_pmos w=0.3u l=0.2u ; feedback, weak
 xmfp2 ma mb mfp vddd sg13_lv_pmos w=0.3u l=0.2u ; feedback, weak
 xmfn2 ma mb mfn vss sg13_lv_nmos w=0.15u l=0.13u ; feedback, weak
 xmfn1 mfn ck vss vss sg13_lv_nmos w=0.15u l=0.13u ; feedback, weak
 
-* clocked output stage
-* The pull-ups switch on ckb, one inverter ahead of the pull-downs on ck, and the
-* pull-downs are weak. The rising gate therefore leads and the falling one trails,
-* which puts the gp and gn crossing near 0.7 of vddd.
-xgpp1 gpu mb vddd vddd sg13_lv_pmos w=4u l=0.15u ; fast rise into the switch gate
-xgpp2 gp ckb gpu vddd sg13_lv_pmos w=4u l=0.15u ; fast rise into the switch gate
-xgpn2 gp ck gps vss sg13_lv_nmos w=0.7u l=0.13u ; slow fall, sets the crossing
-xgpn1 gps mb vss vss sg13_lv_nmos w=0.7u l=0.13u ; slow fall, sets the crossing
-xgnp1 gnu ma vddd vddd sg13_lv_pmos w=4u l=0.15u ; mirror of xgpp1
-xgnp2 gn ckb gnu vddd sg13_lv_pmos w=4u l=0.15u ; mirror of xgpp2
-xgnn2 gn ck gns vss sg13_lv_nmos w=0.7u l=0.13u ; mirror of xgpn2
-xgnn1 gns ma vss vss sg13_lv_nmos w=0.7u l=0.13u ; mirror of xgpn1
+* clocked inner stage
+* The inner stage falls fast and rises slowly, and the output inverters rise fast
+* and fall slowly, so gp and gn cross above 0.85 of vddd at every corner. Both
+* switches stay on through a change and the tail node hardly moves.
+xpip piu mb vddd vddd sg13_lv_pmos w=0.5u l=0.15u ; slow rise
+xpip2 pi ckb piu vddd sg13_lv_pmos w=0.5u l=0.15u ; slow rise
+xpin2 pi ck pis vss sg13_lv_nmos w=1u l=0.13u ; fast fall
+xpin pis mb vss vss sg13_lv_nmos w=1u l=0.13u ; fast fall
+xnip niu ma vddd vddd sg13_lv_pmos w=0.5u l=0.15u ; mirror of xpip
+xnip2 ni ckb niu vddd sg13_lv_pmos w=0.5u l=0.15u ; mirror of xpip2
+xnin2 ni ck nis vss sg13_lv_nmos w=1u l=0.13u ; mirror of xpin2
+xnin nis ma vss vss sg13_lv_nmos w=1u l=0.13u ; mirror of xpin
 
-* output keeper
-xkpp gp gn vddd vddd sg13_lv_pmos w=0.3u l=0.15u ; holds gp while clk is low
-xkpn gp gn vss vss sg13_lv_nmos w=0.15u l=0.13u ; loses to xgpp1 and xgpp2
-xknp gn gp vddd vddd sg13_lv_pmos w=0.3u l=0.15u ; holds gn while clk is low
-xknn gn gp vss vss sg13_lv_nmos w=0.15u l=0.13u ; loses to xgnp1 and xgnp2
+* inner keeper
+xkpp pi ni vddd vddd sg13_lv_pmos w=0.3u l=0.15u ; holds pi while clk is low
+xkpn pi ni vss vss sg13_lv_nmos w=0.15u l=0.13u ; loses to the clocked stage
+xknp ni pi vddd vddd sg13_lv_pmos w=0.3u l=0.15u ; holds ni while clk is low
+xknn ni pi vss vss sg13_lv_nmos w=0.15u l=0.13u ; loses to the clocked stage
+
+* output inverters, static so no clock edge reaches the switch gates
+xgpp gp ni vddd vddd sg13_lv_pmos w=3u l=0.15u ; fast rise into the switch gate
+xgpn gp ni vss vss sg13_lv_nmos w=0.7u l=0.13u ; slow fall, sets the crossing
+xgnp gn pi vddd vddd sg13_lv_pmos w=3u l=0.15u ; mirror of xgpp
+xgnn gn pi vss vss sg13_lv_nmos w=0.7u l=0.13u ; mirror of xgpn
 
 * estimated wiring
 cwgp gp vss 10f

@@ -2,6 +2,7 @@
 """Write the code sequences and measurement windows of the whole-DAC testbenches into tests/cases/."""
 
 import math
+import sys
 from pathlib import Path
 
 PERIOD = 10e-9
@@ -78,7 +79,7 @@ def benches():
 
 
 if __name__ == "__main__":
-    cases = Path("tests/cases")
+    cases = Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
     for name, (codes, marks) in benches().items():
         (cases / f"{name}.vec").write_text(vectors(codes))
         if marks:

@@ -1,0 +1,66 @@
+"""Consistency of the generated netlists, the sequences and the unit-mirror testbench."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def generate(script, target):
+    subprocess.run([sys.executable, str(ROOT / "scripts" / script), str(target)], cwd=ROOT, check=True)
+
+
+def test_array_is_generated(tmp_path):
+    generate("gen_array.py", tmp_path / "array.spice")
+    assert (tmp_path / "array.spice").read_text() == (ROOT / "ip/miyodac_array.spice").read_text()
+
+
+def test_hierarchy_is_generated(tmp_path):
+    generate("gen_core.py", tmp_path)
+    for name in ("miyodac_core.spice", "miyodac.spice"):
+        assert (tmp_path / name).read_text() == (ROOT / "ip" / name).read_text()
+
+
+def test_sequences_are_generated(tmp_path):
+    generate("gen_vectors.py", tmp_path)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written
+    for name in written:
+        assert (tmp_path / name).read_text() == (ROOT / "tests/cases" / name).read_text()
+
+
+def device_sizes(text):
+    return re.findall(r"sg13_lv_nmos (w=\S+ l=\S+)", text)
+
+
+def test_array_has_one_instance_per_unit():
+    sizes = device_sizes((ROOT / "ip/miyodac_array.spice").read_text())
+    units = 15 * 16 + 8 + 4 + 2 + 1 + 51
+    assert len(sizes) == 2 * units
+    assert len(set(sizes)) == 2
+
+
+def test_mirror_uses_the_array_devices():
+    array = (ROOT / "ip/miyodac_array.spice").read_text()
+    mirror = (ROOT / "benches/mirror.sp").read_text()
+    source = re.search(r"^xsref_0 .* sg13_lv_nmos (w=\S+ l=\S+)", array, re.M).group(1)
+    cascode = re.search(r"^xcref_0 .* sg13_lv_nmos (w=\S+ l=\S+)", array, re.M).group(1)
+    assert re.search(rf"^xsin .* {re.escape(source)}$", mirror, re.M)
+    assert re.search(rf"^xsout .* {re.escape(source)}$", mirror, re.M)
+    assert re.search(rf"^xcin .* {re.escape(cascode)}$", mirror, re.M)
+    assert re.search(rf"^xcout .* {re.escape(cascode)}$", mirror, re.M)
+
+
+def test_no_multiplier_on_own_subcircuits():
+    files = list((ROOT / "ip").glob("*.spice")) + list((ROOT / "benches").glob("*.sp*"))
+    own = set()
+    for path in files:
+        own |= {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.M | re.I)}
+    assert own
+    for path in files:
+        for line in path.read_text().splitlines():
+            fields = line.lower().split()
+            if fields and fields[0].startswith("x") and own & set(fields):
+                assert not re.search(r"\bm\s*=", line.lower()), f"{path.name}: {line}"
