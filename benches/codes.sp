@@ -11,7 +11,7 @@ vpd pdsrc 0 0
 .control
 set num_threads=1
 save i(vprobe_p) i(vprobe_n)
-tran 20p 316n
+tran 100p 316n
 shell cp $ROOT/tests/cases/codes.marks codes.marks
 
 let ip = i(vprobe_p)

@@ -16,7 +16,7 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(clk)
+save i(vdda) i(vddd) v(clk) v(vddd)
 + v(xdac.xcore.gp_t0) v(xdac.xcore.gn_t0) v(xdac.xcore.gp_t1) v(xdac.xcore.gn_t1) v(xdac.xcore.gp_t2) v(xdac.xcore.gn_t2)
 + v(xdac.xcore.gp_t3) v(xdac.xcore.gn_t3) v(xdac.xcore.gp_t4) v(xdac.xcore.gn_t4) v(xdac.xcore.gp_t5) v(xdac.xcore.gn_t5)
 + v(xdac.xcore.gp_t6) v(xdac.xcore.gn_t6) v(xdac.xcore.gp_t7) v(xdac.xcore.gn_t7) v(xdac.xcore.gp_t8) v(xdac.xcore.gn_t8)
@@ -24,7 +24,7 @@ save i(vdda) i(vddd) v(clk)
 + v(xdac.xcore.gp_t12) v(xdac.xcore.gn_t12) v(xdac.xcore.gp_t13) v(xdac.xcore.gn_t13) v(xdac.xcore.gp_t14) v(xdac.xcore.gn_t14)
 + v(xdac.xcore.gp_b0) v(xdac.xcore.gn_b0) v(xdac.xcore.gp_b1) v(xdac.xcore.gn_b1) v(xdac.xcore.gp_b2) v(xdac.xcore.gn_b2)
 + v(xdac.xcore.gp_b3) v(xdac.xcore.gn_b3) v(outp) v(outn)
-tran 20p 1266n
+tran 500p 1266n
 
 * the macro must have reached code 255 before power-down, or the decoder never ran
 meas tran outp_active avg v(outp) from=52n to=55n

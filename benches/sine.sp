@@ -11,7 +11,7 @@ vpd pdsrc 0 0
 .control
 set num_threads=1
 save i(vprobe_p) i(vprobe_n) i(vdda) i(vddd) v(vdda) v(vddd)
-tran 20p 1.066u
+tran 100p 1.066u
 shell cp $ROOT/tests/cases/sine.marks sine.marks
 meas tran vdda_v avg v(vdda)
 meas tran vddd_v avg v(vddd)

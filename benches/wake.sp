@@ -13,7 +13,7 @@ vpd pdsrc 0 pwl(0 0 57n 0 57.1n {vddd} 257n {vddd} 257.1n 0)
 .control
 set num_threads=1
 save i(vprobe_p) i(vprobe_n) v(iref) v(xcore.xbias.pg) v(xcore.vcas) v(xcore.vbn)
-tran 20p 757n
+tran 100p 757n
 echo "t_release = 257.05e-9" > wake.marks
 echo "t_final0 = 707e-9" >> wake.marks
 echo "t_final1 = 757e-9" >> wake.marks
