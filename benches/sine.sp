@@ -1,5 +1,5 @@
-* miyodac sine: one period of a 1 MHz full-scale sine at 100 MS/s
-.model code_sequence d_source(input_file="$ROOT/tests/cases/sine.vec")
+* miyodac sine: one quarter of a 1 MHz full-scale sine at 100 MS/s, run for each quarter by benches/sine_quarters.py
+.model code_sequence d_source(input_file="$ROOT/tests/cases/sine_q0.vec")
 .model miyodac_decoder_vvp d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/miyodac_decoder.vvp"]
 .param cref=0.2p
 .include $ROOT/benches/decoder_cosim.spice
@@ -11,8 +11,8 @@ vpd pdsrc 0 0
 .control
 set num_threads=1
 save i(vprobe_p) i(vprobe_n) i(vdda) i(vddd) v(vdda) v(vddd)
-tran 100p 1.066u
-shell cp $ROOT/tests/cases/sine.marks sine.marks
+tran 100p 316n
+shell cp $ROOT/tests/cases/sine_q0.marks sine.marks
 meas tran vdda_v avg v(vdda)
 meas tran vddd_v avg v(vddd)
 echo "vdda = $&vdda_v" >> sine.marks

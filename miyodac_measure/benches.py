@@ -146,26 +146,52 @@ def codes(folder):
     return worst_error(*code_windows(t, d, marks["window"]))
 
 
-def sine(folder):
+def sine_part(folder):
+    """Window codes and values, and the mean power and length of the power window, of one run."""
     table = timed_table(folder, "sine", ("ip", "in", "idda", "iddd"))
     marks = marks_of(folder, "sine", dict.fromkeys(("vdda", "vddd", "t_power0", "t_power1"), 1),
                      {"window": 3})
     t, d = table["time"], table["ip"] - table["in"]
     windows = marks["window"]
-    if len(windows) < 16:
-        raise ValueError(f"sine.marks has {len(windows)} windows, and SFDR needs at least 16")
+    if not windows:
+        raise ValueError(f"{folder}: sine.marks has no window")
     for previous, window in zip(windows, windows[1:]):
         if window[1] < previous[2]:
             raise ValueError(f"the window at {window[1]:g} s starts before the one ahead of it ends")
-
     codes, values = code_windows(t, d, windows)
-    figures = worst_error(codes, values)
 
     check_window(t, marks["t_power0"], marks["t_power1"], "power window")
     power = positive(marks, "vdda") * table["idda"] + positive(marks, "vddd") * table["iddd"]
-    figures.append(("power_mw", window_mean(t, power, marks["t_power0"], marks["t_power1"]) * 1e3))
+    mean_power = window_mean(t, power, marks["t_power0"], marks["t_power1"])
+    return codes, values, mean_power, marks["t_power1"] - marks["t_power0"]
+
+
+def sine_figures(parts):
+    codes = np.concatenate([part[0] for part in parts])
+    values = np.concatenate([part[1] for part in parts])
+    if values.size < 16:
+        raise ValueError(f"the sine has {values.size} windows, and SFDR needs at least 16")
+    figures = worst_error(codes, values)
+    duration = sum(part[3] for part in parts)
+    power = sum(part[2] * part[3] for part in parts) / duration
+    figures.append(("power_mw", power * 1e3))
     figures.append(("sfdr_dbc", sfdr_dbc(values)))
     return figures
+
+
+def sine(folder):
+    return sine_figures([sine_part(folder)])
+
+
+def sine_quarters(folder):
+    """The period as four runs in the subfolders quarter0 to quarter3, joined in that order."""
+    parts = []
+    for quarter in range(4):
+        part = Path(folder) / f"quarter{quarter}"
+        if not part.is_dir():
+            raise ValueError(f"{part} does not exist")
+        parts.append(sine_part(part))
+    return sine_figures(parts)
 
 
 def powerdown(folder):
@@ -199,5 +225,6 @@ BENCHES = {
     "wake": wake,
     "codes": codes,
     "sine": sine,
+    "sine_quarters": sine_quarters,
     "powerdown": powerdown,
 }

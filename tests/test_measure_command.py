@@ -495,3 +495,50 @@ def test_unknown_bench_and_missing_folder_fail(tmp_path):
     refused(run("nokit", tmp_path), "unknown bench")
     refused(run("settling", tmp_path / "absent"), "does not exist")
     refused(run("settling", tmp_path), "settling.dat is missing")
+
+
+# sine in four quarters
+
+def write_sine_quarter(folder, levels, codes, idda):
+    cycle = 10 * NS
+    times, values = [], []
+    for index, level in enumerate(levels):
+        times += [index * cycle + 1 * NS, index * cycle + 9.9 * NS]
+        values += [level, level]
+    times = np.array(times)
+    write_dat(folder, "sine", {"time": times, **split(np.array(values)),
+                               "idda": np.full_like(times, idda), "iddd": np.full_like(times, 0.1e-3)})
+    windows = [("window", (code, index * cycle + 2 * NS, index * cycle + 9 * NS)) for index, code in enumerate(codes)]
+    stop = len(levels) * cycle
+    write_marks(folder, "sine", windows + [("vdda", 1.2), ("vddd", 1.0), ("t_power0", 1 * NS), ("t_power1", stop - 1 * NS)])
+
+
+def quarter_levels():
+    phase = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
+    return FULL_SCALE * (np.sin(phase) + 10 ** (-50 / 20) * np.sin(3 * phase + 0.4))
+
+
+@pytest.mark.parametrize("lengths", [(8, 8, 8, 8), (5, 11, 9, 7)])
+def test_sine_quarters_join_in_order(tmp_path, lengths):
+    levels = quarter_levels()
+    currents = (1.0e-3, 1.1e-3, 0.9e-3, 1.2e-3)
+    start = 0
+    for quarter, (length, idda) in enumerate(zip(lengths, currents)):
+        part = tmp_path / f"quarter{quarter}"
+        part.mkdir()
+        write_sine_quarter(part, levels[start:start + length], SINE_CODES[start:start + length], idda)
+        start += length
+    result = figures(run("sine_quarters", tmp_path))
+    assert result["sfdr_dbc"] == pytest.approx(50.0, abs=1e-3)
+    durations = [length * 10 - 2 for length in lengths]
+    power = sum((1.2 * idda + 0.1e-3) * duration for idda, duration in zip(currents, durations)) / sum(durations)
+    assert result["power_mw"] == pytest.approx(power * 1e3, rel=1e-6)
+
+
+def test_sine_quarters_refuses_a_missing_quarter(tmp_path):
+    levels = quarter_levels()
+    for quarter in (0, 1, 3):
+        part = tmp_path / f"quarter{quarter}"
+        part.mkdir()
+        write_sine_quarter(part, levels[8 * quarter:8 * quarter + 8], SINE_CODES[8 * quarter:8 * quarter + 8], 1e-3)
+    refused(run("sine_quarters", tmp_path), "quarter2")

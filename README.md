@@ -1,0 +1,54 @@
+# miyodac
+
+miyodac is an 8-bit, 100 MS/s segmented current-steering DAC hard macro for IHP SG13G2 at 1.2 V. It makes the sine excitation of a wearable bio-impedance spectroscopy chip, which runs short multi-frequency bursts and sleeps between them, so it has a power-down with a fast, defined wake-up. The four MSBs drive fifteen thermometer cells of 16 unit sources and the four LSBs drive binary cells of 8, 4, 2 and 1. Each cell has its own flip-flop, driver and NMOS switch pair, and each output is terminated on chip by 100 ohm of rsil to `vdda`.
+
+```
+   code[7:0]  rst_n   clk   pd        iref (10 uA)
+       |        |      |     |            |
+  +----v--------v--+   |     |     +------v------+
+  | decoder        |<--+-----+---->| bias        |--- vbn (200 uA into a 51-unit diode)
+  | 4 MSB -> 15    |   |     |     |             |--- vcas
+  | register on    |   |     |     +-------------+
+  | NOR(clk, pd)   |   |     |     +------------------------------+
+  +-------+--------+   |     |     | array, 255 units: 15 x 16,   |
+          | t, b       |     |     | 8, 4, 2, 1, and the diode    |
+  +-------v--------+   |     |     +--------------+---------------+
+  | 19 drivers     |<--+-----+                    | 19 tails
+  | flip-flop,     |--- gate pairs ---> 19 switch pairs ---> outp, outn
+  | high crossing  |                                   100 ohm to vdda each
+  +----------------+
+```
+
+The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file: `miyodac_bias`, `miyodac_array`, `miyodac_switch`, `miyodac_driver` and `miyodac_term`. `miyodac_core` holds everything but the terminations and `miyodac` is the macro. The decoder is `rtl/miyodac_decoder.sv`, which the benches run in ngspice through d_cosim with Icarus. `doc/design_notes.md` has the design decisions and failures, and `doc/design_review.rst` the review of the plan.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdda`, `vddd`, `vss` | supply | 1.2 V analog (bias, terminations), 1.2 V digital (drivers, decoder), ground |
+| `clk` | in | 100 MHz sample clock |
+| `code[7:0]` | in | offset-binary code, sampled on the falling edge of `clk` |
+| `pd` | in | power-down, high active |
+| `rst_n` | in | decoder reset, low active, clears the register to code 0 |
+| `iref` | in | 10 uA reference current sunk by the macro, about 0.6 V, also in power-down |
+| `outp`, `outn` | out | differential current outputs, `vdda - 0.135 V` to `vdda`, 2 pF load each |
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs the sign-off command `signoff`, ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Run the main job, the whole DAC on a 1 MHz sine at the typical corner, which prints its figures:
+
+```
+python3 -m pip install -r requirements.txt && make sine
+```
+
+Run the tests (the pytest cases, then `signoff run signoff/miyodac.toml` whole):
+
+```
+python3 -m pip install -r requirements.txt && make test
+```
