@@ -275,22 +275,17 @@ def test_wake_of_each_signal(tmp_path):
     assert result["vbn_ns"] == pytest.approx(15 * math.log(1000), abs=0.05)
 
 
-def test_wake_refuses_a_node_that_still_drifts(tmp_path):
+@pytest.mark.parametrize("column, change, words", [
+    ("vbn", lambda t, record: record["vbn"] + 5e-3 * t / (100 * NS), "vbn"),
+    ("ip", lambda t, record: exponential(t, RELEASE, 200 * NS, 0.0, FULL_SCALE), "d is still outside"),
+])
+def test_wake_refuses_a_signal_that_still_moves(tmp_path, column, change, words):
     t = uneven_grid(400 * NS, 2000)
     record = wake_record(t)
-    record["vbn"] = record["vbn"] + 5e-3 * t / (100 * NS)
+    record[column] = change(t, record)
     write_dat(tmp_path, "wake", record)
     write_marks(tmp_path, "wake", WAKE_MARKS)
-    refused(run("wake", tmp_path), "vbn")
-
-
-def test_wake_refuses_output_that_never_settles(tmp_path):
-    t = uneven_grid(400 * NS, 2000)
-    record = wake_record(t)
-    record["ip"] = exponential(t, RELEASE, 200 * NS, 0.0, FULL_SCALE)
-    write_dat(tmp_path, "wake", record)
-    write_marks(tmp_path, "wake", WAKE_MARKS)
-    refused(run("wake", tmp_path), "d is still outside")
+    refused(run("wake", tmp_path), words)
 
 
 def test_wake_refuses_missing_column_and_bad_windows(tmp_path):
@@ -370,8 +365,8 @@ SAMPLES = 32
 SINE_CODES = [int(c) for c in np.round(127.5 + 127.5 * np.sin(2 * np.pi * np.arange(SAMPLES) / SAMPLES))]
 
 
-def write_sine(folder, levels, windows=None, marks=None):
-    """Flat levels of 10 ns per sample, with supply currents that ramp over the record."""
+def write_sine(folder, levels, windows=None, marks=None, codes=SINE_CODES, idda=None):
+    """Flat levels of 10 ns per sample, with supply currents that ramp over the record by default."""
     cycle = 10 * NS
     times, values = [], []
     for index, level in enumerate(levels):
@@ -379,11 +374,12 @@ def write_sine(folder, levels, windows=None, marks=None):
         values += [level, level]
     times = np.array(times)
     stop = SAMPLES * cycle
+    supply = 1e-3 + 0.2e-3 * times / stop if idda is None else np.full_like(times, idda)
     write_dat(folder, "sine", {"time": times, **split(np.array(values)),
-                               "idda": 1e-3 + 0.2e-3 * times / stop, "iddd": np.full_like(times, 0.15e-3)})
+                               "idda": supply, "iddd": np.full_like(times, 0.15e-3)})
     if windows is None:
         windows = [("window", (code, index * cycle + 2 * NS, index * cycle + 9 * NS))
-                   for index, code in enumerate(SINE_CODES)]
+                   for index, code in enumerate(codes)]
     if marks is None:
         marks = [("vdda", 1.2), ("vddd", 1.1), ("t_power0", 40 * NS), ("t_power1", 280 * NS)]
     write_marks(folder, "sine", windows + marks)
@@ -500,17 +496,9 @@ def test_unknown_bench_and_missing_folder_fail(tmp_path):
 # sine in four quarters
 
 def write_sine_quarter(folder, levels, codes, idda):
-    cycle = 10 * NS
-    times, values = [], []
-    for index, level in enumerate(levels):
-        times += [index * cycle + 1 * NS, index * cycle + 9.9 * NS]
-        values += [level, level]
-    times = np.array(times)
-    write_dat(folder, "sine", {"time": times, **split(np.array(values)),
-                               "idda": np.full_like(times, idda), "iddd": np.full_like(times, 0.1e-3)})
-    windows = [("window", (code, index * cycle + 2 * NS, index * cycle + 9 * NS)) for index, code in enumerate(codes)]
-    stop = len(levels) * cycle
-    write_marks(folder, "sine", windows + [("vdda", 1.2), ("vddd", 1.0), ("t_power0", 1 * NS), ("t_power1", stop - 1 * NS)])
+    stop = len(levels) * 10 * NS
+    marks = [("vdda", 1.2), ("vddd", 1.1), ("t_power0", 1 * NS), ("t_power1", stop - 1 * NS)]
+    write_sine(folder, levels, marks=marks, codes=codes, idda=idda)
 
 
 def quarter_levels():
@@ -531,7 +519,7 @@ def test_sine_quarters_join_in_order(tmp_path, lengths):
     result = figures(run("sine_quarters", tmp_path))
     assert result["sfdr_dbc"] == pytest.approx(50.0, abs=1e-3)
     durations = [length * 10 - 2 for length in lengths]
-    power = sum((1.2 * idda + 0.1e-3) * duration for idda, duration in zip(currents, durations)) / sum(durations)
+    power = sum((1.2 * idda + 1.1 * 0.15e-3) * duration for idda, duration in zip(currents, durations)) / sum(durations)
     assert result["power_mw"] == pytest.approx(power * 1e3, rel=1e-6)
 
 

@@ -35,7 +35,23 @@ The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file:
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), made by `signoff run signoff/miyodac.toml` in CI at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). The worst corner or sample is named.
+
+| Figure | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| Full-scale current per output | 1.00 mA within 3% | 0.989 to 1.017 mA | ss_cold to ff_hot | `fullscale` |
+| Unit sigma_e, 1:1 mirror over sqrt(2) | at most 2% | 1.46% | tt, 200 samples | `mirror` |
+| Worst \|DNL\| | at most 0.5 LSB | 0.224 LSB | tt, worst of 30 samples | `linearity` |
+| Worst \|INL\|, endpoint fit | at most 0.5 LSB | 0.380 LSB | tt, worst of 30 samples | `linearity` |
+| Settling of 127 to 128 to 0.5 LSB | at most 5 ns | 0.54 ns | ss_cold | `settling` |
+| Wake to 1 LSB at code 255 | at most 200 ns | 88 ns | ff_hot | `wake` |
+| Power-down supply current | at most 2 uA | 1.21 uA | ff_hot | `powerdown` |
+| Active power, 1 MHz sine | at most 3.5 mW | 1.61 mW | tt | `sine` |
+| Sine, worst sampled error | at most 0.5 LSB | 0.0011 LSB | tt | `sine` |
+| Code walk, worst settled error | at most 0.5 LSB | 0.0042 LSB | ss_cold | `codes` |
+| SFDR of one sine period, 100 samples | printed | 55.0 dBc | tt | `sine` |
+
+The sigma of the DNL at the midscale carry is 0.072 LSB and that of the INL at midscale 0.124 LSB over the 30 samples, against the predictions sigma_e x 2^2.5 = 0.082 LSB and sigma_e x 8 = 0.117 LSB, so predicted over simulated is 1.15 and 0.94. The power excludes the decoder, which runs in d_cosim. The model, the decoder's logic bench and flow, the array layout and the planted faults are not built yet, and `signoff/pending` lists them.
 
 ## Getting started
 

@@ -24,7 +24,7 @@ The unit came out at W/L = 1.2/3.4 um with `vbn` near 0.48 V at tt, lower than t
 
 ## Design failures and fixes
 
-**NMOS 1:4 mirror ratio moved with the corner.** The first composite cascode (1u/2u under 1u/0.5u) gave 9.76 uA per unit at ss_cold and 10.23 uA at ff_hot for 10 uA in, because its output drain sits at the PMOS diode gate (0.50 V to 0.94 V) while the input sits at the pin (0.57 V to 0.69 V). A top device of 8u/2u raised the output resistance, and the leg switch that was added later for the power-down change takes a little more of the drain difference. Full scale is now 0.989 mA at ss_cold, 1.008 mA at tt and 1.017 mA at ff_hot (operating-point runs of the bias with the array, confirmed by `fullscale`).
+**NMOS 1:4 mirror ratio moved with the corner.** The first composite cascode (1u/2u under 1u/0.5u) gave 9.76 uA per unit at ss_cold and 10.23 uA at ff_hot for 10 uA in, because its output drain sits at the PMOS diode gate (0.50 V to 0.94 V) while the input sits at the pin (0.57 V to 0.69 V). A top device of 8u/2u raised the output resistance, and the leg switch that was added later for the power-down change takes a little more of the drain difference. Full scale is now 0.989 mA at ss_cold, 1.004 mA at tt and 1.017 mA at ff_hot (`fullscale` in the CI run of `signoff run`).
 
 **PMOS diode cascode fell into triode at ff_hot.** With a plain diode for the PMOS cascode bias, the first sizes left the diode's cascode (xmp2) with 0.03 to 0.09 V of Vds at ff_hot, and xmp1 and xmp3 then saw different Vds, which cost about 2% of full scale. The diode was resized (1.5u/1u) and the PMOS devices lengthened to 0.5 um with W/L of 80 per 40 uA, which raises their Vsg. The fix is not complete: xmp2 still has only about 0.1 V at ff_hot, which is why ff_hot sits 1.7% high.
 
@@ -47,3 +47,14 @@ One LSB is 3.9 uA in each termination. The benches read the two probe currents a
 
 ## Wake with 1 pF on the reference
 
+Run: `signoff sim signoff/miyodac.toml wake --corner ss_cold` on a copy of the project with `cref` raised from 0.2 pF to 1 pF in `benches/wake.sp` (R3).
+
+| Figure | 0.2 pF | 1 pF |
+|---|---|---|
+| wake to 1 LSB | 83.4 ns | 128.2 ns |
+| `iref` within 0.1% | 80.7 ns | 136.2 ns |
+| PMOS diode gate within 0.1% | 70.6 ns | 116.6 ns |
+| `vcas` within 0.1% | 91.1 ns | 148.2 ns |
+| `vbn` within 0.1% | 87.0 ns | 140.1 ns |
+
+The `iref` pin does not recharge from 0 V any more, but closing the leg switches couples a few millivolts into it through the large composite devices, and that small step recovers at 10 uA through the bench capacitance. The wake limit of 200 ns still holds with 1 pF.
