@@ -32,9 +32,15 @@ The unit came out at W/L = 1.2/3.4 um with `vbn` near 0.48 V at tt, lower than t
 
 **Driver leakage.** The running clock pumped the internal node of the clock NAND below ground through its gate-to-drain capacitance, and the NAND then leaked about 30 nA from vddd at ff_hot. A small NMOS driven by `pd` now holds that node at vss. Also note that the lv NMOS leaks more at 0.15 um than at 0.13 um in this kit at ff and 85 C, so the driver's NMOS devices stay at minimum length and only the PMOS devices are longer. A driver draws 21 nA in power-down at ff_hot with the clock running (single-driver transient).
 
+**Driver output latch overshoot.** The first driver used a cross-coupled NAND latch as its output stage. It reached a high crossing, but the coupling between the two outputs pushed the falling gate about 0.2 V above vddd (single-driver transient at tt), so it was dropped for the clocked stage with a keeper and, later, the static output inverters.
+
+**Decoder register at the release of pd.** Releasing `pd` while `clk` is low gives the register a clock edge while its gated code inputs are still changing, and in d_cosim those bits come out unknown (half of vddd) until the next falling edge. The drivers can capture that level on the rising edge in between. This is the runt cycle that the plan accepts, because the bias is still waking and the next edge rewrites every cell. The `wake` bench releases `pd` in the high phase of `clk`, so its measured wake does not include the runt cycle.
+
 **Wake was limited by vcas and the iref pin.** In the first bias the vcas stack ran at 10 uA, but the 306 cascode gates and their wiring hold about 2.3 pF, so vcas took 178 ns to come within 0.1% and held `vbn` back with it (`wake` at tt, 149 ns in all). The NMOS mirror gates were also parked at vss and reconnected to `iref` on release, which pulled the pin from 0.60 V to 0.39 V. The vcas branch now runs at 40 uA, and the mirror gates stay on `iref` while the mirror's output legs are opened by switches instead. `wake` is now 78 ns at tt and 83 ns at ss_cold.
 
 **Linearity sweep fell back to gmin stepping.** A DC sweep in whole codes makes every switch gate jump from rail to rail between two points, and with mismatch the solver fell back to gmin stepping at most points, so one sample took over 20 minutes. The sweep now runs in quarter codes with the gates ramping between the levels of two neighbouring codes, and writes only the whole codes, which takes 23 s per sample.
+
+**Sine run time.** One sine period as a single deck took 16 minutes at tt (`signoff sim ... sine --corner tt`), over the 15 minutes that the CI budget allows one bench. The period now runs as four quarter-period decks in parallel (`benches/sine_quarters.py`), each from reset with two sine samples of warm-up, which takes 6.8 minutes.
 
 **Bench slips.** The first mirror bench gave the diode side a cascode of the unit's length, which showed up as a mean error of 8%; a test now checks the bench against the array's device sizes. The first linearity sweep switched thermometer cell 0 on at code 0. A time step of 20 ps in the transient decks also capped the solver's step and made the 126 ns full-scale run take 2.5 minutes; the decks now give 50 to 500 ps and leave the rest to the solver.
 
