@@ -2,9 +2,12 @@ miyodac design review
 =====================
 
 The plan was reviewed before design by reading it against the specification, its
-budgets and the kit's model and Liberty files. The table keeps each fault that was
-shown with a failing case, how it was fixed, and the run that covers it now. A cover
-marked pending names the part of the design that will carry it.
+budgets and the kit's model and Liberty files (R1 to R8). The first-cut schematic was
+then reviewed from its netlists, its CI run and the waveforms of its benches (R10 to
+R16), and the plan as changed for those findings was reviewed once more by hand
+calculation (R17 to R21). R9 came from a case found in the decoder. The table keeps
+each fault that was shown with a failing case, how it was fixed, and the run that
+covers it now. A cover marked pending names the part of the design that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +95,99 @@ marked pending names the part of the design that will carry it.
      - ``powerdown`` changes the code every cycle during its measurement. Pending:
        the routed decoder as transistors in that bench, and a flow setting that
        keeps input buffers off the code pins.
+   * - R10
+     - The full-scale rows run without mismatch. The 30 ``linearity`` samples of the
+       first cut gave a full-scale sigma of 1.43% at code 255 at tt, with 2 of 30
+       outside 0.97 to 1.03 mA, mostly from the NMOS 1:4 mirror (1.46%) and the PMOS
+       1:5 (0.76%, 1.02% at ``ss_cold``). ``ff_hot`` sat 1.7% high.
+     - blocks ``full_scale_p``, ``full_scale_n`` on about one die in ten
+     - The budget is corner shift plus 3 sigma within 3%, held at ``ss_cold`` with
+       sigma_e at its limit. The NMOS mirror is one input and one output device of
+       equal area with the ratio set by W/L, and the PMOS mirror is larger.
+     - ``linearity`` prints the full scale at codes 255 and 0 of every sample, and
+       the rows ``full_scale_mismatch_p`` and ``full_scale_mismatch_n`` hold every
+       sample. The goal ``full_scale_shift_plus_3_sigma_pct`` prints the budget sum.
+   * - R11
+     - On release the differential output overshot its final value by 101 to 124
+       LSB about 13 ns after release, nearly twice full scale, and the ``iref`` pin
+       jumped by 0.21 to 0.39 V. The wake row passed because it times only the last
+       exit from the band.
+     - risks the next stage and the reference
+     - The mirror gates are parked at their rails and the pin's charge lands below
+       their final level, so the approach is monotonic.
+     - ``wake`` prints ``overshoot_lsb`` and the ``iref`` excursion, and the row
+       ``wake_overshoot`` holds the overshoot to 4 LSB at every corner.
+   * - R12
+     - The first cut kept sinking the 10 uA reference in power-down, against the
+       specification, and the bench reference was an ideal source behind 1 kohm.
+     - contrary to the specification's bias block
+     - The bias opens the reference path in power-down and parks every gate. The
+       bench reference is a cascoded transistor stage from its own supply. This
+       replaces the fix of R3.
+     - ``powerdown`` prints the pin current ``iref_pd_ua`` and the row
+       ``iref_powerdown`` holds it to 0.1 uA at every corner.
+   * - R13
+     - ``wake`` released ``pd`` only with ``clk`` high. A release with ``clk`` low
+       gives NOR(clk, pd) a runt edge, and in d_cosim the register puts X on all 19
+       driver inputs until the next falling edge.
+     - risks ``wake``
+     - ``wake`` releases once in each clock phase and reports the worse, and checks
+       every switch gate after the second falling edge.
+     - ``wake``. Pending: the logic bench with releases at random phases.
+   * - R14
+     - One period at exactly 1 MHz is 100 samples, whose ideal codes alone give
+       55.0 dBc, so the printed SFDR said nothing of the circuit.
+     - misleading figure, risks ``sfdr_model``
+     - ``sine`` prints the ideal-code SFDR of its own record beside the circuit's.
+       The model's spectrum uses 41 cycles in 4,096 samples.
+     - ``sine``. Pending: the ``spectrum`` bench.
+   * - R15
+     - The power-down figure leaves out the decoder, which runs in d_cosim, and the
+       stock flow would buffer every code pin ahead of its NAND.
+     - risks ``powerdown_current``
+     - No buffer on the code pins and ``clk``, checked by the flow script, and the
+       routed decoder as transistors in ``powerdown``.
+     - Pending: the ``flow`` bench and the routed decoder in ``powerdown``. The
+       README says that the figure excludes the decoder.
+   * - R16
+     - At ``ss_cold`` the unit source had 0.197 V of Vds, 18 mV below its Vdsat.
+     - minor
+     - ``vcas`` tracks the tail so the unit source keeps its Vdsat.
+     - ``fullscale`` prints Vds - Vdsat of the unit source, cascode and switch, and
+       the row ``unit_headroom`` holds the unit source at or above its Vdsat.
+   * - R17
+     - Meeting the full-scale budget with a mirror of 70 um2 devices puts over 2 pF
+       on the mirror gate node, which only the 10 uA reference charges after release,
+       so wake takes over 500 ns.
+     - blocks ``wake`` or the full-scale rows
+     - One input and one output device of equal area near gm/Id of 5 /V, no copies
+       on the node, small cascode tops.
+     - ``wake`` prints T0 and the settling time of the mirror gate node at every
+       corner.
+   * - R18
+     - In power-down the pin is pushed towards ``vdda`` while the gates sit at 0 V.
+       With 1 pF on the pin the shared charge lands above the final gate level and
+       every mirror copy starts high.
+     - risks ``wake_overshoot`` and ``wake``
+     - The datasheet limits the pin to 0.3 pF.
+     - ``wake`` with 0.2 pF in CI, and one run with 1 pF at ``ff_hot`` in the design
+       notes.
+   * - R19
+     - ``pcas`` was parked at ``vdda`` and pulled by a 10 uA copy, so it lagged in
+       series with the chain, and ``pg`` collapsed at release.
+     - risks ``wake`` and ``wake_overshoot``
+     - ``pcas`` is made in the 40 uA branch itself.
+     - ``wake`` prints the lowest level of ``pg`` and the time ``pcas`` takes.
+   * - R20
+     - The full-scale budget summed to 2.98% with three optimistic lines, and a bench
+       reference of 1 Mohm would move full scale by 3% over the corners.
+     - risks the full-scale rows over mismatch
+     - Budget held at ``ss_cold`` with sigma_e at its limit, and a bench reference
+       of at least 10 Mohm.
+     - ``full_scale_mismatch_p`` and ``full_scale_mismatch_n`` and their goal.
+   * - R21
+     - The flow fills empty rows with decap cells that leak about 0.17 nA per um2,
+       and the routed netlist that a bench would simulate leaves them out.
+     - risks ``powerdown_current``
+     - Plain fill cells only.
+     - Pending: the ``flow`` bench prints the fill cells that it placed.
