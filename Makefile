@@ -2,10 +2,11 @@
 
 BUILD := build
 IVERILOG := iverilog
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl clean
+.PHONY: all rtl layout clean
 
-all: rtl
+all: rtl layout
 
 # Decoder for ngspice d_cosim
 rtl: $(BUILD)/rtl/miyodac_decoder.vvp
@@ -14,8 +15,14 @@ $(BUILD)/rtl/miyodac_decoder.vvp: rtl/miyodac_decoder.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s miyodac_decoder -o $@ $<
 
+# Current-source array, drawn by script
+layout: $(BUILD)/gds/miyodac_array.gds
+
+$(BUILD)/gds/miyodac_array.gds: layout/miyodac_array.py
+	ARRAY_GDS=$@ $(KLAYOUT) -r $<
+
 clean:
-	rm -rf $(BUILD)/rtl
+	rm -rf $(BUILD)/rtl $(BUILD)/gds
 
 # Generated netlists and test sequences
 .PHONY: generate test sine

@@ -10,11 +10,6 @@ THERMOMETER_CELLS = 15
 BINARY_WEIGHTS = (1, 2, 4, 8)
 DIODE_UNITS = 51
 
-# estimated wiring, pending the drawn array
-WIRE_VBN = "0.5p"
-WIRE_VCAS = "0.3p"
-WIRE_TAIL_PER_UNIT_FF = 2.5
-
 
 def units(prefix, count, tail):
     lines = []
@@ -45,13 +40,6 @@ def netlist():
     for k, weight in enumerate(BINARY_WEIGHTS):
         out += ["", f"* binary cell {k}, {weight} unit{'s' if weight > 1 else ''}"]
         out += units(f"b{k}", weight, f"tb{k}")
-    out += ["", "* estimated wiring"]
-    out.append(f"cwvbn vbn vss {WIRE_VBN}")
-    out.append(f"cwvcas vcas vss {WIRE_VCAS}")
-    for k in range(THERMOMETER_CELLS):
-        out.append(f"cwtm{k} tm{k} vss {16 * WIRE_TAIL_PER_UNIT_FF:g}f")
-    for k, weight in enumerate(BINARY_WEIGHTS):
-        out.append(f"cwtb{k} tb{k} vss {max(weight, 4) * WIRE_TAIL_PER_UNIT_FF:g}f")
     out += [".ends miyodac_array", ""]
     return "\n".join(out)
 
