@@ -36,8 +36,11 @@ TRUNK_PITCH = 0.6
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "metal1_pin": (8, 2), "metal3_pin": (30, 2),
+    "metal1_pin": (8, 2), "metal3_pin": (30, 2), "metal1_text": (8, 25),
 }
+
+# schematic prefixes of the units' inner nodes (source drain to cascode source)
+INNER = dict({name: f"sm{k}" for k, name in enumerate(THERMOMETER)}, tb0="sb0", tb1="sb1", tb2="sb2", tb3="sb3", ref="sref")
 
 
 # placement
@@ -205,6 +208,16 @@ def draw(slots):
     for row in range(ROWS):
         present = [name for name in OUTPUTS if any(slots[(c, row)] == name for c in range(COLUMNS))]
         tracks[row] = {name: TRACK_Y + k * TRACK_PITCH for k, name in enumerate(present)}
+
+    # Name every inner node as the schematic does, so that benches can probe them
+    # in the extracted array too.
+    count = {name: 0 for name in INNER}
+    for (column, row), name in sorted(slots.items(), key=lambda item: (item[0][1], item[0][0])):
+        if name in INNER:
+            x, y = origin(column, row)
+            array.top.shapes(array.index["metal1_text"]).insert(
+                pya.DText(f"{INNER[name]}_{count[name]}", x + 4.2, y + 0.6))
+            count[name] += 1
 
     # drains: the diode onto the vbn line, every other unit onto its group's track
     for (column, row), name in slots.items():
