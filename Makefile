@@ -2,6 +2,7 @@
 
 BUILD := build
 IVERILOG := iverilog
+PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all rtl layout clean
@@ -25,17 +26,22 @@ clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/gds
 
 # Generated netlists and test sequences
-.PHONY: generate test sine
+.PHONY: generate test sine plot
 generate:
 	python3 scripts/gen_array.py
 	python3 scripts/gen_core.py
 	python3 scripts/gen_vectors.py
 
-# Unit tests, then the whole sign-off run
+# Unit tests, then the whole sign-off run of each configuration
 test: all
 	python3 -m pytest -q tests
+	signoff run signoff/miyodac_array.toml
 	signoff run signoff/miyodac.toml
 
 # Main job: the whole DAC on a 1 MHz sine at the typical corner
 sine: all
 	signoff sim signoff/miyodac.toml sine --corner tt
+
+# Picture of the drawn array for the documents
+plot: layout
+	ARRAY_GDS=$(BUILD)/gds/miyodac_array.gds $(KLAYOUT) -r layout/plot_array.py
