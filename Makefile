@@ -2,10 +2,12 @@
 
 BUILD := build
 IVERILOG := iverilog
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl clean
+.PHONY: all rtl layout clean
 
-all: rtl
+all: rtl layout
 
 # Decoder for ngspice d_cosim
 rtl: $(BUILD)/rtl/miyodac_decoder.vvp
@@ -14,24 +16,35 @@ $(BUILD)/rtl/miyodac_decoder.vvp: rtl/miyodac_decoder.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s miyodac_decoder -o $@ $<
 
+# Current-source array, drawn by script
+layout: $(BUILD)/gds/miyodac_array.gds
+
+$(BUILD)/gds/miyodac_array.gds: layout/miyodac_array.py
+	ARRAY_GDS=$@ $(KLAYOUT) -r $<
+
 clean:
-	rm -rf $(BUILD)/rtl
+	rm -rf $(BUILD)/rtl $(BUILD)/gds
 
 # Generated netlists and test sequences
-.PHONY: generate test sine
+.PHONY: generate test sine plot
 generate:
 	python3 scripts/gen_array.py
 	python3 scripts/gen_core.py
 	python3 scripts/gen_vectors.py
 
-# Unit tests, then the whole sign-off run
+# Unit tests, then the whole sign-off run of each configuration
 test: all
 	python3 -m pytest -q tests
+	signoff run signoff/miyodac_array.toml
 	signoff run signoff/miyodac.toml
 
 # Main job: the whole DAC on a 1 MHz sine at the typical corner
 sine: all
 	signoff sim signoff/miyodac.toml sine --corner tt
+
+# Picture of the drawn array for the documents
+plot: layout
+	ARRAY_GDS=$(BUILD)/gds/miyodac_array.gds $(KLAYOUT) -r layout/plot_array.py
 
 # Crossings of the corners, run once before the corners close and recorded in doc/design_notes.md.
 # Every run goes ahead, and the target fails at the end if any of them missed a row or broke.
