@@ -157,3 +157,58 @@ def rail_margin(v, rail):
     """Distance of each sample from the nearer of 0 and rail."""
     v = np.asarray(v, dtype=float)
     return np.minimum(np.abs(v), np.abs(v - rail))
+
+
+def falling_edges(t, y, level, t_start):
+    """Times after t_start at which y falls through level, interpolated between samples."""
+    t, y = _record(t, y)
+    above = y > level
+    edges = np.flatnonzero(above[:-1] & ~above[1:])
+    times = t[edges] + (y[edges] - level) / (y[edges] - y[edges + 1]) * (t[edges + 1] - t[edges])
+    return times[times > t_start]
+
+
+def decay_time_constant(t, y, t_start, t_stop, final, upper, lower):
+    """Time constant of the exponential tail in which |y - final| falls from upper to lower.
+
+    The tail starts where the error last exceeds upper and ends where it
+    first drops below lower after that. It must hold at least five samples,
+    keep one sign, and fit a straight line in log(error) with r^2 of 0.98 or
+    more. Anything else raises ValueError.
+    """
+    upper = _positive("upper", upper)
+    lower = _positive("lower", lower)
+    if lower >= upper:
+        raise ValueError("the lower error bound must be below the upper one")
+    times, values = clip_record(t, y, t_start, t_stop)
+    error = values - final
+    size = np.abs(error)
+
+    above = np.flatnonzero(size > upper)
+    if not above.size:
+        raise ValueError(f"the error never exceeds {upper:g}, so there is no tail to fit")
+    first = above[-1]
+    below = np.flatnonzero(size[first:] < lower)
+    if not below.size:
+        raise ValueError(f"the error never falls below {lower:g} after its tail starts")
+    last = first + below[0]
+
+    start = np.interp(upper, size[first:first + 2][::-1], times[first:first + 2][::-1])
+    stop = np.interp(lower, size[last - 1:last + 1][::-1], times[last - 1:last + 1][::-1])
+    inside = np.count_nonzero((times >= start) & (times <= stop))
+    if inside < 5:
+        raise ValueError(f"the tail holds {inside} samples, and a fit needs at least five")
+
+    grid = np.linspace(start, stop, 64)
+    tail = np.interp(grid, times, error)
+    if not (np.all(tail > 0) or np.all(tail < 0)):
+        raise ValueError("the error changes sign within its tail")
+    logs = np.log(np.abs(tail))
+    slope, intercept = np.polyfit(grid, logs, 1)
+    residual = logs - (slope * grid + intercept)
+    fit = 1 - np.sum(residual ** 2) / np.sum((logs - logs.mean()) ** 2)
+    if slope >= 0:
+        raise ValueError("the error does not decay within its tail")
+    if fit < 0.98:
+        raise ValueError(f"the tail is not exponential (r^2 of {fit:.3f})")
+    return float(-1 / slope)

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from miyodac_measure.signals import (clip_record, endpoint_code_errors, endpoint_dnl_inl,
-                                     peak_deviation, rail_margin, settling_time, sfdr_dbc,
-                                     window_mean)
+from miyodac_measure.signals import (clip_record, decay_time_constant, endpoint_code_errors,
+                                     endpoint_dnl_inl, falling_edges, peak_deviation, rail_margin,
+                                     settling_time, sfdr_dbc, window_mean)
 
 NS = 1e-9
 
@@ -272,3 +272,77 @@ def test_sfdr_refuses_short_or_nan_record():
 def test_rail_margin_measures_from_nearer_rail():
     margin = rail_margin(np.array([0.0, 0.02, -0.01, 1.17, 1.25, 0.6]), 1.2)
     assert margin == pytest.approx([0.0, 0.02, 0.01, 0.03, 0.05, 0.6])
+
+
+# falling_edges
+
+def clock(t, high=1.2):
+    """100 MHz, rising at 10k ns and falling at 10k + 5 ns, 100 ps edges."""
+    phase = np.mod(t / NS, 10.0)
+    return high * np.clip(np.minimum(phase / 0.1, (5.1 - phase) / 0.1), 0, 1)
+
+
+def test_falling_edges_after_start_only():
+    t = uneven_grid(60 * NS, 20000)
+    edges = falling_edges(t, clock(t), 0.6, 17 * NS)
+    assert edges / NS == pytest.approx([25.05, 35.05, 45.05, 55.05], abs=2e-3)
+
+
+def test_falling_edges_ignore_rising_edges():
+    t = uneven_grid(60 * NS, 20000)
+    edges = falling_edges(t, 1.2 - clock(t), 0.6, 0.0)
+    assert edges / NS == pytest.approx([0.05, 10.05, 20.05, 30.05, 40.05, 50.05], abs=2e-3)
+
+
+# decay_time_constant
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_of_exponential_approach_from_either_side(sign):
+    t = uneven_grid(400 * NS)
+    y = 0.55 - sign * 0.5 * np.exp(-np.clip(t - 20 * NS, 0, None) / (17 * NS))
+    tau = decay_time_constant(t, y, 20 * NS, 400 * NS, 0.55, 0.0165, 0.00165)
+    assert tau == pytest.approx(17 * NS, rel=1e-3)
+
+
+def test_decay_of_square_law_diode_charged_at_constant_current():
+    # v = vt + vov tanh(t / t0), so the error falls as 2 vov exp(-2 t / t0) in its tail
+    t = uneven_grid(400 * NS)
+    y = 0.3 + 0.25 * np.tanh(np.clip(t - 20 * NS, 0, None) / (34 * NS))
+    tau = decay_time_constant(t, y, 20 * NS, 400 * NS, 0.55, 0.0165, 0.00165)
+    assert 2 * tau == pytest.approx(34 * NS, rel=0.02)
+
+
+def test_decay_fits_the_last_tail_only():
+    # An early dip below the fit range and back must not start the tail
+    t = uneven_grid(400 * NS)
+    x = np.clip(t - 20 * NS, 0, None)
+    y = 0.55 - 0.5 * np.exp(-x / (10 * NS)) * (x < 30 * NS) - 0.4 * np.exp(-(x - 30 * NS) / (25 * NS)) * (x >= 30 * NS)
+    tau = decay_time_constant(t, y, 20 * NS, 400 * NS, 0.55, 0.0165, 0.00165)
+    assert tau == pytest.approx(25 * NS, rel=1e-3)
+
+
+@pytest.mark.parametrize("shape, words", [
+    (lambda x: 0.55 - 0.01 * np.exp(-x / (17 * NS)), "never exceeds"),
+    (lambda x: 0.55 - 0.5 * np.exp(-x / (170 * NS)), "never falls below"),
+    (lambda x: 0.55 - 0.5 * np.clip(1 - x / (60 * NS), 0, None), "not exponential"),
+    (lambda x: 0.55 - 0.5 * np.exp(-x / (17 * NS)) * np.cos(x / (8 * NS)), "not exponential"),
+])
+def test_decay_refuses_a_record_without_clean_tail(shape, words):
+    t = uneven_grid(400 * NS)
+    y = shape(np.clip(t - 20 * NS, 0, None))
+    with pytest.raises(ValueError, match=words):
+        decay_time_constant(t, y, 20 * NS, 400 * NS, 0.55, 0.0165, 0.00165)
+
+
+def test_decay_refuses_a_tail_that_jumps_across_final():
+    t = np.array([0, 20, 30, 35, 40, 50, 60, 70, 80, 400]) * NS
+    y = 0.55 + np.array([-0.5, -0.5, -0.02, -0.012, -0.008, 0.006, 0.004, 0.002, 0.001, 0.0])
+    with pytest.raises(ValueError, match="sign"):
+        decay_time_constant(t, y, 20 * NS, 400 * NS, 0.55, 0.0165, 0.00165)
+
+
+def test_decay_refuses_a_tail_of_few_samples():
+    t = np.array([0, 20, 30, 40, 400]) * NS
+    y = np.array([0.0, 0.0, 0.54, 0.5499, 0.55])
+    with pytest.raises(ValueError, match="samples"):
+        decay_time_constant(t, y, 20 * NS, 400 * NS, 0.55, 0.0165, 0.00165)
