@@ -16,6 +16,13 @@ def deck(template, quarter, root, header, netlist):
     return title + f".include {header}\n.include {netlist}\n" + body
 
 
+def wait(run, failed):
+    part, log, process = run
+    if process.wait() != 0:
+        failed.append(part.name)
+    log.close()
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -23,21 +30,24 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     template = (root / "benches/sine.sp").read_text()
 
-    # one ngspice run, on one thread, for each quarter
-    runs = []
+    # one ngspice run, on one thread, for each quarter, at most MIYODAC_JOBS of them at once
+    jobs = int(os.environ.get("MIYODAC_JOBS", QUARTERS))
+    if jobs < 1:
+        print(f"sine_quarters: MIYODAC_JOBS must be 1 or more, got {jobs}", file=sys.stderr)
+        return 1
+    runs, failed = [], []
     for quarter in range(QUARTERS):
         part = folder / f"quarter{quarter}"
         part.mkdir(parents=True, exist_ok=True)
         (part / "run.sp").write_text(deck(template, quarter, root, header, netlist))
+        if quarter >= jobs:
+            wait(runs[quarter - jobs], failed)
         log = open(part / "run.log", "w")
         runs.append((part, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
                                                  stderr=subprocess.STDOUT)))
+    for run in runs[max(0, QUARTERS - jobs):]:
+        wait(run, failed)
 
-    failed = []
-    for part, log, process in runs:
-        if process.wait() != 0:
-            failed.append(part.name)
-        log.close()
     for part, _, _ in runs:
         text = (part / "run.log").read_text()
         if "rror" in text.replace("OSDI(debug)", ""):
