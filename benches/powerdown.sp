@@ -16,7 +16,7 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(clk) v(vddd)
+save i(vdda) i(vddd) i(vprobe_ref) v(clk) v(vddd)
 + v(xdac.xcore.gp_t0) v(xdac.xcore.gn_t0) v(xdac.xcore.gp_t1) v(xdac.xcore.gn_t1) v(xdac.xcore.gp_t2) v(xdac.xcore.gn_t2)
 + v(xdac.xcore.gp_t3) v(xdac.xcore.gn_t3) v(xdac.xcore.gp_t4) v(xdac.xcore.gn_t4) v(xdac.xcore.gp_t5) v(xdac.xcore.gn_t5)
 + v(xdac.xcore.gp_t6) v(xdac.xcore.gn_t6) v(xdac.xcore.gp_t7) v(xdac.xcore.gn_t7) v(xdac.xcore.gp_t8) v(xdac.xcore.gn_t8)
@@ -38,6 +38,7 @@ if decoded
   echo "tolerance = 0.05" >> powerdown.marks
   let idda = -i(vdda)
   let iddd = -i(vddd)
+  let iref_pin = i(vprobe_ref)
   set wr_singlescale
   set wr_vecnames
   option numdgt=12
@@ -47,7 +48,7 @@ if decoded
     let gate_n_$cell = v(xdac.xcore.gn_$cell)
     set gates = ( $gates gate_p_$cell gate_n_$cell )
   end
-  wrdata powerdown.dat idda iddd $gates
+  wrdata powerdown.dat idda iddd iref_pin $gates
 else
   echo "code 255 did not reach the outputs before power-down"
 end

@@ -25,7 +25,7 @@ echo "t_initial0 = $&t_initial0" >> settling.marks
 echo "t_initial1 = $&t_edge" >> settling.marks
 echo "t_final0 = $&t_final0" >> settling.marks
 echo "t_final1 = $&t_final1" >> settling.marks
-echo "lsb = 7.843137e-06" >> settling.marks
+echo "lsb = 3.921569e-06" >> settling.marks
 
 let ip = i(vprobe_p)
 let in = i(vprobe_n)

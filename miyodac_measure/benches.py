@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from .files import read_marks, read_table
-from .signals import (check_window, clip_record, endpoint_code_errors, endpoint_dnl_inl,
-                      peak_deviation, rail_margin, settling_time, sfdr_dbc, window_mean)
+from .signals import (check_window, clip_record, decay_time_constant, endpoint_code_errors,
+                      endpoint_dnl_inl, falling_edges, peak_deviation, rail_margin, settling_time,
+                      sfdr_dbc, window_mean)
 
 CODES = 256
 FULL_CODE = CODES - 1
@@ -65,23 +66,32 @@ def linearity(folder):
         raise ValueError(f"linearity.dat needs each code 0 to {FULL_CODE} once "
                          f"(missing {missing[:5]}, repeated {repeated[:5]})")
 
-    levels = np.empty(CODES)
-    levels[codes] = table["ip"] - table["in"]
-    dnl, inl, lsb = endpoint_dnl_inl(levels)
+    ip, in_ = np.empty(CODES), np.empty(CODES)
+    ip[codes], in_[codes] = table["ip"], table["in"]
+    dnl, inl, lsb = endpoint_dnl_inl(ip - in_)
     return [
         ("dnl_lsb", float(np.max(np.abs(dnl[1:])))),
         ("inl_lsb", float(np.max(np.abs(inl)))),
         ("dnl_mid_lsb", float(dnl[MID_CODE])),
         ("inl_mid_lsb", float(inl[MID_CODE])),
         ("lsb_ua", lsb * 1e6),
+        ("full_scale_p_ma", float(ip[FULL_CODE]) * 1e3),
+        ("full_scale_n_ma", float(in_[0]) * 1e3),
     ]
 
 
-def settling(folder):
-    table = timed_table(folder, "settling", ("ip", "in"))
-    marks = marks_of(folder, "settling", dict.fromkeys(
-        ("t_edge", "t_initial0", "t_initial1", "t_final0", "t_final1", "lsb"), 1))
-    t, d = table["time"], table["ip"] - table["in"]
+def output_signals(table, lsb):
+    """Each pin against its own LSB, and the difference against two."""
+    return [("p", table["ip"], lsb), ("n", table["in"], lsb), ("diff", table["ip"] - table["in"], 2 * lsb)]
+
+
+STEP_MARKS = ("t_edge", "t_initial0", "t_initial1", "t_final0", "t_final1", "lsb")
+
+
+def step_settling(folder, bench, marks):
+    """Settling of a code step on each pin and on the difference, to 0.5 LSB of each."""
+    table = timed_table(folder, bench, ("ip", "in"))
+    t = table["time"]
     lsb = positive(marks, "lsb")
     edge = marks["t_edge"]
 
@@ -90,50 +100,156 @@ def settling(folder):
     if marks["t_initial1"] > edge or marks["t_final0"] < edge:
         raise ValueError("the initial window must end before t_edge and the final window start after it")
 
-    initial = window_mean(t, d, marks["t_initial0"], marks["t_initial1"])
-    final = window_mean(t, d, marks["t_final0"], marks["t_final1"])
-    band = 0.5 * lsb
-    if peak_deviation(t, d, marks["t_final0"], marks["t_final1"], final) > band:
-        raise ValueError("d is still outside the 0.5 LSB band in the final window")
+    figures = {}
+    for name, signal, unit in output_signals(table, lsb):
+        initial = window_mean(t, signal, marks["t_initial0"], marks["t_initial1"])
+        final = window_mean(t, signal, marks["t_final0"], marks["t_final1"])
+        band = 0.5 * unit
+        if peak_deviation(t, signal, marks["t_final0"], marks["t_final1"], final) > band:
+            raise ValueError(f"{name} is still outside the 0.5 LSB band in the final window")
 
-    # The peak stops at t_final1 because the next edge of the alternating codes may follow it
-    peak = peak_deviation(t, d, edge, marks["t_final1"], final)
-    if peak <= band:
-        raise ValueError("d never leaves the 0.5 LSB band after t_edge, so there is no step")
-    settle = settling_time(t, d, edge, final, band, marks["t_final1"])
+        # The peak stops at t_final1 because the next clk edge may follow it
+        peak = peak_deviation(t, signal, edge, marks["t_final1"], final)
+        if peak <= band:
+            raise ValueError(f"{name} never leaves the 0.5 LSB band after t_edge, so there is no step")
+        figures[name] = (settling_time(t, signal, edge, final, band, marks["t_final1"]),
+                         (final - initial) / unit, peak / unit)
+
     return [
-        ("settle_ns", settle * 1e9),
-        ("step_lsb", (final - initial) / lsb),
-        ("peak_lsb", peak / lsb),
+        ("settle_ns", max(settle for settle, _, _ in figures.values()) * 1e9),
+        ("settle_p_ns", figures["p"][0] * 1e9),
+        ("settle_n_ns", figures["n"][0] * 1e9),
+        ("settle_diff_ns", figures["diff"][0] * 1e9),
+        ("step_lsb", figures["diff"][1]),
+        ("peak_lsb", figures["diff"][2]),
     ]
 
 
-WAKE_NODES = ("iref", "pgate", "vcas", "vbn")
+def settling(folder):
+    return step_settling(folder, "settling", marks_of(folder, "settling", dict.fromkeys(STEP_MARKS, 1)))
 
 
-def wake(folder):
-    table = timed_table(folder, "wake", ("ip", "in") + WAKE_NODES)
-    marks = marks_of(folder, "wake", dict.fromkeys(("t_release", "t_final0", "t_final1", "lsb"), 1))
+STEP_DELAY = 200e-9
+
+
+def wake_step(folder):
+    """The 127 to 128 step at most 200 ns after pd is released."""
+    marks = marks_of(folder, "wake_step", dict.fromkeys(STEP_MARKS + ("t_release",), 1))
+    delay = marks["t_edge"] - marks["t_release"]
+    if marks["t_initial0"] <= marks["t_release"]:
+        raise ValueError("the initial window must start after t_release")
+    if delay > STEP_DELAY:
+        raise ValueError(f"the step comes {delay * 1e9:.1f} ns after the release, later than 200 ns")
+    return step_settling(folder, "wake_step", marks) + [("step_delay_ns", delay * 1e9)]
+
+
+BIAS_NODES = ("iref", "ng", "pg", "pcas", "vbn", "vcas")
+WAKE_PHASES = ("clk_high", "clk_low")
+PARK_WINDOW = 50e-9
+NODE_BAND = 1e-3
+T0_FIT = (0.03, 0.003)
+
+
+def wake_release(folder, phase):
+    """Figures of one release from a full sleep, in a dict."""
+    table = timed_table(folder, "wake", ("ip", "in", "clk") + BIAS_NODES)
+    marks = marks_of(folder, "wake", dict.fromkeys(
+        ("t_release", "t_final0", "t_final1", "lsb", "vddd", "tolerance"), 1))
     t = table["time"]
     release, start, stop = marks["t_release"], marks["t_final0"], marks["t_final1"]
     lsb = positive(marks, "lsb")
+    rail = positive(marks, "vddd")
+    tolerance = positive(marks, "tolerance")
     check_window(t, start, stop, "final window")
-    check_window(t, release, stop, "wake window")
+    check_window(t, release - PARK_WINDOW, stop, "wake window")
     if start < release:
         raise ValueError("the final window must start after t_release")
 
-    signals = [("wake_ns", table["ip"] - table["in"], None)]
-    signals += [(f"{node}_ns", table[node], node) for node in WAKE_NODES]
-    figures = []
-    for figure, signal, node in signals:
+    clk = float(np.interp(release, t, table["clk"]))
+    if (clk > 0.8 * rail) != (phase == "clk_high") or 0.2 * rail < clk < 0.8 * rail:
+        raise ValueError(f"{phase}: clk is at {clk:.3f} V when pd is released")
+
+    figures = {}
+    for name, signal, unit in output_signals(table, lsb):
         final = window_mean(t, signal, start, stop)
-        band = lsb if node is None else 1e-3 * abs(final)
-        label = "d" if node is None else node
+        if peak_deviation(t, signal, start, stop, final) > unit:
+            raise ValueError(f"{phase}: {name} is still outside its 1 LSB band in the final window")
+        figures[f"wake_{name}_ns"] = settling_time(t, signal, release, final, unit, stop) * 1e9
+        _, after = clip_record(t, signal, release, stop)
+        figures[f"overshoot_{name}_lsb"] = max(0.0, float(after.max()) - final) / unit
+    figures["wake_ns"] = max(figures[f"wake_{name}_ns"] for name in ("p", "n", "diff"))
+    figures["overshoot_lsb"] = max(figures[f"overshoot_{name}_lsb"] for name in ("p", "n", "diff"))
+
+    finals, drift = {}, 0.0
+    for node in BIAS_NODES:
+        signal = table[node]
+        final = finals[node] = window_mean(t, signal, start, stop)
+        band = NODE_BAND * abs(final)
         if band <= 0:
-            raise ValueError(f"{label} settles to 0, so its 0.1% band is empty")
+            raise ValueError(f"{phase}: {node} settles to 0, so its 0.1% band is empty")
         if peak_deviation(t, signal, start, stop, final) > band:
-            raise ValueError(f"{label} is still outside its band in the final window")
-        figures.append((figure, settling_time(t, signal, release, final, band, stop) * 1e9))
+            raise ValueError(f"{phase}: {node} is still outside its 0.1% band in the final window")
+        figures[f"{node}_ns"] = settling_time(t, signal, release, final, band, stop) * 1e9
+        figures[f"{node}_release_v"] = float(np.interp(release, t, signal))
+        _, parked = clip_record(t, signal, release - PARK_WINDOW, release)
+        drift = max(drift, float(parked.max() - parked.min()))
+    figures["park_drift_mv"] = drift * 1e3
+
+    _, iref = clip_record(t, table["iref"], release, stop)
+    figures["iref_excursion_v"] = max(0.0, float(iref.max()) - finals["iref"])
+    _, pg = clip_record(t, table["pg"], release, stop)
+    figures["pg_min_v"] = float(pg.min())
+    upper, lower = (fraction * abs(finals["ng"]) for fraction in T0_FIT)
+    try:
+        tau = decay_time_constant(t, table["ng"], release, stop, finals["ng"], upper, lower)
+    except ValueError as error:
+        raise ValueError(f"{phase}: ng: {error}") from None
+    figures["ng_t0_ns"] = 2 * tau * 1e9
+
+    # No switch gate may sit between the rails after the second falling edge of clk
+    edges = falling_edges(t, table["clk"], 0.5 * rail, release)
+    if edges.size < 2 or edges[1] >= stop:
+        raise ValueError(f"{phase}: clk does not fall twice between the release and t_final1")
+    gates = [name for name in table if name.startswith("gate_")]
+    if not gates:
+        raise ValueError("wake.dat has no gate_ column")
+    margin = 0.0
+    for gate in gates:
+        _, values = clip_record(t, table[gate], edges[1], stop)
+        worst = float(np.max(rail_margin(values, rail)))
+        if worst > tolerance:
+            raise ValueError(f"{phase}: {gate} is {worst * 1e3:.1f} mV from the nearer rail after the "
+                             f"second falling edge of clk, beyond the {tolerance * 1e3:g} mV tolerance")
+        margin = max(margin, worst)
+    figures["gate_margin_mv"] = margin * 1e3
+    return figures
+
+
+WAKE_WORST = ["wake_ns", "wake_p_ns", "wake_n_ns", "wake_diff_ns",
+              "overshoot_lsb", "overshoot_p_lsb", "overshoot_n_lsb", "overshoot_diff_lsb",
+              "iref_excursion_v", "ng_t0_ns"] + [f"{node}_ns" for node in BIAS_NODES]
+
+
+def wake(folder):
+    """Release with clk high and with clk low, from the subfolders clk_high and clk_low.
+
+    Times, overshoots and the gate margin are the worse of the two, the lowest
+    pg the lower, and the levels at release those of the later wake.
+    """
+    releases = {}
+    for phase in WAKE_PHASES:
+        part = Path(folder) / phase
+        if not part.is_dir():
+            raise ValueError(f"{part} does not exist")
+        releases[phase] = wake_release(part, phase)
+    high, low = releases["clk_high"], releases["clk_low"]
+    later = high if high["wake_ns"] >= low["wake_ns"] else low
+
+    figures = [(name, max(high[name], low[name])) for name in WAKE_WORST]
+    figures += [("wake_clk_high_ns", high["wake_ns"]), ("wake_clk_low_ns", low["wake_ns"]),
+                ("pg_min_v", min(high["pg_min_v"], low["pg_min_v"]))]
+    figures += [(f"{node}_release_v", later[f"{node}_release_v"]) for node in BIAS_NODES]
+    figures += [(name, max(high[name], low[name])) for name in ("gate_margin_mv", "park_drift_mv")]
     return figures
 
 
@@ -176,6 +292,7 @@ def sine_figures(parts):
     power = sum(part[2] * part[3] for part in parts) / duration
     figures.append(("power_mw", power * 1e3))
     figures.append(("sfdr_dbc", sfdr_dbc(values)))
+    figures.append(("sfdr_ideal_dbc", sfdr_dbc(codes.astype(float))))
     return figures
 
 
@@ -195,7 +312,7 @@ def sine_quarters(folder):
 
 
 def powerdown(folder):
-    table = timed_table(folder, "powerdown", ("idda", "iddd"))
+    table = timed_table(folder, "powerdown", ("idda", "iddd", "iref_pin"))
     marks = marks_of(folder, "powerdown", dict.fromkeys(("t0", "t1", "vddd", "tolerance"), 1))
     t = table["time"]
     t0, t1 = marks["t0"], marks["t1"]
@@ -216,13 +333,17 @@ def powerdown(folder):
         margin = max(margin, worst)
 
     idd = window_mean(t, table["idda"] + table["iddd"], t0, t1)
-    return [("idd_ua", idd * 1e6), ("gate_margin_mv", margin * 1e3)]
+
+    # The pin may neither sink nor source, so the figure is the size of its mean current
+    iref_pin = abs(window_mean(t, table["iref_pin"], t0, t1))
+    return [("idd_ua", idd * 1e6), ("gate_margin_mv", margin * 1e3), ("iref_pd_ua", iref_pin * 1e6)]
 
 
 BENCHES = {
     "linearity": linearity,
     "settling": settling,
     "wake": wake,
+    "wake_step": wake_step,
     "codes": codes,
     "sine": sine,
     "sine_quarters": sine_quarters,

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RC_CASE = ROOT / "tests" / "cases" / "measure_settling_rc"
 NS = 1e-9
 FULL_SCALE = 1e-3
-LSB = 2 * FULL_SCALE / 255
+PIN_LSB = FULL_SCALE / 255
+LSB = 2 * PIN_LSB
 
 
 def write_dat(folder, bench, columns):
@@ -94,7 +95,8 @@ def test_linearity_largest_step_first(tmp_path):
     errors[150:200] = 0.1
     write_linearity(tmp_path, errors)
     result = figures(run("linearity", tmp_path))
-    assert list(result) == ["dnl_lsb", "inl_lsb", "dnl_mid_lsb", "inl_mid_lsb", "lsb_ua"]
+    assert list(result) == ["dnl_lsb", "inl_lsb", "dnl_mid_lsb", "inl_mid_lsb", "lsb_ua",
+                            "full_scale_p_ma", "full_scale_n_ma"]
     assert result["dnl_lsb"] == pytest.approx(0.3, abs=1e-4)
     assert result["inl_lsb"] == pytest.approx(0.3, abs=1e-4)
     assert result["dnl_mid_lsb"] == pytest.approx(-0.25, abs=1e-4)
@@ -114,6 +116,18 @@ def test_linearity_largest_step_last(tmp_path):
     assert result["inl_lsb"] == pytest.approx(0.2, abs=1e-4)
     assert result["dnl_mid_lsb"] == pytest.approx(-0.15, abs=1e-4)
     assert result["inl_mid_lsb"] == pytest.approx(-0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("gain_p, gain_n", [(1.021, 0.968), (0.968, 1.021)])
+def test_linearity_full_scale_of_each_pin(tmp_path, gain_p, gain_n):
+    codes = np.arange(256)
+    ip = 2e-6 + codes / 255 * gain_p * FULL_SCALE
+    in_ = 3e-6 + (255 - codes) / 255 * gain_n * FULL_SCALE
+    order = np.random.default_rng(9).permutation(256)
+    write_dat(tmp_path, "linearity", {"code": codes[order], "ip": ip[order], "in": in_[order]})
+    result = figures(run("linearity", tmp_path))
+    assert result["full_scale_p_ma"] == pytest.approx(gain_p + 0.002, abs=1e-6)
+    assert result["full_scale_n_ma"] == pytest.approx(gain_n + 0.003, abs=1e-6)
 
 
 @pytest.mark.parametrize("fault, words", [
@@ -159,20 +173,27 @@ def test_linearity_refuses_missing_column_and_file(tmp_path):
 
 def test_settling_of_ngspice_single_pole_step():
     result = figures(run("settling", RC_CASE))
-    assert list(result) == ["settle_ns", "step_lsb", "peak_lsb"]
-    assert result["settle_ns"] == pytest.approx(0.5 * math.log(64), abs=0.005)
-    assert result["step_lsb"] == pytest.approx(32, abs=0.01)
-    assert result["peak_lsb"] == pytest.approx(32, abs=0.01)
+    assert list(result) == ["settle_ns", "settle_p_ns", "settle_n_ns", "settle_diff_ns", "step_lsb", "peak_lsb"]
+    for name in ("settle_ns", "settle_p_ns", "settle_n_ns", "settle_diff_ns"):
+        assert result[name] == pytest.approx(0.5 * math.log(128), abs=0.005)
+    assert result["step_lsb"] == pytest.approx(64, abs=0.01)
+    assert result["peak_lsb"] == pytest.approx(64, abs=0.01)
 
 
 SETTLING_MARKS = [("t_edge", 10 * NS), ("t_initial0", 2 * NS), ("t_initial1", 8 * NS),
-                  ("t_final0", 15 * NS), ("t_final1", 20 * NS), ("lsb", LSB)]
+                  ("t_final0", 15 * NS), ("t_final1", 20 * NS), ("lsb", PIN_LSB)]
 
 
-def write_ringing_step(folder, levels, marks=SETTLING_MARKS):
-    t = np.array([0, 10, 11, 12, 13, 14, 20]) * NS
-    write_dat(folder, "settling", {"time": t, **split(np.asarray(levels) * LSB)})
-    write_marks(folder, "settling", marks)
+def write_ringing_step(folder, levels, marks=SETTLING_MARKS, bench="settling", glitch_p=None, glitch_n=None):
+    """Differential levels in LSB at 0, 10 .. 14 and 20 ns (or 0, 10 .. 15 and 20 ns), and
+    glitches on each pin in its own LSB."""
+    t = np.array([0, 10, 11, 12, 13, 14, 20] if len(levels) == 7 else [0, 10, 11, 12, 13, 14, 15, 20]) * NS
+    pins = split(np.asarray(levels) * LSB)
+    for pin, glitch in (("ip", glitch_p), ("in", glitch_n)):
+        if glitch is not None:
+            pins[pin] = pins[pin] + np.asarray(glitch) * PIN_LSB
+    write_dat(folder, bench, {"time": t, **pins})
+    write_marks(folder, bench, marks)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -183,6 +204,22 @@ def test_settling_of_ringing_step_in_both_directions(tmp_path, sign):
     assert result["settle_ns"] == pytest.approx(3 + 0.1 / 0.6, abs=1e-4)
     assert result["step_lsb"] == pytest.approx(-10 * sign, abs=1e-4)
     assert result["peak_lsb"] == pytest.approx(10, abs=1e-4)
+
+
+GLITCH = [0, 0, 0, 0, 0, 1.5, 0, 0]
+
+
+@pytest.mark.parametrize("glitch_p, glitch_n, slower", [(GLITCH, None, "p"), (None, GLITCH, "n")])
+def test_settling_of_each_pin_against_its_own_lsb(tmp_path, glitch_p, glitch_n, slower):
+    # A glitch of 1.5 LSB on one pin at 14 ns leaves that pin's 0.5 LSB band until 14.667 ns
+    # and the difference's until 14.333 ns, while the other pin settles at 13.167 ns.
+    write_ringing_step(tmp_path, [5, 5, -7, -4, -5.6, -5, -5, -5], glitch_p=glitch_p, glitch_n=glitch_n)
+    result = figures(run("settling", tmp_path))
+    quiet = "n" if slower == "p" else "p"
+    assert result["settle_ns"] == pytest.approx(4 + 2 / 3, abs=1e-4)
+    assert result[f"settle_{slower}_ns"] == pytest.approx(4 + 2 / 3, abs=1e-4)
+    assert result[f"settle_{quiet}_ns"] == pytest.approx(3 + 0.1 / 0.6, abs=1e-4)
+    assert result["settle_diff_ns"] == pytest.approx(4 + 1 / 3, abs=1e-4)
 
 
 def test_settling_ignores_a_glitch_before_t_edge(tmp_path):
@@ -244,63 +281,235 @@ def test_settling_refuses_garbled_records(tmp_path):
     refused(run("settling", tmp_path), "settling.marks is missing")
 
 
+# wake_step
+
+WAKE_STEP_MARKS = SETTLING_MARKS + [("t_release", -189.5 * NS)]
+
+
+def shifted(marks, shift):
+    return [(name, value if name == "lsb" else value + shift) for name, value in marks]
+
+
+@pytest.mark.parametrize("glitch_p, glitch_n, slower", [(GLITCH, None, "p"), (None, GLITCH, "n")])
+def test_wake_step_settling_of_each_pin(tmp_path, glitch_p, glitch_n, slower):
+    marks = shifted(WAKE_STEP_MARKS, 190 * NS)
+    t = np.array([0, 10, 11, 12, 13, 14, 15, 20]) * NS + 190 * NS
+    levels = split(np.array([5, 5, -7, -4, -5.6, -5, -5, -5]) * LSB)
+    for pin, glitch in (("ip", glitch_p), ("in", glitch_n)):
+        if glitch is not None:
+            levels[pin] = levels[pin] + np.asarray(glitch) * PIN_LSB
+    write_dat(tmp_path, "wake_step", {"time": np.concatenate(([0.0], t)),
+                                      **{pin: np.concatenate(([values[0]], values)) for pin, values in levels.items()}})
+    write_marks(tmp_path, "wake_step", marks)
+    result = figures(run("wake_step", tmp_path))
+    quiet = "n" if slower == "p" else "p"
+    assert list(result) == ["settle_ns", "settle_p_ns", "settle_n_ns", "settle_diff_ns", "step_lsb", "peak_lsb",
+                            "step_delay_ns"]
+    assert result["settle_ns"] == pytest.approx(4 + 2 / 3, abs=1e-4)
+    assert result[f"settle_{slower}_ns"] == pytest.approx(4 + 2 / 3, abs=1e-4)
+    assert result[f"settle_{quiet}_ns"] == pytest.approx(3 + 0.1 / 0.6, abs=1e-4)
+    assert result["settle_diff_ns"] == pytest.approx(4 + 1 / 3, abs=1e-4)
+    assert result["step_lsb"] == pytest.approx(-10, abs=1e-4)
+    assert result["step_delay_ns"] == pytest.approx(199.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("release, words", [
+    (-190.5 * NS, "later than 200 ns"),
+    (3 * NS, "after t_release"),
+])
+def test_wake_step_refuses_a_step_too_late_or_a_window_before_release(tmp_path, release, words):
+    marks = SETTLING_MARKS + [("t_release", release)]
+    write_ringing_step(tmp_path, [5, 5, -7, -4, -5.6, -5, -5], marks=marks, bench="wake_step")
+    refused(run("wake_step", tmp_path), words)
+
+
+def test_wake_step_refuses_missing_release_and_a_pin_without_step(tmp_path):
+    write_ringing_step(tmp_path, [5, 5, -7, -4, -5.6, -5, -5], marks=SETTLING_MARKS, bench="wake_step")
+    refused(run("wake_step", tmp_path), "no mark 't_release'")
+
+    # in stays put while ip carries the whole step
+    t = np.array([0, 10, 11, 12, 13, 14, 20]) * NS
+    ip = FULL_SCALE / 2 + np.array([5, 5, -7, -4, -5.6, -5, -5]) * LSB
+    write_dat(tmp_path, "wake_step", {"time": t, "ip": ip, "in": np.full(t.size, FULL_SCALE / 2)})
+    write_marks(tmp_path, "wake_step", SETTLING_MARKS + [("t_release", -150 * NS)])
+    refused(run("wake_step", tmp_path), "n never leaves")
+
+
 # wake
 
-WAKE_MARKS = [("t_release", 20 * NS), ("t_final0", 300 * NS), ("t_final1", 400 * NS), ("lsb", LSB)]
-RELEASE = 20 * NS
+WAKE_RELEASES = {"clk_high": 102.5 * NS, "clk_low": 107.5 * NS}
+SECOND_FALL = {"clk_high": 115.05 * NS, "clk_low": 125.05 * NS}
+# overshoot of ip, delay and size of a late pulse on in, lowest pg, T0 of ng, drift and level of the parked nodes
+SLOW = {"overshoot_p": 20, "delay_n": 80 * NS, "pg_dip": 0.3, "t0": 34 * NS, "drift": 1e-3, "parked": 0.0}
+STEEP = {"overshoot_p": 30, "delay_n": 60 * NS, "pg_dip": 0.25, "t0": 30 * NS, "drift": 0.4e-3, "parked": -0.05}
 
 
-def wake_record(t):
-    return {
-        "time": t,
-        "ip": exponential(t, RELEASE, 25 * NS, 0.0, FULL_SCALE),
-        "in": np.zeros_like(t),
-        "iref": exponential(t, RELEASE, 10 * NS, 0.0, 0.6),
-        "pgate": exponential(t, RELEASE, 8 * NS, 1.2, 0.45),
-        "vcas": np.full_like(t, 0.8),
-        "vbn": exponential(t, RELEASE, 15 * NS, 0.0, 0.5),
-    }
+def clock(t):
+    """100 MHz, rising at 10k ns and falling at 10k + 5 ns, 100 ps edges."""
+    phase = np.mod(t / NS, 10.0)
+    return 1.2 * np.clip(np.minimum(phase / 0.1, (5.1 - phase) / 0.1), 0, 1)
 
 
-def test_wake_of_each_signal(tmp_path):
-    t = uneven_grid(400 * NS, 6000)
-    write_dat(tmp_path, "wake", wake_record(t))
-    write_marks(tmp_path, "wake", WAKE_MARKS)
+def write_wake_phase(folder, phase, shape, mid_level_until=None, drop=()):
+    release = WAKE_RELEASES[phase]
+    grid = uneven_grid(400 * NS, 12000, seed=5)
+    corners = release + np.array([0, 2, 5]) * NS
+    t = np.unique(np.concatenate((grid, corners, [release + shape["delay_n"]])))
+    x = t - release
+    after = x >= 0
+
+    def settle(parked, start, final, tau, delay=0.0):
+        tail = final + (start - final) * np.exp(-np.clip(x - delay, 0, None) / tau)
+        return np.where(after, tail, parked)
+
+    record = {"time": t, "clk": clock(t)}
+    record["ip"] = settle(0.0, FULL_SCALE + shape["overshoot_p"] * PIN_LSB, FULL_SCALE, 4 * NS)
+    record["in"] = np.where(x >= shape["delay_n"], 12 * PIN_LSB * np.exp(-(x - shape["delay_n"]) / (15 * NS)), 0.0)
+
+    # iref kicked to 0.85 V within 2 ns, pg pulled down to its dip within 5 ns
+    iref = 0.6 + 0.25 * np.exp(-np.clip(x - 2 * NS, 0, None) / (8 * NS))
+    record["iref"] = np.where(after, np.where(x < 2 * NS, 0.58 + shape["parked"] + x / (2 * NS) * (0.27 - shape["parked"]), iref), 0.58 + shape["parked"])
+    record["ng"] = settle(0.0, 0.0, 0.55, shape["t0"] / 2)
+    pg_parked = 1.2 + shape["parked"]
+    pg = 0.7 - (0.7 - shape["pg_dip"]) * np.exp(-np.clip(x - 5 * NS, 0, None) / (6 * NS))
+    record["pg"] = np.where(after, np.where(x < 5 * NS, pg_parked + x / (5 * NS) * (shape["pg_dip"] - pg_parked), pg), pg_parked)
+    drift = np.clip((x + 50 * NS) / (50 * NS), 0, 1) * shape["drift"]
+    record["pcas"] = np.where(after, 0.5 + (1.2 - shape["drift"] - 0.5) * np.exp(-x / (12 * NS)), 1.2 - drift)
+    record["vbn"] = settle(0.0, 0.0, 0.5, 15 * NS)
+    record["vcas"] = settle(0.0, 0.0, 0.8, 5 * NS)
+
+    # gates at their rails but for one that sits at mid-level after the release
+    record["gate_p_t0"] = np.full_like(t, 1.2 - 0.012)
+    record["gate_n_t0"] = np.full_like(t, 0.008)
+    record["gate_p_b3"] = np.full_like(t, 0.006)
+    stop = SECOND_FALL[phase] - 0.5 * NS if mid_level_until is None else mid_level_until
+    record["gate_n_b3"] = np.where((t > release) & (t < stop), 0.6, 1.2 - 0.003)
+    for name in drop:
+        del record[name]
+
+    part = folder / phase
+    part.mkdir(exist_ok=True)
+    write_dat(part, "wake", record)
+    write_marks(part, "wake", [("t_release", release), ("t_final0", release + 240 * NS),
+                               ("t_final1", release + 290 * NS), ("lsb", PIN_LSB), ("vddd", 1.2),
+                               ("tolerance", 0.05)])
+
+
+WAKE_FIGURES = ["wake_ns", "wake_p_ns", "wake_n_ns", "wake_diff_ns",
+                "overshoot_lsb", "overshoot_p_lsb", "overshoot_n_lsb", "overshoot_diff_lsb",
+                "iref_excursion_v", "ng_t0_ns", "iref_ns", "ng_ns", "pg_ns", "pcas_ns", "vbn_ns", "vcas_ns",
+                "wake_clk_high_ns", "wake_clk_low_ns", "pg_min_v",
+                "iref_release_v", "ng_release_v", "pg_release_v", "pcas_release_v", "vbn_release_v",
+                "vcas_release_v", "gate_margin_mv", "park_drift_mv"]
+
+
+@pytest.mark.parametrize("high, low", [(SLOW, STEEP), (STEEP, SLOW)])
+def test_wake_takes_the_worse_release_of_each_figure(tmp_path, high, low):
+    write_wake_phase(tmp_path, "clk_high", high)
+    write_wake_phase(tmp_path, "clk_low", low)
     result = figures(run("wake", tmp_path))
-    assert list(result) == ["wake_ns", "iref_ns", "pgate_ns", "vcas_ns", "vbn_ns"]
-    assert result["wake_ns"] == pytest.approx(25 * math.log(127.5), abs=0.05)
-    assert result["iref_ns"] == pytest.approx(10 * math.log(1000), abs=0.05)
-    assert result["pgate_ns"] == pytest.approx(8 * math.log(0.75 / 0.00045), abs=0.05)
-    assert result["vcas_ns"] == 0.0
-    assert result["vbn_ns"] == pytest.approx(15 * math.log(1000), abs=0.05)
+    assert list(result) == WAKE_FIGURES
+
+    # in leaves its own band last, 80 ns + 15 ns ln 12 after the slow release
+    assert result["wake_ns"] == pytest.approx(80 + 15 * math.log(12), abs=0.01)
+    assert result["wake_n_ns"] == pytest.approx(80 + 15 * math.log(12), abs=0.01)
+    assert result["wake_diff_ns"] == pytest.approx(80 + 15 * math.log(6), abs=0.01)
+    assert result["wake_p_ns"] == pytest.approx(4 * math.log(30), abs=0.01)
+    slow, steep = 80 + 15 * math.log(12), 60 + 15 * math.log(12)
+    assert result["wake_clk_high_ns"] == pytest.approx(slow if high is SLOW else steep, abs=0.01)
+    assert result["wake_clk_low_ns"] == pytest.approx(steep if high is SLOW else slow, abs=0.01)
+
+    assert result["overshoot_lsb"] == pytest.approx(30, abs=1e-3)
+    assert result["overshoot_p_lsb"] == pytest.approx(30, abs=1e-3)
+    assert result["overshoot_n_lsb"] == pytest.approx(12, abs=1e-3)
+    assert result["overshoot_diff_lsb"] == pytest.approx(15, abs=1e-3)
+
+    assert result["iref_excursion_v"] == pytest.approx(0.25, abs=1e-4)
+    assert result["ng_t0_ns"] == pytest.approx(34, rel=2e-3)
+    assert result["ng_ns"] == pytest.approx(17 * math.log(1000), abs=0.02)
+    assert result["iref_ns"] == pytest.approx(2 + 8 * math.log(0.25 / 0.6e-3), abs=0.02)
+    assert result["pg_ns"] == pytest.approx(5 + 6 * math.log(0.45 / 0.7e-3), abs=0.02)
+    assert result["pcas_ns"] == pytest.approx(12 * math.log((1.2 - 0.4e-3 - 0.5) / 0.5e-3), abs=0.02)
+    assert result["vbn_ns"] == pytest.approx(15 * math.log(1000), abs=0.02)
+    assert result["vcas_ns"] == pytest.approx(5 * math.log(1000), abs=0.02)
+    assert result["pg_min_v"] == pytest.approx(0.25, abs=1e-6)
+
+    # levels at release come from the slow release
+    assert result["iref_release_v"] == pytest.approx(0.58, abs=1e-6)
+    assert result["ng_release_v"] == pytest.approx(0.0, abs=1e-9)
+    assert result["pg_release_v"] == pytest.approx(1.2, abs=1e-6)
+    assert result["pcas_release_v"] == pytest.approx(1.199, abs=1e-6)
+    assert result["vbn_release_v"] == pytest.approx(0.0, abs=1e-9)
+
+    assert result["gate_margin_mv"] == pytest.approx(12, abs=1e-6)
+    assert result["park_drift_mv"] == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("phase", ["clk_high", "clk_low"])
+def test_wake_refuses_a_mid_level_gate_after_the_second_falling_edge(tmp_path, phase):
+    for each in WAKE_RELEASES:
+        late = SECOND_FALL[each] + 0.5 * NS if each == phase else None
+        write_wake_phase(tmp_path, each, SLOW, mid_level_until=late)
+    refused(run("wake", tmp_path), phase, "gate_n_b3", "second falling edge")
+
+
+def test_wake_refuses_a_release_in_the_wrong_clk_phase(tmp_path):
+    write_wake_phase(tmp_path, "clk_high", SLOW)
+    write_wake_phase(tmp_path, "clk_low", STEEP)
+    (tmp_path / "swapped").rename(tmp_path / "unused") if (tmp_path / "swapped").exists() else None
+    (tmp_path / "clk_high").rename(tmp_path / "swapped")
+    (tmp_path / "clk_low").rename(tmp_path / "clk_high")
+    (tmp_path / "swapped").rename(tmp_path / "clk_low")
+    refused(run("wake", tmp_path), "clk_high: clk is at")
+
+
+@pytest.mark.parametrize("column", ["ng", "pcas", "clk", "in"])
+def test_wake_refuses_a_missing_column(tmp_path, column):
+    write_wake_phase(tmp_path, "clk_high", SLOW, drop=[column])
+    write_wake_phase(tmp_path, "clk_low", STEEP)
+    refused(run("wake", tmp_path), f"no column '{column}'")
+
+
+def test_wake_refuses_missing_gates_and_a_missing_release(tmp_path):
+    write_wake_phase(tmp_path, "clk_high", SLOW, drop=["gate_p_t0", "gate_n_t0", "gate_p_b3", "gate_n_b3"])
+    write_wake_phase(tmp_path, "clk_low", STEEP)
+    refused(run("wake", tmp_path), "gate_")
+
+    write_wake_phase(tmp_path, "clk_high", SLOW)
+    for path in (tmp_path / "clk_low").iterdir():
+        path.unlink()
+    (tmp_path / "clk_low").rmdir()
+    refused(run("wake", tmp_path), "clk_low")
 
 
 @pytest.mark.parametrize("column, change, words", [
-    ("vbn", lambda t, record: record["vbn"] + 5e-3 * t / (100 * NS), "vbn"),
-    ("ip", lambda t, record: exponential(t, RELEASE, 200 * NS, 0.0, FULL_SCALE), "d is still outside"),
+    ("vbn", lambda t, values: values + 20e-3 * t / (400 * NS), "vbn is still outside"),
+    ("ip", lambda t, values: values - 2 * PIN_LSB * (t > 370 * NS), "p is still outside"),
+    ("ng", lambda t, values: np.where(t > 120 * NS, 0.55 - 0.3 * np.clip(1 - (t - 120 * NS) / (80 * NS), 0, None), values), "ng: the tail is not exponential"),
 ])
-def test_wake_refuses_a_signal_that_still_moves(tmp_path, column, change, words):
-    t = uneven_grid(400 * NS, 2000)
-    record = wake_record(t)
-    record[column] = change(t, record)
-    write_dat(tmp_path, "wake", record)
-    write_marks(tmp_path, "wake", WAKE_MARKS)
-    refused(run("wake", tmp_path), words)
+def test_wake_refuses_a_signal_that_does_not_settle_cleanly(tmp_path, column, change, words):
+    write_wake_phase(tmp_path, "clk_high", SLOW)
+    write_wake_phase(tmp_path, "clk_low", STEEP)
+    path = tmp_path / "clk_low" / "wake.dat"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    data[:, header.index(column)] = change(data[:, 0], data[:, header.index(column)])
+    write_dat(tmp_path / "clk_low", "wake", {name: data[:, index] for index, name in enumerate(header)})
+    refused(run("wake", tmp_path), "clk_low", words)
 
 
-def test_wake_refuses_missing_column_and_bad_windows(tmp_path):
-    t = uneven_grid(400 * NS, 500)
-    record = wake_record(t)
-    del record["vcas"]
-    write_dat(tmp_path, "wake", record)
-    write_marks(tmp_path, "wake", WAKE_MARKS)
-    refused(run("wake", tmp_path), "no column 'vcas'")
-
-    write_dat(tmp_path, "wake", wake_record(t))
-    write_marks(tmp_path, "wake", [("t_release", 320 * NS)] + WAKE_MARKS[1:])
-    refused(run("wake", tmp_path), "t_release")
-    write_marks(tmp_path, "wake", WAKE_MARKS[:2] + [("t_final1", 410 * NS), ("lsb", LSB)])
+def test_wake_refuses_bad_windows(tmp_path):
+    write_wake_phase(tmp_path, "clk_high", SLOW)
+    write_wake_phase(tmp_path, "clk_low", STEEP)
+    marks = tmp_path / "clk_low" / "wake.marks"
+    good = marks.read_text()
+    marks.write_text(good.replace("t_final1 = 3.975e-07", "t_final1 = 4.1e-07"))
     refused(run("wake", tmp_path), "not inside the record")
+    marks.write_text(good.replace("t_release = 1.075e-07", "t_release = 3.6e-07"))
+    refused(run("wake", tmp_path), "t_release")
+    marks.write_text(good.replace("lsb = ", "lsb = -"))
+    refused(run("wake", tmp_path), "positive")
 
 
 # codes
@@ -393,7 +602,7 @@ def test_sine_error_and_power(tmp_path, planted, worst):
     levels = -1e-3 + LSB * (np.array(SINE_CODES) + errors)
     write_sine(tmp_path, levels)
     result = figures(run("sine", tmp_path))
-    assert list(result) == ["error_lsb", "worst_code", "power_mw", "sfdr_dbc"]
+    assert list(result) == ["error_lsb", "worst_code", "power_mw", "sfdr_dbc", "sfdr_ideal_dbc"]
     assert result["error_lsb"] == pytest.approx(abs(planted[worst]), abs=1e-4)
     assert result["worst_code"] == SINE_CODES[worst]
     assert result["power_mw"] == pytest.approx(1.2 * 1.1 + 1.1 * 0.15, rel=1e-6)
@@ -405,6 +614,17 @@ def test_sine_sfdr_of_planted_third_harmonic(tmp_path):
     levels = FULL_SCALE * (np.sin(phase) + 10 ** (-50 / 20) * np.sin(3 * phase + 0.4))
     write_sine(tmp_path, levels)
     assert figures(run("sine", tmp_path))["sfdr_dbc"] == pytest.approx(50.0, abs=1e-3)
+
+
+def test_sine_ideal_sfdr_of_one_period_at_exactly_1_mhz(tmp_path):
+    # 100 samples of one period: the codes alone give 55.01 dBc, with the spur at harmonic 29
+    codes = [math.floor(127.5 + 127.5 * math.sin(2 * math.pi * n / 100) + 0.5) for n in range(100)]
+    phase = 2 * np.pi * np.arange(100) / 100
+    levels = FULL_SCALE * (np.sin(phase) + 10 ** (-50 / 20) * np.sin(3 * phase + 0.4))
+    write_sine(tmp_path, levels, codes=codes)
+    result = figures(run("sine", tmp_path))
+    assert result["sfdr_dbc"] == pytest.approx(50.0, abs=1e-3)
+    assert result["sfdr_ideal_dbc"] == pytest.approx(55.01, abs=0.01)
 
 
 def test_sine_refuses_short_or_unordered_record(tmp_path):
@@ -432,6 +652,8 @@ def powerdown_record(margins):
     """Gates near their rails, each with one excursion at 500 ns by its given margin."""
     t = np.linspace(0, 1000, 1001) * NS
     record = {"time": t, "idda": 0.8e-6 + 0.4e-6 * t / (1000 * NS), "iddd": np.full_like(t, 0.5e-6)}
+    # the pin still sinks the full 10 uA until 150 ns, then ramps from 0.05 to 0.09 uA
+    record["iref_pin"] = np.where(t < 150 * NS, 10e-6, 0.05e-6 + 0.04e-6 * t / (1000 * NS))
     for index, margin in enumerate(margins):
         high = index % 2 == 0
         v = np.full_like(t, 1.2 - 0.004 if high else 0.003)
@@ -449,9 +671,19 @@ def test_powerdown_current_and_gate_margin(tmp_path, margins, expected):
     write_dat(tmp_path, "powerdown", powerdown_record(margins))
     write_marks(tmp_path, "powerdown", POWERDOWN_MARKS)
     result = figures(run("powerdown", tmp_path))
-    assert list(result) == ["idd_ua", "gate_margin_mv"]
+    assert list(result) == ["idd_ua", "gate_margin_mv", "iref_pd_ua"]
     assert result["idd_ua"] == pytest.approx(1.5, rel=1e-6)
     assert result["gate_margin_mv"] == pytest.approx(expected, abs=1e-3)
+    assert result["iref_pd_ua"] == pytest.approx(0.07, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_powerdown_reference_current_in_either_direction(tmp_path, sign):
+    record = powerdown_record([0.01])
+    record["iref_pin"] = sign * record["iref_pin"]
+    write_dat(tmp_path, "powerdown", record)
+    write_marks(tmp_path, "powerdown", POWERDOWN_MARKS)
+    assert figures(run("powerdown", tmp_path))["iref_pd_ua"] == pytest.approx(0.07, rel=1e-6)
 
 
 def test_powerdown_names_the_gate_between_rails(tmp_path):
@@ -471,6 +703,12 @@ def test_powerdown_refuses_missing_gates_and_marks(tmp_path):
     write_marks(tmp_path, "powerdown", POWERDOWN_MARKS[:3])
     refused(run("powerdown", tmp_path), "tolerance")
 
+    record = powerdown_record([0.01])
+    del record["iref_pin"]
+    write_dat(tmp_path, "powerdown", record)
+    write_marks(tmp_path, "powerdown", POWERDOWN_MARKS)
+    refused(run("powerdown", tmp_path), "no column 'iref_pin'")
+
 
 # folder selection and failures
 
@@ -483,14 +721,14 @@ def test_folder_from_signoff_dir_and_from_current_folder(tmp_path):
 
 def test_dir_option_wins_over_signoff_dir(tmp_path):
     result = run("settling", folder=RC_CASE, signoff_dir=tmp_path)
-    assert figures(result)["step_lsb"] == pytest.approx(32, abs=0.01)
+    assert figures(result)["step_lsb"] == pytest.approx(64, abs=0.01)
     refused(run("settling", folder=tmp_path, signoff_dir=RC_CASE), "missing")
 
 
 def test_unknown_bench_and_missing_folder_fail(tmp_path):
     refused(run("nokit", tmp_path), "unknown bench")
     refused(run("settling", tmp_path / "absent"), "does not exist")
-    refused(run("settling", tmp_path), "settling.dat is missing")
+    refused(run("settling", tmp_path), "is missing")
 
 
 # sine in four quarters
@@ -518,6 +756,7 @@ def test_sine_quarters_join_in_order(tmp_path, lengths):
         start += length
     result = figures(run("sine_quarters", tmp_path))
     assert result["sfdr_dbc"] == pytest.approx(50.0, abs=1e-3)
+    assert result["sfdr_ideal_dbc"] == pytest.approx(54.1156, abs=1e-3)
     durations = [length * 10 - 2 for length in lengths]
     power = sum((1.2 * idda + 1.1 * 0.15e-3) * duration for idda, duration in zip(currents, durations)) / sum(durations)
     assert result["power_mw"] == pytest.approx(power * 1e3, rel=1e-6)

@@ -27,7 +27,7 @@ def test_table_as_ngspice_writes_it():
     assert list(table) == ["time", "ip", "in"]
     assert table["time"][0] == 0.0
     assert table["time"][-1] == pytest.approx(10e-9)
-    assert table["in"] == pytest.approx(np.full(table["time"].size, 6.0784314e-4))
+    assert table["ip"] + table["in"] == pytest.approx(np.full(table["time"].size, 1e-3))
 
 
 def test_table_keeps_every_column_and_skips_blank_lines(tmp_path):
@@ -71,7 +71,7 @@ def test_marks_with_comments_and_repeated_windows(tmp_path):
 def test_settling_marks_of_rc_case():
     marks = read_marks(RC_CASE / "settling.marks", SETTLING_MARKS)
     assert marks["t_edge"] == 2e-9
-    assert marks["lsb"] == pytest.approx(2e-3 / 255, rel=1e-6)
+    assert marks["lsb"] == pytest.approx(1e-3 / 255, rel=1e-6)
 
 
 @pytest.mark.parametrize("garbled", [

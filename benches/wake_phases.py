@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Run benches/wake.sp with the release in the high and in the low phase of clk, in parallel, and print the figures."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# release times, 2.5 ns after a rising and after a falling edge of clk
+RELEASES = {"clk_high": "357.5n", "clk_low": "362.5n"}
+RELEASE_LINE = re.compile(r"^\.param release=\S+$", re.M)
+
+
+def deck(template, phase, root, header, netlist):
+    title, body = template.split("\n", 1)
+    if len(RELEASE_LINE.findall(body)) != 1:
+        raise ValueError("benches/wake.sp needs exactly one '.param release=' line")
+    body = RELEASE_LINE.sub(f".param release={RELEASES[phase]}", body).replace("$ROOT", str(root))
+    return f"{title}, release with {phase.replace('_', ' ')}\n.include {header}\n.include {netlist}\n" + body
+
+
+def errors_in(log):
+    return [line.strip() for line in log.splitlines() if "rror" in line and "OSDI(debug)" not in line]
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    template = (root / "benches/wake.sp").read_text()
+
+    # one ngspice run, on one thread, for each phase
+    runs = []
+    for phase in RELEASES:
+        part = folder / phase
+        part.mkdir(parents=True, exist_ok=True)
+        (part / "run.sp").write_text(deck(template, phase, root, header, netlist))
+        log = open(part / "run.log", "w")
+        runs.append((part, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
+                                                 stderr=subprocess.STDOUT)))
+
+    failed = []
+    for part, log, process in runs:
+        status = process.wait()
+        log.close()
+        found = errors_in((part / "run.log").read_text())
+        if status != 0 or found:
+            failed.append(f"{part.name}: {found[0] if found else f'exit status {status}'}")
+    if failed:
+        print(f"wake_phases: ngspice failed in {'; '.join(failed)}", file=sys.stderr)
+        return 1
+
+    result = subprocess.run([sys.executable, "-m", "miyodac_measure", "wake", "--dir", str(folder)], cwd=root)
+    return result.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
