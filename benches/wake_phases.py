@@ -10,6 +10,7 @@ from pathlib import Path
 # release times, 2.5 ns after a rising and after a falling edge of clk
 RELEASES = {"clk_high": "357.5n", "clk_low": "362.5n"}
 RELEASE_LINE = re.compile(r"^\.param release=\S+$", re.M)
+BIAS_PROBES = ("ng", "pg", "pcas")
 
 
 def deck(template, phase, root, header, netlist):
@@ -18,6 +19,19 @@ def deck(template, phase, root, header, netlist):
         raise ValueError("benches/wake.sp needs exactly one '.param release=' line")
     body = RELEASE_LINE.sub(f".param release={RELEASES[phase]}", body).replace("$ROOT", str(root))
     return f"{title}, release with {phase.replace('_', ' ')}\n.include {header}\n.include {netlist}\n" + body
+
+
+def missing_bias_nodes(netlist):
+    """Probed nodes that the bias block lacks, so a wrong bias fails before the long runs start."""
+    block = re.search(r"^\.subckt\s+miyodac_bias\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not block:
+        return list(BIAS_PROBES)
+    nodes = set()
+    for line in block.group(1).splitlines():
+        fields = line.split(";")[0].lower().split()
+        if fields and fields[0][0] in "xmrcvle":
+            nodes.update(fields[1:])
+    return [node for node in BIAS_PROBES if node not in nodes]
 
 
 def errors_in(log):
@@ -30,6 +44,11 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     template = (root / "benches/wake.sp").read_text()
+    missing = missing_bias_nodes(Path(netlist).read_text())
+    if missing:
+        print(f"wake_phases: miyodac_bias has no node {', '.join(missing)}, which the wake bench probes",
+              file=sys.stderr)
+        return 1
 
     # one ngspice run, on one thread, for each phase
     runs = []

@@ -64,3 +64,27 @@ def test_no_multiplier_on_own_subcircuits():
             fields = line.lower().split()
             if fields and fields[0].startswith("x") and own & set(fields):
                 assert not re.search(r"\bm\s*=", line.lower()), f"{path.name}: {line}"
+
+
+def wake_phases():
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import wake_phases
+    finally:
+        sys.path.pop(0)
+    return wake_phases
+
+
+BIAS_WITHOUT_NG = """.subckt miyodac_bias iref vbn vcas pd vdda vss
+xmi1 ni iref vss vss sg13_lv_nmos w=1u l=2u
+xmp1 xp1 pg vdda vdda sg13_lv_pmos w=40u l=0.5u ; pg and pcas only
+xmp2 pg pcas xp1 vdda sg13_lv_pmos w=40u l=0.2u
+.ends miyodac_bias
+"""
+
+
+def test_wake_bench_refuses_a_bias_without_its_probed_nodes():
+    check = wake_phases().missing_bias_nodes
+    assert check(BIAS_WITHOUT_NG) == ["ng"]
+    assert check(BIAS_WITHOUT_NG.replace("xmi1 ni iref", "xmi1 ni ng")) == []
+    assert check(BIAS_WITHOUT_NG.replace("miyodac_bias", "other_bias")) == ["ng", "pg", "pcas"]
