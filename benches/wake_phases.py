@@ -38,6 +38,15 @@ def errors_in(log):
     return [line.strip() for line in log.splitlines() if "rror" in line and "OSDI(debug)" not in line]
 
 
+def wait(run, failed):
+    part, log, process = run
+    status = process.wait()
+    log.close()
+    found = errors_in((part / "run.log").read_text())
+    if status != 0 or found:
+        failed.append(f"{part.name}: {found[0] if found else f'exit status {status}'}")
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -50,23 +59,23 @@ def main():
               file=sys.stderr)
         return 1
 
-    # one ngspice run, on one thread, for each phase
-    runs = []
-    for phase in RELEASES:
+    # one ngspice run, on one thread, for each phase, at most MIYODAC_JOBS of them at once
+    jobs = int(os.environ.get("MIYODAC_JOBS", len(RELEASES)))
+    if jobs < 1:
+        print(f"wake_phases: MIYODAC_JOBS must be 1 or more, got {jobs}", file=sys.stderr)
+        return 1
+    runs, failed = [], []
+    for index, phase in enumerate(RELEASES):
         part = folder / phase
         part.mkdir(parents=True, exist_ok=True)
         (part / "run.sp").write_text(deck(template, phase, root, header, netlist))
+        if index >= jobs:
+            wait(runs[index - jobs], failed)
         log = open(part / "run.log", "w")
         runs.append((part, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
                                                  stderr=subprocess.STDOUT)))
-
-    failed = []
-    for part, log, process in runs:
-        status = process.wait()
-        log.close()
-        found = errors_in((part / "run.log").read_text())
-        if status != 0 or found:
-            failed.append(f"{part.name}: {found[0] if found else f'exit status {status}'}")
+    for run in runs[max(0, len(RELEASES) - jobs):]:
+        wait(run, failed)
     if failed:
         print(f"wake_phases: ngspice failed in {'; '.join(failed)}", file=sys.stderr)
         return 1
