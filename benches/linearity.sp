@@ -1,9 +1,13 @@
 * miyodac linearity: 256-code DC sweep of bias, array and switch pairs
 
 * supplies and reference
+.include $ROOT/benches/reference.spice
+.param cref=0.2p
 vdda vdda 0 {vdd}
-iref 0 irefsrc 10u
-rref irefsrc iref 1k
+vsupply_ref vddref 0 {vdd}
+xref refout vddref 0 miyodac_reference
+vprobe_ref refout iref 0
+cref iref 0 {cref}
 vpd pd 0 0
 
 * terminations through probes

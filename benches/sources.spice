@@ -5,10 +5,12 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* reference, 10 uA through the bench's source impedance
-iref 0 irefsrc 10u
-cref irefsrc 0 {cref}
-rref irefsrc iref 1k
+* reference, a cascoded output stage on a supply of its own, so its current stays out of vdda
+.include $ROOT/benches/reference.spice
+vsupply_ref vddref 0 {vdd}
+xref refout vddref 0 miyodac_reference
+vprobe_ref refout iref 0
+cref iref 0 {cref}
 
 * clock, 100 MHz, rising edges at 5 ns + k * 10 ns
 vclk clksrc 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)

@@ -2,54 +2,62 @@
 .subckt miyodac_bias iref vbn vcas pd vdda vss
 
 * power-down inverter
-xipdp pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.2u ; static, long for leakage
-xipdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.2u ; static, long for leakage
+xipdp pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.2u ; long for leakage
+xipdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.2u ; long for leakage
 
-* input cascode diode, 10 uA
-* The mirror gates stay on iref in power-down, and the output legs are opened
-* instead. The pin and ng then keep their level, so nothing recharges at 10 uA on wake.
-xmi1 ni iref vss vss sg13_lv_nmos w=1u l=2u ; long for ratio accuracy
-xmi2 iref iref ni vss sg13_lv_nmos w=8u l=2u ; 8x wider, keeps xmi1 saturated near 0.25 V
+* reference switch, opens the iref path in power-down
+* A transmission gate, because the pin sits too close to vdda at ss_cold for an NMOS alone.
+xsrn iref pdb gt vss sg13_lv_nmos w=2u l=0.13u
+xsrp iref pd gt vdda sg13_lv_pmos w=4u l=0.13u
+
+* input, 10 uA
+* The drop across xrin lifts the cascode gates gt above the mirror gate ng, so the
+* bottom devices keep about 60 mV over Vdsat and both sides see the same Vds.
+xrin gt ng vss rppd w=0.5u l=16u ; about 8 kohm, 0.08 V at 10 uA
+xmi1 ni ng vss vss sg13_lv_nmos w=3u l=6u ; 18 um2 for the 1:4 sigma, gm/Id near 5
+xmi2 ng gt ni vss sg13_lv_nmos w=12u l=1u ; cascode, small gate area
 
 * NMOS 1:4 into the PMOS diode, 40 uA
-xmn1a nn1a iref vss vss sg13_lv_nmos w=1u l=2u ; copy of xmi1
-xmn1b nn1b iref vss vss sg13_lv_nmos w=1u l=2u ; copy of xmi1
-xmn1c nn1c iref vss vss sg13_lv_nmos w=1u l=2u ; copy of xmi1
-xmn1d nn1d iref vss vss sg13_lv_nmos w=1u l=2u ; copy of xmi1
-xmn2a nd1 iref nn1a vss sg13_lv_nmos w=8u l=2u ; copy of xmi2, high output resistance
-xmn2b nd1 iref nn1b vss sg13_lv_nmos w=8u l=2u ; copy of xmi2
-xmn2c nd1 iref nn1c vss sg13_lv_nmos w=8u l=2u ; copy of xmi2
-xmn2d nd1 iref nn1d vss sg13_lv_nmos w=8u l=2u ; copy of xmi2
-xsn1 pg pdb nd1 vss sg13_lv_nmos w=4u l=0.13u ; leg switch, 10 mV at 40 uA
+* Same L as the input and four times its width. Equal-area devices with the ratio in L
+* moved by 5 to 14 percent over the corners in this kit.
+xmn1 nn ng vss vss sg13_lv_nmos w=12u l=6u ng=4 ; 4 x xmi1
+xmn2 pcas gt nn vss sg13_lv_nmos w=48u l=1u ng=4 ; 4 x xmi2
 
-* NMOS 1:1 for the PMOS cascode bias, 10 uA
-xmn3 nn3 iref vss vss sg13_lv_nmos w=1u l=2u ; copy of xmi1
-xmn4 nd3 iref nn3 vss sg13_lv_nmos w=8u l=2u ; copy of xmi2
-xsn3 pcas pdb nd3 vss sg13_lv_nmos w=1u l=0.13u ; leg switch
-
-* PMOS cascode bias, 10 uA
-xmpc pcas pcas vdda vdda sg13_lv_pmos w=1.5u l=1u ; keeps xmp1 and xmp3 about 0.1 V over Vdsat
-
-* PMOS diode, 40 uA, wide-swing cascode
-xmp1 xp1 pg vdda vdda sg13_lv_pmos w=40u l=0.5u ng=4 ; W/L 80 at 40 uA, low Vdsat
-xmp2 pg pcas xp1 vdda sg13_lv_pmos w=40u l=0.2u ng=4 ; short cascode, low Vdsat
+* PMOS diode, 40 uA, wide-swing cascode biased by the drop across xrp
+* pcas comes from the same 40 uA as pg, so it follows pg without lag.
+xmp1 xp1 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4 ; W/L 40 for a low Vsg, L of 1 um against dL
+xmp2 pg pcas xp1 vdda sg13_lv_pmos w=50u l=0.5u ng=4 ; short and wide, low Vsg
+xrp pg pcas vss rppd w=0.5u l=8u ; about 4.2 kohm, 0.17 V at 40 uA
 
 * PMOS 1:5 into vbn, 200 uA
-xmp3 xp3 pg vdda vdda sg13_lv_pmos w=200u l=0.5u ng=20 ; five copies of xmp1
-xmp4 vbn pcas xp3 vdda sg13_lv_pmos w=200u l=0.2u ng=20 ; five copies of xmp2
+xmp3 xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4 ; the first of five, its name read by the fullscale bench
+xmp3b xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
+xmp3c xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
+xmp3d xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
+xmp3e xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
+xmp4 vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4b vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4c vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4d vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4e vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
 
-* PMOS 1:1 into the vcas stack, 40 uA
-* 40 uA, not 10 uA, because the 306 cascode gates and their wiring hold about 2.3 pF.
-xmp5 xp5 pg vdda vdda sg13_lv_pmos w=40u l=0.5u ng=4 ; copy of xmp1
-xmp6 vcas pcas xp5 vdda sg13_lv_pmos w=40u l=0.2u ng=4 ; copy of xmp2
+* PMOS copy into the vcas stack, 40 uA
+* Half the gate area of xmp1 at the same W/L. Its ratio error only moves vcas by millivolts.
+xmp5 xp5 pg vdda vdda sg13_lv_pmos w=20u l=0.5u ng=2
+xmp6 vcas pcas xp5 vdda sg13_lv_pmos w=50u l=0.5u ng=4
 
-* vcas stack, about 0.25 V across each unit source at tt and 0.2 V at ss_cold
-xmvt vcas vcas yv vss sg13_lv_nmos w=12u l=0.5u ng=4 ; unit cascode density
-xmvb yv vcas vss vss sg13_lv_nmos w=4u l=3u ; triode, its Vds sets the unit Vds
+* vcas stack
+* The top is a unit cascode replica (1.2 um fingers) and the bottom a short triode device.
+* Its Vds follows the unit source Vdsat over process and temperature, so every unit
+* keeps 40 to 57 mV over Vdsat with the 2 um per unit switch.
+xmvt vcas vcas yv vss sg13_lv_nmos w=12u l=0.5u ng=10
+xmvb yv vcas vss vss sg13_lv_nmos w=1u l=0.6u
 
 * park in power-down
-xpgp pg pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ; PMOS mirror off
-xpcp pcas pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ; PMOS cascodes off
-xvbp vbn pd vss vss sg13_lv_nmos w=2u l=0.13u ; array sources off
-xvcp vcas pd vss vss sg13_lv_nmos w=1u l=0.13u ; array cascodes off
+xgtn gt pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xngn ng pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpgp pg pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
+xpcp pcas pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
+xvbn vbn pd vss vss sg13_lv_nmos w=2u l=0.13u
+xvcn vcas pd vss vss sg13_lv_nmos w=1u l=0.13u
 .ends miyodac_bias
