@@ -7,11 +7,13 @@ iin pgr vss 10u
 * cascode gate below the diode gate, so the mirror devices keep about 0.15 V of Vds
 vshift pgr pcr 0.2
 
-* mirror, 20,000 um2 a device, so that its own mismatch stays below 0.05%
-xmr1 xr1 pgr vdd vdd sg13_lv_pmos w=1000u l=20u ng=20
-xmr3 xr3 pgr vdd vdd sg13_lv_pmos w=1000u l=20u ng=20
-
-* cascodes, wide for a low Vdsat at the top of the compliance range
-xmr2 pgr pcr xr1 vdd sg13_lv_pmos w=800u l=1u ng=20
-xmr4 out pcr xr3 vdd sg13_lv_pmos w=800u l=1u ng=20
+* mirror and cascodes
+* Mismatch is switched off (mm_ok=0), so the mismatch samples see the macro alone. Devices
+* large enough to make it negligible (10,000 um2 at L = 25 um) store about 1.5 pC of channel
+* charge, which they push into the pin for some 100 ns after every power-down, so the
+* devices are kept short.
+xmr1 xr1 pgr vdd vdd sg13_lv_pmos w=50u l=1u ng=2 mm_ok=0
+xmr3 xr3 pgr vdd vdd sg13_lv_pmos w=50u l=1u ng=2 mm_ok=0
+xmr2 pgr pcr xr1 vdd sg13_lv_pmos w=20u l=0.3u ng=2 mm_ok=0
+xmr4 out pcr xr3 vdd sg13_lv_pmos w=20u l=0.3u ng=2 mm_ok=0
 .ends miyodac_reference
