@@ -26,7 +26,7 @@ xmn2 pcas gt nn vss sg13_lv_nmos w=48u l=1u ng=4 ; 4 x xmi2
 * PMOS diode, 40 uA, wide-swing cascode biased by the drop across xrp
 * pcas comes from the same 40 uA as pg, so it follows pg without lag.
 xmp1 xp1 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4 ; W/L 40 for a low Vsg, L of 1 um against dL
-xmp2 pg pcas xp1 vdda sg13_lv_pmos w=50u l=0.5u ng=4 ; short and wide, low Vsg
+xmp2 pg pcas xp1 xp1 sg13_lv_pmos w=50u l=0.5u ng=4 ; short and wide, low Vsg
 xrp pg pcas vss rppd w=0.5u l=8u ; about 4.2 kohm, 0.17 V at 40 uA
 
 * PMOS 1:5 into vbn, 200 uA
@@ -35,16 +35,17 @@ xmp3b xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
 xmp3c xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
 xmp3d xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
 xmp3e xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
-xmp4 vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
-xmp4b vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
-xmp4c vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
-xmp4d vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
-xmp4e vbn pcas xp3 vdda sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4 vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4b vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4c vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4d vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
+xmp4e vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
 
 * PMOS copy into the vcas stack, 40 uA
-* Half the gate area of xmp1 at the same W/L. Its ratio error only moves vcas by millivolts.
-xmp5 xp5 pg vdda vdda sg13_lv_pmos w=20u l=0.5u ng=2
-xmp6 vcas pcas xp5 vdda sg13_lv_pmos w=50u l=0.5u ng=4
+* A full copy of xmp1, because a shorter copy ran 15% low at ff_hot and took 30 mV
+* off the unit source margin.
+xmp5 xp5 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
+xmp6 vcas pcas xp5 xp5 sg13_lv_pmos w=50u l=0.5u ng=4
 
 * vcas stack
 * The top is a unit cascode replica (1.2 um fingers) and the bottom a short triode device.
