@@ -12,29 +12,31 @@ xsrp iref pd gt vdda sg13_lv_pmos w=4u l=0.13u
 
 * input, 10 uA
 * The drop across xrin lifts the cascode gates gt above the mirror gate ng, so the
-* bottom devices keep about 60 mV over Vdsat and both sides see the same Vds.
-xrin gt ng vss rppd w=0.5u l=16u ; about 8 kohm, 0.08 V at 10 uA
-xmi1 ni ng vss vss sg13_lv_nmos w=3u l=6u ; 18 um2 for the 1:4 sigma, gm/Id near 5
-xmi2 ng gt ni vss sg13_lv_nmos w=12u l=1u ; cascode, small gate area
+* bottom devices sit at the edge of saturation and both sides see the same Vds.
+xrin gt ng vss rppd w=0.5u l=20u ; about 10 kohm, 0.1 V at 10 uA
+xmi1 ni ng vss vss sg13_lv_nmos w=3u l=6u ; 18 um2, a compromise of the 1:4 sigma and the wake time
+xmi2 ng gt ni vss sg13_lv_nmos w=6u l=0.6u ; cascode, small gate area
 
 * NMOS 1:4 into the PMOS diode, 40 uA
 * Same L as the input and four times its width. Equal-area devices with the ratio in L
 * moved by 5 to 14 percent over the corners in this kit.
 xmn1 nn ng vss vss sg13_lv_nmos w=12u l=6u ng=4 ; 4 x xmi1
-xmn2 pcas gt nn vss sg13_lv_nmos w=48u l=1u ng=4 ; 4 x xmi2
+xmn2 pcas gt nn vss sg13_lv_nmos w=24u l=0.6u ng=4 ; 4 x xmi2
 
 * PMOS diode, 40 uA, wide-swing cascode biased by the drop across xrp
 * pcas comes from the same 40 uA as pg, so it follows pg without lag.
-xmp1 xp1 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4 ; W/L 40 for a low Vsg, L of 1 um against dL
+* The cascodes sit in wells of their own with the body on the source. Without body
+* effect their Vsg is about 35 mV lower, which the 1.08 V corners need.
+xmp1 xp1 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5 ; 62 um2 for the 1:5 sigma, W/L 40 for a low Vsg
 xmp2 pg pcas xp1 xp1 sg13_lv_pmos w=50u l=0.5u ng=4 ; short and wide, low Vsg
 xrp pg pcas vss rppd w=0.5u l=8u ; about 4.2 kohm, 0.17 V at 40 uA
 
 * PMOS 1:5 into vbn, 200 uA
-xmp3 xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4 ; the first of five, its name read by the fullscale bench
-xmp3b xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
-xmp3c xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
-xmp3d xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
-xmp3e xp3 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
+xmp3 xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5 ; the first of five, its name read by the fullscale bench
+xmp3b xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
+xmp3c xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
+xmp3d xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
+xmp3e xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
 xmp4 vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
 xmp4b vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
 xmp4c vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
@@ -44,7 +46,7 @@ xmp4e vbn pcas xp3 xp3 sg13_lv_pmos w=50u l=0.5u ng=4
 * PMOS copy into the vcas stack, 40 uA
 * A full copy of xmp1, because a shorter copy ran 15% low at ff_hot and took 30 mV
 * off the unit source margin.
-xmp5 xp5 pg vdda vdda sg13_lv_pmos w=40u l=1u ng=4
+xmp5 xp5 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
 xmp6 vcas pcas xp5 xp5 sg13_lv_pmos w=50u l=0.5u ng=4
 
 * vcas stack
