@@ -10,8 +10,8 @@ rref vdda vbn 10meg
 
 * vcas stack at 40 uA
 icas vdda vcas 40u
-xmvt vcas vcas yv 0 sg13_lv_nmos w=12u l=0.5u ng=4
-xmvb yv vcas 0 0 sg13_lv_nmos w=4u l=3u
+xmvt vcas vcas yv 0 sg13_lv_nmos w=12u l=0.5u ng=10
+xmvb yv vcas 0 0 sg13_lv_nmos w=1u l=0.6u
 
 * outputs held at a tail voltage through 0 V probes
 vtail tail 0 0.5

@@ -88,3 +88,11 @@ def test_wake_bench_refuses_a_bias_without_its_probed_nodes():
     assert check(BIAS_WITHOUT_NG) == ["ng"]
     assert check(BIAS_WITHOUT_NG.replace("xmi1 ni iref", "xmi1 ni ng")) == []
     assert check(BIAS_WITHOUT_NG.replace("miyodac_bias", "other_bias")) == ["ng", "pg", "pcas"]
+
+
+def test_array_bench_copies_the_vcas_stack():
+    bias = (ROOT / "ip/miyodac_bias.spice").read_text()
+    bench = (ROOT / "benches/array.sp").read_text()
+    for device in ("xmvt", "xmvb"):
+        sizes = re.search(rf"^{device} .* sg13_lv_nmos (w=\S+ l=\S+(?: ng=\d+)?)", bias, re.M).group(1)
+        assert re.search(rf"^{device} .* sg13_lv_nmos {re.escape(sizes)}$", bench, re.M), device
