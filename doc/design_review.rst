@@ -45,8 +45,8 @@ covers it now. A cover marked pending names the part of the design that will car
        into an NMOS 1:4 into a 40 uA PMOS diode and a PMOS 1:5, and the wake budget
        has a line for each node.
      - ``wake`` prints the time at which ``iref``, the PMOS gate, ``vcas`` and ``vbn``
-       each come within 0.1% of final. One run with 1 pF on the reference is in the
-       design notes.
+       each come within 0.1% of final. The fix was later replaced by that of R12,
+       which opens the reference path in power-down again.
    * - R4
      - One LSB is 0.39 mV on a node near 1.15 V, and the default reltol of 1e-3
        accepts about three LSB there.
@@ -74,15 +74,19 @@ covers it now. A cover marked pending names the part of the design that will car
      - minor
      - The output range is ``vdda - 0.135 V`` to ``vdda`` and the headroom floor is
        0.945 V.
-     - Pending: ``fullscale`` and ``settling`` at the two crossings before the
-       corners close.
+     - ``fullscale`` at ss with rsil high, 85 C and 1.08 V gave 0.980 mA (design
+       notes). Pending: ``settling`` there and both benches at ff with rsil low,
+       -20 C and 1.32 V (``make crossings``).
    * - R8
      - The LSB unit and the 51-unit diode are odd groups and cannot both sit on the
        single centre slot.
      - minor
      - The LSB unit takes the centre, the diode is 25 symmetric pairs and one unit
        beside the centre, and the layout script prints each centroid offset.
-     - Pending: the array layout.
+     - ``layout/miyodac_array.py`` prints each group's centroid offset and stops at
+       one pitch (0.020 pitch for the diode, 0 for the rest). DRC, LVS and the
+       ``array`` row in ``signoff/miyodac_array.toml``, and every bench of
+       ``signoff/miyodac.toml`` on the extracted array.
    * - R9
      - With ``pd`` high the code may keep moving at 100 MS/s. The register stops, but
        its input gates still follow every code change, about 100 million rising

@@ -1,6 +1,6 @@
 # miyodac
 
-miyodac is an 8-bit, 100 MS/s segmented current-steering DAC hard macro for IHP SG13G2 at 1.2 V. It makes the sine excitation of a wearable bio-impedance spectroscopy chip, which runs short multi-frequency bursts and sleeps between them, so it has a power-down with a fast, defined wake-up. The four MSBs drive fifteen thermometer cells of 16 unit sources and the four LSBs drive binary cells of 8, 4, 2 and 1. Each cell has its own flip-flop, driver and NMOS switch pair, and each output is terminated on chip by 100 ohm of rsil to `vdda`.
+miyodac is an 8-bit, 100 MS/s segmented current-steering DAC hard macro for IHP SG13G2 at 1.2 V. It makes the sine excitation of a wearable bio-impedance spectroscopy chip, which runs short multi-frequency bursts and sleeps between them, so it has a power-down with a fast, defined wake-up. In power-down the bias disconnects the reference and parks every gate, and on release the output approaches its final value from below. The four MSBs drive fifteen thermometer cells of 16 unit sources and the four LSBs drive binary cells of 8, 4, 2 and 1. Each cell has its own flip-flop, driver and NMOS switch pair, and each output is terminated on chip by 100 ohm of rsil to `vdda`.
 
 ```
    code[7:0]  rst_n   clk   pd        iref (10 uA)
@@ -19,7 +19,7 @@ miyodac is an 8-bit, 100 MS/s segmented current-steering DAC hard macro for IHP 
   +----------------+
 ```
 
-The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file: `miyodac_bias`, `miyodac_array`, `miyodac_switch`, `miyodac_driver` and `miyodac_term`. `miyodac_core` holds everything but the terminations and `miyodac` is the macro. The decoder is `rtl/miyodac_decoder.sv`, which the benches run in ngspice through d_cosim with Icarus. `doc/design_notes.md` has the design decisions and failures, and `doc/design_review.rst` the review of the plan.
+The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file: `miyodac_bias`, `miyodac_array`, `miyodac_switch`, `miyodac_driver` and `miyodac_term`. The array is also drawn, as a common centroid with a ring of dummies, by the KLayout script `layout/miyodac_array.py` from the kit's `nmos` PCells (`doc/array_layout.md`), and every bench simulates its extracted netlist. `miyodac_core` holds everything but the terminations and `miyodac` is the macro. The decoder is `rtl/miyodac_decoder.sv`, which the benches run in ngspice through d_cosim with Icarus. `doc/design_notes.md` has the design decisions and failures, and `doc/design_review.rst` the review of the plan.
 
 ## Ports
 
@@ -30,7 +30,7 @@ The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file:
 | `code[7:0]` | in | offset-binary code, sampled on the falling edge of `clk` |
 | `pd` | in | power-down, high active |
 | `rst_n` | in | decoder reset, low active, clears the register to code 0 |
-| `iref` | in | 10 uA reference current sunk by the macro, about 0.6 V, also in power-down |
+| `iref` | in | 10 uA reference current sunk by the macro, about 0.65 V, at most 0.3 pF on the pin; open in power-down |
 | `outp`, `outn` | out | differential current outputs, `vdda - 0.135 V` to `vdda`, 2 pF load each |
 
 ## Results
@@ -55,7 +55,7 @@ The sigma of the DNL at the midscale carry is 0.072 LSB and that of the INL at m
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, KLayout with the kit's PCells, Magic and Netgen (for the array's DRC, extraction and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the main job, the whole DAC on a 1 MHz sine at the typical corner, which prints its figures:
 
@@ -63,7 +63,7 @@ Run the main job, the whole DAC on a 1 MHz sine at the typical corner, which pri
 python3 -m pip install -r requirements.txt && make sine
 ```
 
-Run the tests (the pytest cases, then `signoff run signoff/miyodac.toml` whole):
+Run the tests (the pytest cases, then `signoff run` whole on `signoff/miyodac_array.toml` and `signoff/miyodac.toml`):
 
 ```
 python3 -m pip install -r requirements.txt && make test

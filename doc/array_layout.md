@@ -46,7 +46,7 @@ The figures below are from `signoff run signoff/miyodac_array.toml`, on the netl
 
 The extracted wiring puts about 1.0 pF on `vbn`, 0.65 pF on `vcas`, 110 to 160 fF on each thermometer output and 24 fF on `tb0`. The thermometer tracks run over the rest of their row to reach the trunks, which makes up most of the output capacitance.
 
-The macro's own benches simulate the extracted array once the models configuration lists its layout, with every other block still from its schematic. Single runs with `signoff sim signoff/miyodac.toml BENCH --corner CORNER` gave:
+The macro's own benches simulate the extracted array once the models configuration lists its layout, with every other block still from its schematic. Single runs with `signoff sim signoff/miyodac.toml BENCH --corner CORNER`, made with the first-cut bias and switch before the second cut replaced them, gave:
 
 | Bench | Corner | Extracted array | Array schematic, no wire loads |
 |---|---|---|---|

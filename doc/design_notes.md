@@ -1,8 +1,8 @@
 # miyodac design notes
 
-These notes keep what went wrong on the way to the first-cut schematic, why, and what was changed, with the first operating points that the plan could not settle by hand. Every figure names the run that made it. All figures are from the schematic (no layout exists yet), with the kit's sg13_lv and rsil models in ngspice 45.
+These notes keep what went wrong on the way to the present design, why, and what was changed, with the operating points that the plan could not settle by hand. Every figure names the run that made it and says whether the array was the schematic or the extracted layout. Everything else is schematic, with the kit's sg13_lv, rppd and rsil models in ngspice 45.
 
-## First operating points at ss_cold
+## First operating points at ss_cold (first cut)
 
 Run: `signoff sim signoff/miyodac.toml fullscale --corner ss_cold` (schematic, 1.08 V, -20 C, code 255 held, printed at 84 ns).
 
@@ -34,7 +34,7 @@ The unit came out at W/L = 1.2/3.4 um with `vbn` near 0.48 V at tt, lower than t
 
 **Driver output latch overshoot.** The first driver used a cross-coupled NAND latch as its output stage. It reached a high crossing, but the coupling between the two outputs pushed the falling gate about 0.2 V above vddd (single-driver transient at tt), so it was dropped for the clocked stage with a keeper and, later, the static output inverters.
 
-**Decoder register at the release of pd.** Releasing `pd` while `clk` is low gives the register a clock edge while its gated code inputs are still changing, and in d_cosim those bits come out unknown (half of vddd) until the next falling edge. The drivers can capture that level on the rising edge in between. This is the runt cycle that the plan accepts, because the bias is still waking and the next edge rewrites every cell. The `wake` bench releases `pd` in the high phase of `clk`, so its measured wake does not include the runt cycle.
+**Decoder register at the release of pd.** Releasing `pd` while `clk` is low gives the register a clock edge while its gated code inputs are still changing, and in d_cosim those bits come out unknown (half of vddd) until the next falling edge. The drivers can capture that level on the rising edge in between. This is the runt cycle that the plan accepts, because the bias is still waking and the next edge rewrites every cell. The first `wake` bench released `pd` only in the high phase of `clk`. It now releases in both phases (see the second cut below).
 
 **Wake was limited by vcas and the iref pin.** In the first bias the vcas stack ran at 10 uA, but the 306 cascode gates and their wiring hold about 2.3 pF, so vcas took 178 ns to come within 0.1% and held `vbn` back with it (`wake` at tt, 149 ns in all). The NMOS mirror gates were also parked at vss and reconnected to `iref` on release, which pulled the pin from 0.60 V to 0.39 V. The vcas branch now runs at 40 uA, and the mirror gates stay on `iref` while the mirror's output legs are opened by switches instead. `wake` is now 78 ns at tt and 83 ns at ss_cold.
 
@@ -51,7 +51,7 @@ One LSB is 3.9 uA in each termination. The benches read the two probe currents a
 - Null step: the settling bench with code 128 held where 127 and 128 alternate moves the differential output by 1e-6 LSB between the windows, and by at most 0.0057 LSB after the edge, against 0.05 LSB (settling deck with its code file changed, tt, run with ngspice directly).
 - Reltol: the settling time of the 127 to 128 step is 0.36798 ns at reltol 1e-5 against 0.36783 ns at 1e-4, a difference of 0.15 ps against 0.1 ns (settling deck at tt, run with ngspice directly at 1e-5 and through `signoff sim` at 1e-4, with the present driver and the bias before its power-down change).
 
-## Wake with 1 pF on the reference
+## Wake with 1 pF on the reference (first cut)
 
 Run: `signoff sim signoff/miyodac.toml wake --corner ss_cold` on a copy of the project with `cref` raised from 0.2 pF to 1 pF in `benches/wake.sp` (R3).
 
@@ -64,3 +64,53 @@ Run: `signoff sim signoff/miyodac.toml wake --corner ss_cold` on a copy of the p
 | `vbn` within 0.1% | 87.0 ns | 140.1 ns |
 
 The `iref` pin does not recharge from 0 V any more, but closing the leg switches couples a few millivolts into it through the large composite devices, and that small step recovers at 10 uA through the bench capacitance. The wake limit of 200 ns still holds with 1 pF.
+
+## Second cut: bias, switch and bench reference
+
+The first cut met every locked row, but its full scale left the 3% window on 2 of 30 mismatch samples, its wake overshot to nearly twice full scale, and it kept sinking the reference in power-down (design review R10 to R12). The bias was redrawn for those findings.
+
+The reference path now opens in power-down through a transmission gate between the `iref` pin and the input, and every gate is parked (`ng`, `gt`, `vbn`, `vcas` at `vss`, `pg`, `pcas` at `vdda`). The pin is then pushed to the bench reference's supply, and at release its 0.2 pF shares onto gates that start at 0 V, so the charge lands below the final gate level (0.53 to 0.57 V) and the approach is monotonic. The NMOS 1:4 is one 3u/6u input and a four times wider output at the same L, with small cascodes whose gate `gt` sits about 0.1 V above `ng` on an rppd resistor. `pcas` comes from the 40 uA diode branch itself, through about 4.2 kohm of rppd between `pg` and `pcas`. The `vcas` stack is a unit-cascode replica over a short triode device, fed from a full copy of the PMOS diode. The switch was widened from 0.5 um to 2 um per unit, which lifts the tail so the unit source keeps its Vdsat.
+
+Runs of the bias block in the whole DAC, with the array as schematic, `signoff sim` on a copy of the configuration, one bench at one corner:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full scale, each output | 1.0036 mA | 0.9928 mA | 1.0133 mA |
+| unit source Vds - Vdsat | 40 to 57 mV over the three corners and two crossings | | |
+| PMOS diode and output Vds - Vdsat | 50 mV | 76 mV | 22 mV |
+| wake, differential | 113 ns | 108 ns | 123 ns |
+| wake, `outp` against its own LSB | 123 ns | 123 ns | 143 ns |
+| overshoot, worst of `outp`, `outn`, difference | below 0.5 LSB at every corner | | |
+| power-down current, pin current | | | 1.26 uA, 0.018 uA |
+
+The `linearity` run at tt (30 samples, array schematic) gave a full-scale sigma of 0.60%, from 0.9946 to 1.0206 mA, none outside the window, with DNL at most 0.219 LSB and INL at most 0.293 LSB. A 30-sample DC run of the bias alone at tt gave 0.66% for the NMOS 1:4 and about 0.4% for the PMOS 1:5. The CI run's figures, with the extracted array, are in the README.
+
+Four budget lines of the architecture are still missed, and stand in `signoff/pending`: the corner shift (-2.0% at the ss, 85 C, 1.08 V crossing and +1.3% at `ff_hot`, against 0.8%), the two mirror sigmas (0.66% and 0.4%, against 0.55% and 0.35%), and the PMOS margin at `ff_hot` (22 mV against 50 mV). The locked full-scale rows and the mismatch rows of our own still hold with them.
+
+## Design failures of the second cut
+
+**Equal-area NMOS pair with the ratio set in L.** The plan's equal-area 1:4, with the ratio set by L, moved its ratio by 5 to 14% over the corners, because the PSP model's threshold and mobility depend on L. The output device now has the input's L and four times its width, which costs about 25% more gate area for the same sigma.
+
+**Cascode gates on the mirror gate.** A self-cascode, with the cascode gates on `ng`, left the bottom devices in triode and gave an output sensitivity of 8 to 9% per volt. The rppd resistor between `gt` and `ng` now lifts the cascode gates by about 0.1 V.
+
+**Both output stacks at 1.08 V.** The NMOS 1:4 output stack and the PMOS cascode diode share one supply, and at 1.08 V they do not both fit. Tying the PMOS cascode bodies to their sources (wells of their own) gained 35 mV, but the NMOS output cascode still leaves saturation at the ss, 85 C, 1.08 V crossing, which is the -2.0% above.
+
+**Short copy for `vcas`.** A 0.5 um copy of the PMOS diode ran 15% low at `ff_hot` and took 30 mV off the unit source margin. It is now a full copy.
+
+**Mirror area against wake.** A 26 um2 NMOS pair met the 0.55% sigma, but the wake at the slow, hot crossing reached 203 ns, and 12u/1u cascodes took it to 223 ns, because only the 10 uA reference charges `ng` after release. The input device is now 18 um2 with small cascodes, which gives 166 ns at that crossing.
+
+**Charge of a large bench reference.** A bench reference of 10,000 to 20,000 um2 devices at long L, meant to make its own mismatch negligible, pushed about 30 uA into the pin for some 100 ns after every release. `ng` overshot to 0.73 V, the output by 147 LSB, and the wake took 296 ns. The reference now has moderate devices with the kit's mismatch switched off (`mm_ok=0`), so the mismatch samples see the macro alone. It gives 10.00 uA within 0.07% at every corner and 31 to 127 Mohm with the pin between 0.5 and 0.7 V (its own small deck, not committed).
+
+**Wake with `clk` low.** A release with `clk` low puts X (0.6 V) on all 19 driver inputs in d_cosim for one cycle (decoder-only run), as design review R13 predicted. The drivers held their state, and no switch gate came further than 3.8 mV (tt) or 5.3 mV (`ff_hot`) from a rail, so the release was not retimed in the decoder. `wake` now releases once in each clock phase and fails if any switch gate is more than 50 mV from a rail after the second falling edge.
+
+**Array layout against the kit's rules.** The first drawing had contacts of the row rails overlapping those of the tie ring (CntB.a, CntB.b2, Cnt.b, M1.c1), gate pads of 0.084 um2 against the 0.09 um2 minimum (M1.d, 612 errors), and then diode drain pads too close to their cascode gate pads (M1.b, 102 errors). The rail contacts now stop short of the ring, the pads are 0.29 by 0.36 um, and the `vbn` line and tie rail moved down 50 nm. The extracted netlist also named the inner nodes of the units by number, so `fullscale` could not probe `sm0_0`. Every inner node now carries its schematic name as a label.
+
+**Bench slips.** ngspice accepts a `save` of a node that does not exist and fails only at the end of a five-minute run, so the wake command checks the bias for its probed nodes first. `sine_quarters.py` started four runs whatever `-j` said, so it and the wake command now take `MIYODAC_JOBS`. The settling test case had a constant `in`, which the per-output measurement rightly refuses, so it was regenerated with both outputs stepping.
+
+## Wake with 1 pF on the reference (second cut)
+
+Run: `wake` at `ff_hot` on a copy of the bench with `cref` at 1 pF (design review R18), array schematic. The wake took 248 ns with 103 LSB of overshoot on `outp` and 51 LSB on the difference, so the pin's shared charge lands above the final gate level. This is outside the condition of the datasheet, which limits the `iref` pin to 0.3 pF.
+
+## Crossings
+
+Runs of `fullscale` at two crossings on the present bias, array schematic: ss with rsil high at 85 C and 1.08 V gave 0.9800 mA, and `ff_hot` at 1.08 V gave 1.0046 mA, both inside the window, with the unit source 40 to 57 mV above its Vdsat. `settling`, `wake` and `powerdown` at the crossings, ff with rsil low at -20 C, and the supply sweep of full scale at ss and -20 C are in `make crossings` and have not run on the present design, so they stay in `signoff/pending`.
