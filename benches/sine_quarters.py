@@ -35,6 +35,8 @@ def main():
     if jobs < 1:
         print(f"sine_quarters: MIYODAC_JOBS must be 1 or more, got {jobs}", file=sys.stderr)
         return 1
+    # included files such as benches/sources.spice name the project root as $ROOT
+    environment = os.environ | {"ROOT": str(root)}
     runs, failed = [], []
     for quarter in range(QUARTERS):
         part = folder / f"quarter{quarter}"
@@ -44,7 +46,7 @@ def main():
             wait(runs[quarter - jobs], failed)
         log = open(part / "run.log", "w")
         runs.append((part, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
-                                                 stderr=subprocess.STDOUT)))
+                                                 stderr=subprocess.STDOUT, env=environment)))
     for run in runs[max(0, QUARTERS - jobs):]:
         wait(run, failed)
 

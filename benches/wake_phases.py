@@ -64,6 +64,8 @@ def main():
     if jobs < 1:
         print(f"wake_phases: MIYODAC_JOBS must be 1 or more, got {jobs}", file=sys.stderr)
         return 1
+    # included files such as benches/sources.spice name the project root as $ROOT
+    environment = os.environ | {"ROOT": str(root)}
     runs, failed = [], []
     for index, phase in enumerate(RELEASES):
         part = folder / phase
@@ -73,7 +75,7 @@ def main():
             wait(runs[index - jobs], failed)
         log = open(part / "run.log", "w")
         runs.append((part, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
-                                                 stderr=subprocess.STDOUT)))
+                                                 stderr=subprocess.STDOUT, env=environment)))
     for run in runs[max(0, len(RELEASES) - jobs):]:
         wait(run, failed)
     if failed:
