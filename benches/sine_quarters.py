@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from deck_runs import run_decks
+
 QUARTERS = 4
 
 
@@ -16,13 +18,6 @@ def deck(template, quarter, root, header, netlist):
     return title + f".include {header}\n.include {netlist}\n" + body
 
 
-def wait(run, failed):
-    part, log, process = run
-    if process.wait() != 0:
-        failed.append(part.name)
-    log.close()
-
-
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -30,32 +25,15 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     template = (root / "benches/sine.sp").read_text()
 
-    # one ngspice run, on one thread, for each quarter, at most MIYODAC_JOBS of them at once
-    jobs = int(os.environ.get("MIYODAC_JOBS", QUARTERS))
-    if jobs < 1:
-        print(f"sine_quarters: MIYODAC_JOBS must be 1 or more, got {jobs}", file=sys.stderr)
+    # one ngspice run, on one thread, for each quarter
+    parts = {folder / f"quarter{quarter}": deck(template, quarter, root, header, netlist) for quarter in range(QUARTERS)}
+    try:
+        failed = run_decks(parts, root)
+    except ValueError as error:
+        print(f"sine_quarters: {error}", file=sys.stderr)
         return 1
-    # included files such as benches/sources.spice name the project root as $ROOT
-    environment = os.environ | {"ROOT": str(root)}
-    runs, failed = [], []
-    for quarter in range(QUARTERS):
-        part = folder / f"quarter{quarter}"
-        part.mkdir(parents=True, exist_ok=True)
-        (part / "run.sp").write_text(deck(template, quarter, root, header, netlist))
-        if quarter >= jobs:
-            wait(runs[quarter - jobs], failed)
-        log = open(part / "run.log", "w")
-        runs.append((part, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
-                                                 stderr=subprocess.STDOUT, env=environment)))
-    for run in runs[max(0, QUARTERS - jobs):]:
-        wait(run, failed)
-
-    for part, _, _ in runs:
-        text = (part / "run.log").read_text()
-        if "rror" in text.replace("OSDI(debug)", ""):
-            failed.append(part.name)
     if failed:
-        print(f"sine_quarters: ngspice failed in {', '.join(sorted(set(failed)))}", file=sys.stderr)
+        print(f"sine_quarters: ngspice failed in {'; '.join(failed)}", file=sys.stderr)
         return 1
 
     result = subprocess.run([sys.executable, "-m", "miyodac_measure", "sine_quarters", "--dir", str(folder)],

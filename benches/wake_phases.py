@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from deck_runs import run_decks
+
 # release times, 2.5 ns after a rising and after a falling edge of clk
 RELEASES = {"clk_high": "357.5n", "clk_low": "362.5n"}
 RELEASE_LINE = re.compile(r"^\.param release=\S+$", re.M)
@@ -34,19 +36,6 @@ def missing_bias_nodes(netlist):
     return [node for node in BIAS_PROBES if node not in nodes]
 
 
-def errors_in(log):
-    return [line.strip() for line in log.splitlines() if "rror" in line and "OSDI(debug)" not in line]
-
-
-def wait(run, failed):
-    part, log, process = run
-    status = process.wait()
-    log.close()
-    found = errors_in((part / "run.log").read_text())
-    if status != 0 or found:
-        failed.append(f"{part.name}: {found[0] if found else f'exit status {status}'}")
-
-
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -59,25 +48,12 @@ def main():
               file=sys.stderr)
         return 1
 
-    # one ngspice run, on one thread, for each phase, at most MIYODAC_JOBS of them at once
-    jobs = int(os.environ.get("MIYODAC_JOBS", len(RELEASES)))
-    if jobs < 1:
-        print(f"wake_phases: MIYODAC_JOBS must be 1 or more, got {jobs}", file=sys.stderr)
+    # one ngspice run, on one thread, for each phase
+    try:
+        failed = run_decks({folder / phase: deck(template, phase, root, header, netlist) for phase in RELEASES}, root)
+    except ValueError as error:
+        print(f"wake_phases: {error}", file=sys.stderr)
         return 1
-    # included files such as benches/sources.spice name the project root as $ROOT
-    environment = os.environ | {"ROOT": str(root)}
-    runs, failed = [], []
-    for index, phase in enumerate(RELEASES):
-        part = folder / phase
-        part.mkdir(parents=True, exist_ok=True)
-        (part / "run.sp").write_text(deck(template, phase, root, header, netlist))
-        if index >= jobs:
-            wait(runs[index - jobs], failed)
-        log = open(part / "run.log", "w")
-        runs.append((part, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
-                                                 stderr=subprocess.STDOUT, env=environment)))
-    for run in runs[max(0, len(RELEASES) - jobs):]:
-        wait(run, failed)
     if failed:
         print(f"wake_phases: ngspice failed in {'; '.join(failed)}", file=sys.stderr)
         return 1

@@ -1,6 +1,8 @@
 """Consistency of the generated netlists, the sequences and the unit-mirror testbench."""
 
 import re
+
+import pytest
 import subprocess
 import sys
 from pathlib import Path
@@ -96,3 +98,23 @@ def test_array_bench_copies_the_vcas_stack():
     for device in ("xmvt", "xmvb"):
         sizes = re.search(rf"^{device} .* sg13_lv_nmos (w=\S+ l=\S+(?: ng=\d+)?)", bias, re.M).group(1)
         assert re.search(rf"^{device} .* sg13_lv_nmos {re.escape(sizes)}$", bench, re.M), device
+
+
+def test_command_runs_get_a_decoder_link_of_their_own(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    from deck_runs import private_decoder
+
+    shared = tmp_path / "build/rtl/miyodac_decoder.vvp"
+    shared.parent.mkdir(parents=True)
+    shared.write_text("vvp")
+    deck = f'.model dec d_cosim sim_args=["{shared}"]\n'
+    texts = []
+    for name in ("one", "two"):
+        part = tmp_path / name
+        part.mkdir()
+        texts.append(private_decoder(deck, tmp_path, part))
+        link = part / re.search(r'"\./(\S+)"', texts[-1]).group(1)
+        assert link.is_symlink() and link.resolve() == shared.resolve()
+    assert texts[0] != texts[1]
+    with pytest.raises(ValueError):
+        private_decoder(deck + deck, tmp_path, tmp_path / "one")

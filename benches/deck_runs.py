@@ -1,0 +1,63 @@
+"""Parallel ngspice runs of the command benches, one folder and one thread each."""
+
+import os
+import subprocess
+import zlib
+from pathlib import Path
+
+DECODER = "build/rtl/miyodac_decoder.vvp"
+
+
+def private_decoder(text, root, part):
+    """Point d_cosim at a link of the decoder in the run's own folder.
+
+    Runs that load the decoder from one shared path at the same time came out
+    with the decoder stuck at code 0, so each run gets a link of its own name,
+    as the plain decks do.
+    """
+    shared = str(Path(root) / DECODER)
+    if text.count(shared) != 1:
+        raise ValueError(f"the deck must load the decoder once from {shared}")
+    name = f"decoder_{zlib.crc32(str(part).encode()):08x}.vvp"
+    link = Path(part) / name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(shared)
+    return text.replace(shared, f"./{name}")
+
+
+def errors_in(log):
+    return [line.strip() for line in log.splitlines() if "rror" in line and "OSDI(debug)" not in line]
+
+
+def run_decks(decks, root):
+    """Run {folder: deck text} with at most MIYODAC_JOBS ngspice at once; return the failures."""
+    jobs = int(os.environ.get("MIYODAC_JOBS", len(decks)))
+    if jobs < 1:
+        raise ValueError(f"MIYODAC_JOBS must be 1 or more, got {jobs}")
+
+    # included files such as benches/sources.spice name the project root as $ROOT
+    environment = os.environ | {"ROOT": str(root)}
+    running, failed = [], []
+
+    def finish(run):
+        part, log, process = run
+        status = process.wait()
+        log.close()
+        found = errors_in((part / "run.log").read_text())
+        if status != 0 or found:
+            failed.append(f"{part.name}: {found[0] if found else f'exit status {status}'}")
+
+    for part, text in decks.items():
+        part = Path(part)
+        part.mkdir(parents=True, exist_ok=True)
+        (part / "run.sp").write_text(private_decoder(text, root, part))
+        if len(running) >= jobs:
+            finish(running.pop(0))
+        log = open(part / "run.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+        running.append((part, log, process))
+    for run in running:
+        finish(run)
+    return failed
