@@ -1,11 +1,11 @@
 """Consistency of the generated netlists, the sequences and the unit-mirror testbench."""
 
 import re
-
-import pytest
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
