@@ -120,7 +120,8 @@ covers it now. A cover marked pending names the part of the design that will car
      - The mirror gates are parked at their rails and the pin's charge lands below
        their final level, so the approach is monotonic.
      - ``wake`` prints ``overshoot_lsb`` and the ``iref`` excursion, and the row
-       ``wake_overshoot`` holds the overshoot to 4 LSB at every corner.
+       ``wake_overshoot`` holds the overshoot to 4 LSB at every corner (0.41 LSB
+       at ``ff_hot`` in CI).
    * - R12
      - The first cut kept sinking the 10 uA reference in power-down, against the
        specification, and the bench reference was an ideal source behind 1 kohm.
@@ -129,7 +130,8 @@ covers it now. A cover marked pending names the part of the design that will car
        bench reference is a cascoded transistor stage from its own supply. This
        replaces the fix of R3.
      - ``powerdown`` prints the pin current ``iref_pd_ua`` and the row
-       ``iref_powerdown`` holds it to 0.1 uA at every corner.
+       ``iref_powerdown`` holds it to 0.1 uA at every corner (0.018 uA at
+       ``ff_hot`` in CI).
    * - R13
      - ``wake`` released ``pd`` only with ``clk`` high. A release with ``clk`` low
        gives NOR(clk, pd) a runt edge, and in d_cosim the register puts X on all 19
@@ -167,7 +169,10 @@ covers it now. A cover marked pending names the part of the design that will car
      - One input and one output device of equal area near gm/Id of 5 /V, no copies
        on the node, small cascode tops.
      - ``wake`` prints T0 and the settling time of the mirror gate node at every
-       corner.
+       corner (T0 of 35 to 46 ns in CI). The input device came out at 18 um2 with
+       the output four times wider at the same L, because an equal-area pair with
+       the ratio in L drifted 5 to 14% over the corners, and the mirror's sigma of
+       0.66% stays above the 0.55% budget (``signoff/pending``).
    * - R18
      - In power-down the pin is pushed towards ``vdda`` while the gates sit at 0 V.
        With 1 pF on the pin the shared charge lands above the final gate level and
@@ -181,7 +186,8 @@ covers it now. A cover marked pending names the part of the design that will car
        series with the chain, and ``pg`` collapsed at release.
      - risks ``wake`` and ``wake_overshoot``
      - ``pcas`` is made in the 40 uA branch itself.
-     - ``wake`` prints the lowest level of ``pg`` and the time ``pcas`` takes.
+     - ``wake`` prints the lowest level of ``pg`` (0.52 V at ``ss_cold``) and the
+       time ``pcas`` takes (119 to 123 ns).
    * - R20
      - The full-scale budget summed to 2.98% with three optimistic lines, and a bench
        reference of 1 Mohm would move full scale by 3% over the corners.

@@ -35,23 +35,35 @@ The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file:
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), made by `signoff run signoff/miyodac.toml` in CI at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). The worst corner or sample is named.
+The figures come from `signoff run signoff/miyodac.toml` in a CI run of `.ci/run` on a clean clone, at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). Every bench that holds the array simulates the netlist extracted from its drawn layout (capacitance only), with the other four blocks from their schematics, which the table marks "extracted array". The unit mirror has no array in it and is schematic. The worst corner or sample is named. Full scale is specified per output, so one LSB is 3.92 uA on each pin, and settling and wake are taken on each output against it, the worse of the two (the differential figure is printed beside).
 
-| Figure | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| Full-scale current per output | 1.00 mA within 3% | 0.989 to 1.017 mA | ss_cold to ff_hot | `fullscale` |
-| Unit sigma_e, 1:1 mirror over sqrt(2) | at most 2% | 1.46% | tt, 200 samples | `mirror` |
-| Worst \|DNL\| | at most 0.5 LSB | 0.224 LSB | tt, worst of 30 samples | `linearity` |
-| Worst \|INL\|, endpoint fit | at most 0.5 LSB | 0.380 LSB | tt, worst of 30 samples | `linearity` |
-| Settling of 127 to 128 to 0.5 LSB | at most 5 ns | 0.54 ns | ss_cold | `settling` |
-| Wake to 1 LSB at code 255 | at most 200 ns | 88 ns | ff_hot | `wake` |
-| Power-down supply current | at most 2 uA | 1.21 uA | ff_hot | `powerdown` |
-| Active power, 1 MHz sine | at most 3.5 mW | 1.61 mW | tt | `sine` |
-| Sine, worst sampled error | at most 0.5 LSB | 0.0011 LSB | tt | `sine` |
-| Code walk, worst settled error | at most 0.5 LSB | 0.0042 LSB | ss_cold | `codes` |
-| SFDR of one sine period, 100 samples | printed | 55.0 dBc | tt | `sine` |
+| Figure | Limit | Result | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| Full-scale current per output | 1.00 mA within 3% | 0.993 to 1.013 mA | ss_cold to ff_hot | `fullscale` | extracted array |
+| Full scale per output, every mismatch sample | 0.97 to 1.03 mA (our own) | 0.9925 to 1.0216 mA, sigma 0.66% | tt, 30 samples | `linearity` | extracted array |
+| Unit sigma_e, 1:1 mirror over sqrt(2) | at most 2% | 1.46% | tt, 200 samples | `mirror` | schematic |
+| Worst \|DNL\| | at most 0.5 LSB | 0.246 LSB | tt, sample 18 of 30 | `linearity` | extracted array |
+| Worst \|INL\|, endpoint fit | at most 0.5 LSB | 0.471 LSB | tt, sample 26 of 30 | `linearity` | extracted array |
+| Settling of 127 to 128 to 0.5 LSB | at most 5 ns | 1.58 ns (0.83 ns differential) | ss_cold | `settling` | extracted array |
+| The same step 200 ns after wake | at most 5 ns (our own) | 1.57 ns | ss_cold | `wake_step` | extracted array |
+| Wake to 1 LSB at code 255, worse `clk` phase | at most 200 ns | 143 ns | ff_hot | `wake` | extracted array |
+| Overshoot after wake | at most 4 LSB (our own) | 0.41 LSB | ff_hot | `wake` | extracted array |
+| Power-down supply current, decoder excluded | at most 2 uA | 1.26 uA | ff_hot | `powerdown` | extracted array |
+| Current into the `iref` pin in power-down | at most 0.1 uA (our own) | 0.018 uA | ff_hot | `powerdown` | extracted array |
+| Unit source Vds over its Vdsat at code 255 | at least 0 (our own) | 40 mV | ss_cold | `fullscale` | extracted array |
+| Active power, 1 MHz sine, decoder excluded | at most 3.5 mW | 1.61 mW | tt | `sine` | extracted array |
+| Sine, worst sampled error | at most 0.5 LSB | 0.0029 LSB | tt | `sine` | extracted array |
+| Code walk, worst settled error | at most 0.5 LSB | 0.0062 LSB | ff_hot | `codes` | extracted array |
+| SFDR of one sine period, 100 samples | printed | 55.0 dBc, against 55.0 dBc from its ideal codes | tt | `sine` | extracted array |
+| Array area | reported | 12,010 um2 (116.9 x 102.7 um) | | `signoff run signoff/miyodac_array.toml` | drawn layout |
 
-The sigma of the DNL at the midscale carry is 0.072 LSB and that of the INL at midscale 0.124 LSB over the 30 samples, against the predictions sigma_e x 2^2.5 = 0.082 LSB and sigma_e x 8 = 0.117 LSB, so predicted over simulated is 1.15 and 0.94. The power excludes the decoder, which runs in d_cosim. The model, the decoder's logic bench and flow, the array layout and the planted faults are not built yet, and `signoff/pending` lists them.
+The drawn array alone passes its own configuration, `signoff/miyodac_array.toml`, with zero DRC errors in the kit's deck, an LVS match in netgen and a full scale from its own diode of 1.000 to 1.002 mA over the three corners (`array`, extracted). The planted faults of both configurations are caught: an LSB drain on the wrong track fails LVS, and an NMOS mirror output given the width of one finger fails `full_scale_p`.
+
+`sine` prints two SFDR figures. `sfdr_dbc` is the circuit's, from the 100 settled samples of one period at exactly 1 MHz, and `sfdr_ideal_dbc` is that of the ideal 8-bit codes of the same record. Both are 55.0 dBc, so this record only shows that the circuit adds no spur above the quantization of its own codes. The specification's SFDR belongs to the model's `spectrum` bench, which is not built yet.
+
+The wake figure is 143 ns with the release 2.5 ns after a rising edge of `clk`, and 138 ns after a falling edge, and `vcas` is the last bias node to settle. The mirror gate node settles with T0 of 35 to 46 ns. The approach is monotonic, and the `iref` pin falls from the bench reference's supply, where it sits in power-down, to 0.64 to 0.72 V. The `iref` pin may carry at most 0.3 pF: with 1 pF the wake took 248 ns with 103 LSB of overshoot at ff_hot (design notes).
+
+The sigma of the DNL at the midscale carry is 0.075 LSB and that of the INL at midscale 0.143 LSB over the 30 samples, against the predictions sigma_e x 2^2.5 = 0.082 LSB and sigma_e x 8 = 0.117 LSB, so predicted over simulated is 1.09 and 0.81. The worst INL of 0.471 LSB leaves little margin. A run without mismatch gives an INL below 0.0001 LSB on the extracted array, so it comes from mismatch alone, and the 30 samples drew larger errors than the first cut's 30 (0.380 LSB), whose device numbering differed. The worst corner shift of full scale plus 3 sigma of its mismatch is 3.30% (the goal `full_scale_shift_plus_3_sigma_pct`), against the architecture's budget of 2.86%, and `signoff/pending` keeps the bias budgets that are missed. The power figures exclude the decoder, which runs in d_cosim until the routed decoder joins the benches. The model, the decoder's logic bench and flow, two planted faults and the datasheet are not built yet, and `signoff/pending` lists them.
 
 ## Getting started
 

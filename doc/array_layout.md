@@ -34,15 +34,15 @@ Every port is labelled in the top cell, on Metal3 at the top of its trunk (`vss`
 
 ## Results
 
-The figures below are from `signoff run signoff/miyodac_array.toml`, on the netlist extracted from the layout.
+The figures below are from `signoff run signoff/miyodac_array.toml` in a CI run of `.ci/run`, on the netlist extracted from the layout, with the bench's copy of the second-cut `vcas` stack.
 
 | Figure | Result |
 |---|---|
 | Area | 12,010 um2 (116.9 x 102.7 um, with trunks) |
 | DRC, kit deck | 0 errors |
 | LVS, netgen | match |
-| Full scale, 200 uA into the diode, outputs at 0.5 V | 0.9993 mA (ss_cold), 1.0007 mA (tt), 1.0021 mA (ff_hot) |
-| `vcas` from the bench's copy of the bias stack | 0.680 V (ss_cold), 0.660 V (tt), 0.651 V (ff_hot) |
+| Full scale, 200 uA into the diode, outputs at 0.5 V | 0.9999 mA (ss_cold), 1.0006 mA (tt), 1.0022 mA (ff_hot) |
+| `vcas` from the bench's copy of the bias stack | 0.741 V (ss_cold), 0.696 V (tt), 0.661 V (ff_hot) |
 
 The extracted wiring puts about 1.0 pF on `vbn`, 0.65 pF on `vcas`, 110 to 160 fF on each thermometer output and 24 fF on `tb0`. The thermometer tracks run over the rest of their row to reach the trunks, which makes up most of the output capacitance.
 

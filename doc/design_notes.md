@@ -109,6 +109,8 @@ Four budget lines of the architecture are still missed, and stand in `signoff/pe
 
 **Command benches sharing one decoder file.** In the first CI run of the second cut, the `wake` and `sine` command benches ran their ngspice decks with d_cosim loading the decoder from one shared path, ten runs at a time. The decoder then stayed at code 0 in every run, so `wake` timed the wrong output and printed 128 LSB of overshoot, and `sine` gave an error of 180,866 LSB. The same deck run alone was correct. The plain decks were not hit, because `signoff` gives each of their runs a link of its own to the decoder. The command benches now share one runner (`benches/deck_runs.py`) that does the same, and `wake` at the three corners at once (six runs) gave code 255 and an overshoot of 0.37 to 0.41 LSB. The runner also passes the project root to ngspice, because `benches/sources.spice` includes the bench reference by `$ROOT`.
 
+**INL margin on the extracted array.** The CI run of the second cut gave a worst INL of 0.471 LSB (sample 26 of 30) and a midscale INL sigma of 0.143 LSB, against 0.380 LSB and 0.124 LSB in the first cut with the same unit devices. A `linearity` run at tt without mismatch on the extracted array gives an INL below 0.0001 LSB, because the extraction holds capacitance only, so the spread is the mismatch draw. The extracted netlist numbers its devices differently, so every sample draws other errors than before. The row still holds, but with 0.03 LSB to spare. Nothing was changed for it yet.
+
 ## Wake with 1 pF on the reference (second cut)
 
 Run: `wake` at `ff_hot` on a copy of the bench with `cref` at 1 pF (design review R18), array schematic. The wake took 248 ns with 103 LSB of overshoot on `outp` and 51 LSB on the difference, so the pin's shared charge lands above the final gate level. This is outside the condition of the datasheet, which limits the `iref` pin to 0.3 pF.
