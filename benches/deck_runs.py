@@ -16,8 +16,10 @@ def private_decoder(text, root, part):
     as the plain decks do.
     """
     shared = str(Path(root) / DECODER)
-    if text.count(shared) != 1:
-        raise ValueError(f"the deck must load the decoder once from {shared}")
+    if text.count(shared) == 0:
+        return text
+    if text.count(shared) > 1:
+        raise ValueError(f"the deck loads the decoder more than once from {shared}")
     name = f"decoder_{zlib.crc32(str(part).encode()):08x}.vvp"
     link = Path(part) / name
     if link.is_symlink() or link.exists():

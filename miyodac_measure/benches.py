@@ -57,7 +57,8 @@ def worst_error(codes, values):
     return [("error_lsb", float(abs(errors[worst]))), ("worst_code", int(codes[worst]))]
 
 
-def linearity(folder):
+def sweep_levels(folder):
+    """Output currents (ip, in) of the 256-code DC sweep, indexed by code."""
     table = read_table(Path(folder) / "linearity.dat", ("code", "ip", "in"))
     codes = [integer_code(value, "linearity.dat") for value in table["code"]]
     if sorted(codes) != list(range(CODES)):
@@ -68,6 +69,11 @@ def linearity(folder):
 
     ip, in_ = np.empty(CODES), np.empty(CODES)
     ip[codes], in_[codes] = table["ip"], table["in"]
+    return ip, in_
+
+
+def linearity(folder):
+    ip, in_ = sweep_levels(folder)
     dnl, inl, lsb = endpoint_dnl_inl(ip - in_)
     return [
         ("dnl_lsb", float(np.max(np.abs(dnl[1:])))),

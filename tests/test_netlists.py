@@ -118,3 +118,4 @@ def test_command_runs_get_a_decoder_link_of_their_own(tmp_path):
     assert texts[0] != texts[1]
     with pytest.raises(ValueError):
         private_decoder(deck + deck, tmp_path, tmp_path / "one")
+    assert private_decoder("* no decoder\n", tmp_path, tmp_path / "one") == "* no decoder\n"
