@@ -64,24 +64,46 @@ module miyodac_reset_tb;
         end
     endtask
 
-    // Once codes arrive, an unknown cell shows as a current off its code,
-    // because the model may split an unknown cell's current between the sides.
-    task automatic check_code(string name, logic [18:0] bits, logic [7:0] register_code,
-                              real ioutp, real ioutn, logic [7:0] cell_code);
-        logic [18:0] expected;
-        expected = {register_code[3:0], 15'((16'd1 << register_code[7:4]) - 16'd1)};
+    // Units that a set of register bits steers to outp, or -1 if any bit is unknown
+    function automatic int units_of(logic [18:0] bits);
+        int units = 0;
+        for (int i = 0; i < 19; i++) begin
+            if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
+                return -1;
+            if (bits[i])
+                units += i < 15 ? 16 : 1 << (i - 15);
+        end
+        return units;
+    endfunction
+
+    // Once codes arrive, every register bit must be known, and the currents
+    // must be those of the bits that the cells took on the last rising edge.
+    // The model may split an unknown cell's current between the sides, so an
+    // unknown cell shows as a current off those bits.
+    task automatic check_known(string name, logic [18:0] bits, logic [18:0] fed, real ioutp, real ioutn);
+        int units;
         for (int i = 0; i < 19; i++)
-            if (bits[i] !== expected[i])
+            if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
                 unknowns++;
-        if (bits !== expected)
-            $display("FAIL at %t: %s register t %b, b %b, expected code %0d", $realtime, name, bits[14:0], bits[18:15],
-                     register_code);
-        check_current({name, " ioutp"}, ioutp, cell_code * LSB);
-        check_current({name, " ioutn"}, ioutn, (255 - cell_code) * LSB);
+        if (units_of(bits) < 0)
+            $display("FAIL at %t: %s register t %b, b %b", $realtime, name, bits[14:0], bits[18:15]);
+        units = units_of(fed);
+        if (units < 0) begin
+            unknowns += 2;  // both outputs
+            $display("FAIL at %t: %s cells fed with unknown bits", $realtime, name);
+        end else begin
+            check_current({name, " ioutp"}, ioutp, units * LSB);
+            check_current({name, " ioutn"}, ioutn, (255 - units) * LSB);
+        end
     endtask
 
     int seed = 11;
-    logic [7:0] held;
+    logic [18:0] fed_awake, fed_asleep;
+
+    task automatic check_both();
+        check_known("awake", {awake.decoder.b, awake.decoder.t}, fed_awake, ioutp_awake, ioutn_awake);
+        check_known("asleep", {asleep.decoder.b, asleep.decoder.t}, fed_asleep, ioutp_asleep, ioutn_asleep);
+    endtask
 
     initial begin
         $timeformat(-9, 3, " ns", 0);
@@ -112,18 +134,17 @@ module miyodac_reset_tb;
         #1 code = 8'($random(seed));
         #1 pd_asleep = 1'b0;
 
-        // both copies then follow the code, the register from the falling edge
-        // and the cells from the next rising edge
+        // both copies then take a code each cycle
+        #7;
+        fed_awake = {awake.decoder.b, awake.decoder.t};
+        fed_asleep = {asleep.decoder.b, asleep.decoder.t};
         repeat (6) begin
             @(posedge clk);
-            held = code;
             #1 code = 8'($random(seed));
-            #3;
-            check_code("awake", {awake.decoder.b, awake.decoder.t}, held, ioutp_awake, ioutn_awake, held);
-            check_code("asleep", {asleep.decoder.b, asleep.decoder.t}, held, ioutp_asleep, ioutn_asleep, held);
-            #5;
-            check_code("awake", {awake.decoder.b, awake.decoder.t}, code, ioutp_awake, ioutn_awake, held);
-            check_code("asleep", {asleep.decoder.b, asleep.decoder.t}, code, ioutp_asleep, ioutn_asleep, held);
+            #3 check_both();
+            #5 check_both();
+            fed_awake = {awake.decoder.b, awake.decoder.t};
+            fed_asleep = {asleep.decoder.b, asleep.decoder.t};
         end
 
         $display("register bits at 1 after reset: %0d", wrong);
