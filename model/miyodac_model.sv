@@ -2,43 +2,45 @@
 
 // Real-number model of the miyodac macro. The real decoder feeds 19 cell
 // flip-flops clocked by clk and gated by pd, as the drivers are, and each cell
-// steers its measured current to outp or outn. Every output is a termination
-// with a first-order time constant, integrated on a fixed 1 ps step, and each
-// switching cell adds a current ramp and a glitch charge on both sides.
+// steers its measured current to outp or outn. Each output is its termination
+// with one time constant, integrated on a fixed 1 ps step, and a switching cell
+// adds a current ramp and its glitch charge, both taken from block runs.
 //
-// All numbers come from the file named by +params=PATH, written by the model
-// bench from block runs at one corner. Lines are "key value ...", # starts a
-// comment, and SI units are used throughout.
+// Parameters come from the file named by +params=PATH, one "key value ..." a
+// line, # to the end of a line a comment, SI units throughout:
 //
-//   vdda_v V, term_ohm R             supply and termination
-//   cell N IP IN                     cell N (0..18) current into outp and outn when
-//                                    steered there, at the output voltage cell_vout_v
-//   cell_vout_v V, unit_gout_s G     a cell of weight w draws w*G*(V - cell_vout_v) more
-//   dynamic off                      ideal switching at the clock edge, settled outputs
+//   vdda_v V, term_ohm R        supply and termination at the corner
+//   cell N IP IN                cell N (0..18) current drawn from outp and from
+//                               outn when steered there, at output voltage cell_vout_v
+//   cell_vout_v V, unit_gout_s G   a cell of weight w draws w*G*(V - cell_vout_v) more
+//   dynamic off                 ideal switching at the clock edge and settled outputs
 //
-// Dynamic keys, all required unless "dynamic off" is given:
+// Unless "dynamic off" is given, every one of these is required as well:
 //
-//   switch W DIR SIDE DELAY EDGE CHARGE CENTRE
-//       W is the cell weight (16, 8, 4, 2, 1), DIR is "on" (steered to outp) or
-//       "off", SIDE is p or n. The side's current moves linearly over EDGE with its
-//       midpoint DELAY new_share the rising edge of clk, and the glitch CHARGE (coulombs
-//       drawn from the output, like the cell current) comes as a triangle of base
-//       2*EDGE centred CENTRE new_share the clock edge.
-//   output_tau_s T                   termination times the output capacitance
-//   wake_s T, wake_tau_s T           new_share pd falls, the cell currents reach 1/255 of
-//                                    final at wake_s, approaching with wake_tau_s
+//   switch W DIR SIDE DELAY WIDTH   a cell of weight W (16, 8, 4, 2, 1) turning on
+//                               (DIR on, steered to outp) or off moves the current of
+//                               SIDE (p or n) linearly over WIDTH, centred DELAY after
+//                               the rising edge of clk
+//   glitch_bin_s T              bin of the glitch charges
+//   glitch W DIR SIDE Q0 Q1 ... charge that the switching cell draws from SIDE beyond
+//                               its ramp, in consecutive bins from the clock edge
+//   output_tau_s T              termination times the output capacitance
+//   wake_s T, wake_tau_s T      after pd falls, the cells come within 1/255 of their
+//                               current at wake_s, the last part with wake_tau_s
 
 module miyodac_model (
     input  logic       clk,
     input  logic       pd,
     input  logic       rst_n,
     input  logic [7:0] code,
-    output real        ioutp,
-    output real        ioutn
+    output real        ioutp,   // amperes drawn from vdda through the outp termination
+    output real        ioutn    // same for outn
 );
 
     localparam int CELLS = 19;
     localparam int WEIGHTS = 5;
+    localparam int MAX_BINS = 200;
+    localparam int MAX_FIELDS = MAX_BINS + 4;
     localparam real STEP_NS = 0.001;
     localparam real WAKE_LEVELS = 255.0;
 
@@ -66,17 +68,17 @@ module miyodac_model (
         state <= data;
 
     // Parameters
-    real vdda, term, cell_vout, unit_gout, output_tau, wake, wake_tau;
+    real vdda, term, cell_vout, unit_gout, output_tau, wake, wake_tau, glitch_bin;
     real cell_p [CELLS];
     real cell_n [CELLS];
     int  cell_weight [CELLS];
     bit  dynamic;
 
-    // [weight index][direction: 0 on, 1 off][side: 0 p, 1 n]
-    real delay  [WEIGHTS][2][2];
-    real width  [WEIGHTS][2][2];
-    real charge [WEIGHTS][2][2];
-    real centre [WEIGHTS][2][2];
+    // Switching, indexed [weight index][0 on, 1 off][0 p, 1 n], times in ns
+    real ramp_delay [WEIGHTS][2][2];
+    real ramp_width [WEIGHTS][2][2];
+    real glitch [WEIGHTS][2][2][MAX_BINS];
+    int  glitch_bins [WEIGHTS][2][2];
 
     function automatic int weight_index(int weight);
         case (weight)
@@ -89,34 +91,82 @@ module miyodac_model (
         endcase
     endfunction
 
-    function automatic string strip_comment(string line);
-        for (int i = 0; i < line.len(); i++)
-            if (line[i] == "#") begin
-                if (i == 0)
-                    return "";
-                return line.substr(0, i - 1);
+    // Parser
+    string path;
+    int    line_number;
+    string words [MAX_FIELDS];
+    int    word_count;
+
+    function automatic void fail(input string message);
+        if (line_number > 0)
+            $fatal(1, "miyodac_model: %s line %0d: %s", path, line_number, message);
+        $fatal(1, "miyodac_model: %s: %s", path, message);
+    endfunction
+
+    // Splits a line into words, up to a comment
+    task automatic split(input string line);
+        int start;
+        byte character;
+        word_count = 0;
+        start = -1;
+        for (int i = 0; i <= line.len(); i++) begin
+            character = 8'h20;
+            if (i < line.len())
+                character = line[i];
+            if (character == 8'h23 || character == 8'h20 || character == 8'h09
+                    || character == 8'h0a || character == 8'h0d) begin
+                if (start >= 0) begin
+                    if (word_count == MAX_FIELDS)
+                        fail("too many fields");
+                    words[word_count] = line.substr(start, i - 1);
+                    word_count++;
+                    start = -1;
+                end
+                if (character == 8'h23)
+                    break;
+            end else if (start < 0) begin
+                start = i;
             end
-        return line;
+        end
+    endtask
+
+    function automatic real number_of(int index);
+        real value;
+        string word, rest;
+        word = words[index];
+        if ($sscanf(word, "%f%s", value, rest) != 1)
+            fail($sformatf("'%s' is not a number", words[index]));
+        return value;
     endfunction
 
-    function automatic bit is_scalar(string key);
-        return key == "vdda_v" || key == "term_ohm" || key == "cell_vout_v" || key == "unit_gout_s"
-            || key == "output_tau_s" || key == "wake_s" || key == "wake_tau_s";
+    function automatic int integer_of(int index);
+        int value;
+        string word, rest;
+        word = words[index];
+        if ($sscanf(word, "%d%s", value, rest) != 1)
+            fail($sformatf("'%s' is not an integer", words[index]));
+        return value;
     endfunction
 
-    task automatic repeated(inout bit seen, input string path, input int number, input string what);
+    task automatic fields(input int count);
+        if (word_count != count)
+            fail($sformatf("'%s' takes %0d fields, the line has %0d", words[0], count - 1, word_count - 1));
+    endtask
+
+    task automatic once(inout bit seen);
         if (seen)
-            $fatal(1, "miyodac_model: %s line %0d: '%s' repeated", path, number, what);
+            fail($sformatf("'%s' is repeated", words[0]));
         seen = 1;
     endtask
 
     task automatic read_params();
-        string path, line, key, extra, word1, word2;
-        int fd, count, number, index, direction, side, weight;
-        real value1, value2, value3, value4;
-        bit seen_vdda, seen_term, seen_vout, seen_gout, seen_dynamic, seen_tau, seen_wake, seen_wake_tau;
+        string line;
+        int fd, index, weight, direction, side;
+        bit seen_vdda, seen_term, seen_vout, seen_gout, seen_dynamic;
+        bit seen_tau, seen_wake, seen_wake_tau, seen_bin;
         bit seen_cell [CELLS];
         bit seen_switch [WEIGHTS][2][2];
+        bit seen_glitch [WEIGHTS][2][2];
 
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "miyodac_model: no +params=PATH given");
@@ -125,130 +175,129 @@ module miyodac_model (
             $fatal(1, "miyodac_model: cannot open %s", path);
 
         dynamic = 1;
-        number = 0;
+        line_number = 0;
         while (!$feof(fd)) begin
             line = "";
             if ($fgets(line, fd) == 0)
                 break;
-            number++;
-            line = strip_comment(line);
-            key = "";
-            if ($sscanf(line, "%s", key) < 1)
+            line_number++;
+            split(line);
+            if (word_count == 0)
                 continue;
 
-            // Every line has a known count of fields, and one more field means garbage
-            if (is_scalar(key)) begin
-                count = $sscanf(line, "%s %f %s", key, value1, extra);
-                if (count != 2)
-                    $fatal(1, "miyodac_model: %s line %0d: '%s' takes one number", path, number, key);
-                if (key == "vdda_v") begin
-                    repeated(seen_vdda, path, number, key);
-                    vdda = value1;
-                end else if (key == "term_ohm") begin
-                    repeated(seen_term, path, number, key);
-                    term = value1;
-                end else if (key == "cell_vout_v") begin
-                    repeated(seen_vout, path, number, key);
-                    cell_vout = value1;
-                end else if (key == "unit_gout_s") begin
-                    repeated(seen_gout, path, number, key);
-                    unit_gout = value1;
-                end else if (key == "output_tau_s") begin
-                    repeated(seen_tau, path, number, key);
-                    output_tau = value1;
-                end else if (key == "wake_s") begin
-                    repeated(seen_wake, path, number, key);
-                    wake = value1;
-                end else begin
-                    repeated(seen_wake_tau, path, number, key);
-                    wake_tau = value1;
-                end
-            end else if (key == "cell") begin
-                count = $sscanf(line, "%s %d %f %f %s", key, index, value1, value2, extra);
-                if (count != 4)
-                    $fatal(1, "miyodac_model: %s line %0d: 'cell' takes an index and two currents", path, number);
-                if (index < 0 || index >= CELLS)
-                    $fatal(1, "miyodac_model: %s line %0d: cell %0d does not exist", path, number, index);
-                if (seen_cell[index])
-                    $fatal(1, "miyodac_model: %s line %0d: cell %0d repeated", path, number, index);
-                seen_cell[index] = 1;
-                cell_p[index] = value1;
-                cell_n[index] = value2;
-            end else if (key == "dynamic") begin
-                count = $sscanf(line, "%s %s %s", key, word1, extra);
-                if (count != 2 || word1 != "off")
-                    $fatal(1, "miyodac_model: %s line %0d: the only form is 'dynamic off'", path, number);
-                repeated(seen_dynamic, path, number, key);
+            if (words[0] == "vdda_v") begin
+                fields(2); once(seen_vdda); vdda = number_of(1);
+            end else if (words[0] == "term_ohm") begin
+                fields(2); once(seen_term); term = number_of(1);
+            end else if (words[0] == "cell_vout_v") begin
+                fields(2); once(seen_vout); cell_vout = number_of(1);
+            end else if (words[0] == "unit_gout_s") begin
+                fields(2); once(seen_gout); unit_gout = number_of(1);
+            end else if (words[0] == "output_tau_s") begin
+                fields(2); once(seen_tau); output_tau = number_of(1) * 1e9;
+            end else if (words[0] == "wake_s") begin
+                fields(2); once(seen_wake); wake = number_of(1) * 1e9;
+            end else if (words[0] == "wake_tau_s") begin
+                fields(2); once(seen_wake_tau); wake_tau = number_of(1) * 1e9;
+            end else if (words[0] == "glitch_bin_s") begin
+                fields(2); once(seen_bin); glitch_bin = number_of(1) * 1e9;
+            end else if (words[0] == "dynamic") begin
+                fields(2);
+                if (words[1] != "off")
+                    fail("the only form is 'dynamic off'");
+                once(seen_dynamic);
                 dynamic = 0;
-            end else if (key == "switch") begin
-                count = $sscanf(line, "%s %d %s %s %f %f %f %f %s", key, weight, word1, word2,
-                                value1, value2, value3, value4, extra);
-                if (count != 8)
-                    $fatal(1, "miyodac_model: %s line %0d: 'switch' takes W DIR SIDE DELAY EDGE CHARGE CENTRE",
-                           path, number);
+            end else if (words[0] == "cell") begin
+                fields(4);
+                index = integer_of(1);
+                if (index < 0 || index >= CELLS)
+                    fail($sformatf("cell %0d does not exist", index));
+                if (seen_cell[index])
+                    fail($sformatf("cell %0d is repeated", index));
+                seen_cell[index] = 1;
+                cell_p[index] = number_of(2);
+                cell_n[index] = number_of(3);
+            end else if (words[0] == "switch" || words[0] == "glitch") begin
+                if (word_count < 5)
+                    fail($sformatf("'%s' needs W DIR SIDE and its numbers", words[0]));
+                weight = integer_of(1);
                 index = weight_index(weight);
-                direction = word1 == "on" ? 0 : word1 == "off" ? 1 : -1;
-                side = word2 == "p" ? 0 : word2 == "n" ? 1 : -1;
+                direction = words[2] == "on" ? 0 : words[2] == "off" ? 1 : -1;
+                side = words[3] == "p" ? 0 : words[3] == "n" ? 1 : -1;
                 if (index < 0 || direction < 0 || side < 0)
-                    $fatal(1, "miyodac_model: %s line %0d: no switch '%0d %s %s'", path, number, weight, word1, word2);
-                if (value2 <= 0)
-                    $fatal(1, "miyodac_model: %s line %0d: the edge must be positive", path, number);
-                if (seen_switch[index][direction][side])
-                    $fatal(1, "miyodac_model: %s line %0d: switch %0d %s %s repeated", path, number, weight, word1, word2);
-                seen_switch[index][direction][side] = 1;
-                delay[index][direction][side] = value1 * 1e9;
-                width[index][direction][side] = value2 * 1e9;
-                charge[index][direction][side] = value3;
-                centre[index][direction][side] = value4 * 1e9;
+                    fail($sformatf("no cell edge '%s %s %s'", words[1], words[2], words[3]));
+                if (words[0] == "switch") begin
+                    fields(6);
+                    if (seen_switch[index][direction][side])
+                        fail("this switch line is repeated");
+                    seen_switch[index][direction][side] = 1;
+                    ramp_delay[index][direction][side] = number_of(4) * 1e9;
+                    ramp_width[index][direction][side] = number_of(5) * 1e9;
+                    if (ramp_width[index][direction][side] <= 0)
+                        fail("the ramp width must be positive");
+                end else begin
+                    if (seen_glitch[index][direction][side])
+                        fail("this glitch line is repeated");
+                    seen_glitch[index][direction][side] = 1;
+                    glitch_bins[index][direction][side] = word_count - 4;
+                    for (int k = 4; k < word_count; k++)
+                        glitch[index][direction][side][k - 4] = number_of(k);
+                end
             end else begin
-                $fatal(1, "miyodac_model: %s line %0d: unknown key '%s'", path, number, key);
+                fail($sformatf("unknown key '%s'", words[0]));
             end
         end
         $fclose(fd);
+        line_number = 0;
 
         // Required keys
-        if (!seen_vdda) $fatal(1, "miyodac_model: %s has no vdda_v", path);
-        if (!seen_term) $fatal(1, "miyodac_model: %s has no term_ohm", path);
-        if (!seen_vout) $fatal(1, "miyodac_model: %s has no cell_vout_v", path);
-        if (!seen_gout) $fatal(1, "miyodac_model: %s has no unit_gout_s", path);
+        if (!seen_vdda) fail("vdda_v is missing");
+        if (!seen_term) fail("term_ohm is missing");
+        if (!seen_vout) fail("cell_vout_v is missing");
+        if (!seen_gout) fail("unit_gout_s is missing");
         for (int i = 0; i < CELLS; i++)
             if (!seen_cell[i])
-                $fatal(1, "miyodac_model: %s has no cell %0d", path, i);
+                fail($sformatf("cell %0d is missing", i));
         if (term <= 0)
-            $fatal(1, "miyodac_model: term_ohm must be positive");
-        if (dynamic) begin
-            if (!seen_tau) $fatal(1, "miyodac_model: %s has no output_tau_s", path);
-            if (!seen_wake) $fatal(1, "miyodac_model: %s has no wake_s", path);
-            if (!seen_wake_tau) $fatal(1, "miyodac_model: %s has no wake_tau_s", path);
+            fail("term_ohm must be positive");
+
+        if (!dynamic) begin
+            if (seen_tau || seen_wake || seen_wake_tau || seen_bin)
+                fail("dynamic keys are given with 'dynamic off'");
             for (int w = 0; w < WEIGHTS; w++)
                 for (int d = 0; d < 2; d++)
                     for (int s = 0; s < 2; s++)
+                        if (seen_switch[w][d][s] || seen_glitch[w][d][s])
+                            fail("switch and glitch lines are given with 'dynamic off'");
+        end else begin
+            if (!seen_tau) fail("output_tau_s is missing");
+            if (!seen_wake) fail("wake_s is missing");
+            if (!seen_wake_tau) fail("wake_tau_s is missing");
+            if (!seen_bin) fail("glitch_bin_s is missing");
+            for (int w = 0; w < WEIGHTS; w++)
+                for (int d = 0; d < 2; d++)
+                    for (int s = 0; s < 2; s++) begin
                         if (!seen_switch[w][d][s])
-                            $fatal(1, "miyodac_model: %s has no switch %0d %s %s", path,
-                                   16 >> w, d == 0 ? "on" : "off", s == 0 ? "p" : "n");
-            if (output_tau <= 0 || wake_tau <= 0 || wake < 0)
-                $fatal(1, "miyodac_model: output_tau_s and wake_tau_s must be positive, wake_s not negative");
-        end else if (seen_tau || seen_wake || seen_wake_tau) begin
-            $fatal(1, "miyodac_model: %s gives dynamic keys with 'dynamic off'", path);
+                            fail($sformatf("switch %0d %s %s is missing", 16 >> w, d ? "off" : "on", s ? "n" : "p"));
+                        if (!seen_glitch[w][d][s])
+                            fail($sformatf("glitch %0d %s %s is missing", 16 >> w, d ? "off" : "on", s ? "n" : "p"));
+                    end
+            if (output_tau <= 0 || wake_tau <= 0 || glitch_bin <= 0 || wake < 0)
+                fail("output_tau_s, wake_tau_s and glitch_bin_s must be positive and wake_s not negative");
         end
     endtask
 
-    // Share of a cell steered to outp: an unknown gate level splits the current
-    function automatic real steer(logic bit_value);
-        return bit_value === 1'b1 ? 1.0 : bit_value === 1'b0 ? 0.0 : 0.5;
-    endfunction
-
-    // Settled current into one termination, cells drawing gout*(V - cell_vout)
-    function automatic real settled(real drawn, real conductance);
-        return (drawn + conductance * (vdda - cell_vout)) / (1.0 + conductance * term);
-    endfunction
-
-    // Cell states as shares of outp, with the time of each cell's last change
+    // Cell states as shares of outp, with the time of each cell's last change.
+    // An unknown flip-flop splits its current, as mid-level gates would.
     real from_share [CELLS];
     real to_share [CELLS];
     real switched_at [CELLS];
     logic [CELLS-1:0] previous;
     bit loaded;
+
+    function automatic real steer(logic value);
+        return value === 1'b1 ? 1.0 : value === 1'b0 ? 0.0 : 0.5;
+    endfunction
 
     always @(state) begin
         for (int i = 0; i < CELLS; i++)
@@ -260,7 +309,7 @@ module miyodac_model (
         previous = state;
     end
 
-    // Wake: only a fall of pd from 1 counts, so a bench that starts with pd low starts awake
+    // Wake. Only a fall of pd from 1 counts, so a bench that starts with pd low starts awake.
     logic last_pd;
     real released_at;
 
@@ -280,13 +329,13 @@ module miyodac_model (
         start = wake - wake_tau * $ln(WAKE_LEVELS);
         if (start < 0.0)
             start = 0.0;
-        return since < start * 1e9 ? 0.0 : 1.0 - $exp(-(since - start * 1e9) / (wake_tau * 1e9));
+        return since < start ? 0.0 : 1.0 - $exp(-(since - start) / wake_tau);
     endfunction
 
-    // Current that cell i draws from one side (0 p, 1 n) at time now, in ns
+    // Current that cell i draws from one side (0 p, 1 n) at time now
     function automatic real side_current(int i, int side, real now);
-        real base, old_share, new_share, position, ramp, distance, glitch;
-        int w, direction;
+        real base, old_share, new_share, since, position, ramp, extra;
+        int w, direction, bin;
         base = side == 0 ? cell_p[i] : cell_n[i];
         old_share = side == 0 ? from_share[i] : 1.0 - from_share[i];
         new_share = side == 0 ? to_share[i] : 1.0 - to_share[i];
@@ -295,22 +344,23 @@ module miyodac_model (
 
         w = weight_index(cell_weight[i]);
         direction = to_share[i] > from_share[i] ? 0 : 1;
-        position = (now - switched_at[i] - delay[w][direction][side]) / width[w][direction][side] + 0.5;
+        since = now - switched_at[i];
+        position = (since - ramp_delay[w][direction][side]) / ramp_width[w][direction][side] + 0.5;
         ramp = position < 0.0 ? 0.0 : position > 1.0 ? 1.0 : position;
 
-        // glitch triangle of base 2*edge, scaled by the size of the change
-        distance = now - switched_at[i] - centre[w][direction][side];
-        distance = distance < 0.0 ? -distance : distance;
-        glitch = 0.0;
-        if (distance < width[w][direction][side])
-            glitch = charge[w][direction][side] * (new_share - old_share) * (new_share > old_share ? 1.0 : -1.0)
-                     / (width[w][direction][side] * 1e-9) * (1.0 - distance / width[w][direction][side]);
-        return base * (old_share + (new_share - old_share) * ramp) + glitch;
+        // glitch charge of the bin, spread over it and scaled by the size of the change
+        extra = 0.0;
+        bin = $floor(since / glitch_bin);
+        if (bin >= 0 && bin < glitch_bins[w][direction][side])
+            extra = glitch[w][direction][side][bin] / (glitch_bin * 1e-9)
+                    * (to_share[i] > from_share[i] ? to_share[i] - from_share[i] : from_share[i] - to_share[i]);
+        return base * (old_share + (new_share - old_share) * ramp) + extra;
     endfunction
 
-    // Drawn currents and conductances of both sides at time now
-    task automatic sums(real now, output real drawn_p, output real drawn_n,
-                                 output real conductance_p, output real conductance_n);
+    // Drawn currents and conductances of both sides
+    real drawn_p, drawn_n, conductance_p, conductance_n;
+
+    task automatic sums(input real now);
         real scale;
         scale = awake(now);
         drawn_p = 0.0;
@@ -329,6 +379,11 @@ module miyodac_model (
         conductance_n *= scale;
     endtask
 
+    // Settled current into one termination
+    function automatic real settled(real drawn, real conductance);
+        return (drawn + conductance * (vdda - cell_vout)) / (1.0 + conductance * term);
+    endfunction
+
     initial begin
         for (int i = 0; i < CELLS; i++) begin
             cell_weight[i] = i < 15 ? 16 : 1 << (i - 15);
@@ -337,33 +392,33 @@ module miyodac_model (
             switched_at[i] = -1e9;
         end
         released_at = -1e9;
+        ioutp = 0.0;
+        ioutn = 0.0;
         read_params();
         #0 loaded = 1;
     end
 
-    // Settled outputs, updated on every change
-    always @(state, pd, loaded) begin
-        real drawn_p, drawn_n, conductance_p, conductance_n;
+    // Settled outputs on every change
+    always @(state, pd, loaded)
         if (loaded && !dynamic) begin
-            sums($realtime, drawn_p, drawn_n, conductance_p, conductance_n);
+            sums($realtime);
             ioutp = settled(drawn_p, conductance_p);
             ioutn = settled(drawn_n, conductance_n);
         end
-    end
 
-    // Outputs as termination currents with one time constant, on a fixed step:
-    // tau dI/dt = drawn(V) - I, with V = vdda - term * I
+    // Termination currents with one time constant on a fixed step:
+    // tau dI/dt = drawn(V) - I, where V = vdda - term * I
     initial begin
-        real drawn_p, drawn_n, conductance_p, conductance_n, blend;
+        real blend;
         wait (loaded);
         if (dynamic) begin
-            blend = 1.0 - $exp(-STEP_NS / (output_tau * 1e9));
-            sums($realtime, drawn_p, drawn_n, conductance_p, conductance_n);
+            blend = 1.0 - $exp(-STEP_NS / output_tau);
+            sums($realtime);
             ioutp = settled(drawn_p, conductance_p);
             ioutn = settled(drawn_n, conductance_n);
             forever begin
                 #(STEP_NS);
-                sums($realtime, drawn_p, drawn_n, conductance_p, conductance_n);
+                sums($realtime);
                 ioutp += blend * (drawn_p + conductance_p * (vdda - term * ioutp - cell_vout) - ioutp);
                 ioutn += blend * (drawn_n + conductance_n * (vdda - term * ioutn - cell_vout) - ioutn);
             end

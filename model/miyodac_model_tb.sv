@@ -38,7 +38,7 @@ module miyodac_model_tb;
             if ($fgets(line, fd) == 0)
                 break;
             number++;
-            if ($sscanf(line, "%s", extra) < 1 || extra[0] == "#")
+            if ($sscanf(line, "%s", extra) < 1 || extra[0] == 8'h23)
                 continue;
             count = $sscanf(line, "%f %d %d %d %d %s", at, clk_value, pd_value, rst_value, code_value, extra);
             if (count != 5 || at < $realtime)
