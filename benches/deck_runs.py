@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import time
 import zlib
 from pathlib import Path
 
@@ -16,8 +17,10 @@ def private_decoder(text, root, part):
     as the plain decks do.
     """
     shared = str(Path(root) / DECODER)
+    if text.count(shared) == 0:
+        return text
     if text.count(shared) != 1:
-        raise ValueError(f"the deck must load the decoder once from {shared}")
+        raise ValueError(f"the deck must load the decoder at most once from {shared}")
     name = f"decoder_{zlib.crc32(str(part).encode()):08x}.vvp"
     link = Path(part) / name
     if link.is_symlink() or link.exists():
@@ -52,8 +55,14 @@ def run_decks(decks, root):
         part = Path(part)
         part.mkdir(parents=True, exist_ok=True)
         (part / "run.sp").write_text(private_decoder(text, root, part))
-        if len(running) >= jobs:
-            finish(running.pop(0))
+        # wait for whichever run ends first, so a long run does not hold a free slot
+        while len(running) >= jobs:
+            done = [run for run in running if run[2].poll() is not None]
+            if not done:
+                time.sleep(0.2)
+            for run in done:
+                running.remove(run)
+                finish(run)
         log = open(part / "run.log", "w")
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=part, stdout=log,
                                    stderr=subprocess.STDOUT, env=environment)
