@@ -46,6 +46,15 @@ sine: all
 plot: layout
 	ARRAY_GDS=$(BUILD)/gds/miyodac_array.gds $(KLAYOUT) -r layout/plot_array.py
 
+# Curves of the datasheet: one spectrum seed, the model bench and the wake at tt
+PLOTS := build/plots
+.PHONY: plots
+plots: all
+	signoff sim signoff/miyodac.toml spectrum --corner tt --samples 2 --out $(PLOTS)/spectrum
+	signoff sim signoff/miyodac.toml model --corner tt --out $(PLOTS)/model
+	signoff sim signoff/miyodac.toml wake --corner tt --out $(PLOTS)/wake
+	python3 scripts/plot_datasheet.py $(PLOTS) doc
+
 # Crossings of the corners, run once before the corners close and recorded in doc/design_notes.md.
 # Every run goes ahead, and the target fails at the end if any of them missed a row or broke.
 CROSSINGS := build/crossings
