@@ -67,7 +67,9 @@ covers it now. A cover marked pending names the part of the design that will car
      - risks ``model_settling``
      - The model also takes the clock-to-switch delay, cell skew and glitch charge
        from block runs.
-     - Pending: the ``model`` bench.
+     - ``model`` at the three corners, which prints both settling times, each
+       component and the model's time without its glitch term. The glitch turned
+       out to be a doublet, so the model takes it as charges in 50 ps bins.
    * - R7
      - The output swing was quoted at the low resistor corner. At the high corner and
        85 C the termination is about 135 ohm, so ``outp`` sits at 0.945 V at 1.08 V.
@@ -139,14 +141,16 @@ covers it now. A cover marked pending names the part of the design that will car
      - risks ``wake``
      - ``wake`` releases once in each clock phase and reports the worse, and checks
        every switch gate after the second falling edge.
-     - ``wake``. Pending: the logic bench with releases at random phases.
+     - ``wake``, and ``logic``, which enters and releases ``pd`` at random phases
+       and allows exactly the one cycle after a release.
    * - R14
      - One period at exactly 1 MHz is 100 samples, whose ideal codes alone give
        55.0 dBc, so the printed SFDR said nothing of the circuit.
      - misleading figure, risks ``sfdr_model``
      - ``sine`` prints the ideal-code SFDR of its own record beside the circuit's.
        The model's spectrum uses 41 cycles in 4,096 samples.
-     - ``sine``. Pending: the ``spectrum`` bench.
+     - ``sine``, and ``spectrum`` over 20 mismatch seeds, which prints
+       ``sfdr_ideal_dbc`` (67.4 dBc) beside the model's ``sfdr_dbc``.
    * - R15
      - The power-down figure leaves out the decoder, which runs in d_cosim, and the
        stock flow would buffer every code pin ahead of its NAND.

@@ -1,0 +1,77 @@
+# miyodac datasheet
+
+miyodac is an 8-bit, 100 MS/s segmented current-steering DAC hard macro for IHP SG13G2 at 1.2 V, made for the sine excitation of a wearable bio-impedance chip. It has differential current outputs terminated on chip by 100 ohm each, and a power-down that disconnects the reference and wakes within 200 ns.
+
+## Function
+
+The four MSBs of `code` are decoded into a thermometer code for fifteen cells of 16 unit sources, and the four LSBs drive binary cells of 8, 4, 2 and 1 units. The decoder register captures the code on the falling edge of `clk`, and each cell's flip-flop takes it over on the next rising edge and drives the cell's switch pair, so the output changes about 0.5 ns after a rising edge of `clk`. A unit is 1.000 mA / 255 = 3.92 uA. Code 255 puts 1.000 mA into `outp` and none into `outn`, and code 0 the reverse. Full scale is set by the ratio chain from the 10 uA reference (4 x 5 x 255 / 51) with no trim.
+
+When `pd` is high, the reference pin is opened, every bias gate is parked, the register and the cell flip-flops stop clocking and keep their state, and both outputs rise to `vdda`. When `pd` falls, the bias recharges from its parked state and the output approaches its final value from below. `rst_n` clears the register to code 0. After power-up, `rst_n` must be pulsed and three codes clocked in before the output is valid.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdda` | supply | 1.2 V, bias and terminations |
+| `vddd` | supply | 1.2 V, drivers and decoder |
+| `vss` | supply | ground |
+| `clk` | in | 100 MHz sample clock |
+| `code[7:0]` | in | offset-binary code, sampled on the falling edge of `clk` |
+| `pd` | in | power-down, high active, asynchronous |
+| `rst_n` | in | decoder reset, low active |
+| `iref` | in | 10 uA reference current sunk by the macro, about 0.65 V, open in power-down |
+| `outp`, `outn` | out | differential current outputs, `vdda - 0.135 V` to `vdda` |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| `vdda`, `vddd` | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Reference current into `iref` | 10 uA, from a source of at least 10 Mohm with compliance up to `vdda` |
+| Capacitance on the `iref` pin | at most 0.3 pF |
+| Load on each output | 2 pF |
+| Clock | 100 MHz, edges of 100 ps |
+| Code change | 1 ns after a rising edge of `clk` |
+
+With 1 pF on the `iref` pin the wake took 248 ns with 103 LSB of overshoot at ff_hot, so the pin must carry no more than 0.3 pF.
+
+## Characteristics
+
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow transistors and resistors) and ff_hot (1.32 V, 85 C, fast). A figure marked "extracted" comes from a transistor simulation with the current-source array extracted from its drawn layout (capacitance only) and the bias, switches, drivers and terminations from their schematics. "Schematic" has every block from its schematic, and "model" comes from the real-number model with parameters from block runs at the same corner. One LSB is 3.92 uA on each output, and the settling and wake times are those of the worse output.
+
+FIGURES
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| Current-source array with its diode and dummy ring | 12,010 um2 (116.9 x 102.7 um) | drawn layout |
+| Decoder and retiming register | DECODER_AREA | stock flow, placed and routed |
+| Macro as planned | about 24,000 um2 (160 x 150 um) | estimate |
+
+Only the array and the decoder are drawn. The planned macro adds to them the bias (743 um2 of gate area, about 2,200 um2 drawn), nineteen drivers of about 120 um2, nineteen switch pairs of about 40 um2 along the array's output trunks and two rsil terminations of 4 x 56 um, with about 20% for wiring.
+
+## Curves
+
+The curves are drawn by `scripts/plot_datasheet.py` from the runs of `make plots`: the first sample of `spectrum`, and `model` and `wake` at tt. The array is extracted in every transistor curve.
+
+![DNL and INL of one mismatch sample](plot_linearity.png)
+
+The DNL and INL of mismatch sample 1 at tt, from the transistor DC sweep and from the model with that sample's cell currents. The two agree within 0.0001 LSB at every code.
+
+![127 to 128 step](plot_step.png)
+
+The 127 to 128 step on `outp` from the rising edge of `clk`, transistors and model. The doublet is the common-mode glitch of the switching cells, which cancels in the differential output.
+
+![Wake from power-down](plot_wake.png)
+
+The output currents after `pd` falls with `clk` high, at code 255.
+
+![Model spectrum](plot_spectrum.png)
+
+The model's spectrum of a full-scale sine of 41 cycles in 4,096 samples for mismatch sample 1, normalized to the fundamental.
+
+![Array layout](miyodac_array.png)
+
+The drawn current-source array (`doc/array_layout.md`).
