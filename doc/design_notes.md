@@ -117,4 +117,52 @@ Run: `wake` at `ff_hot` on a copy of the bench with `cref` at 1 pF (design revie
 
 ## Crossings
 
-Runs of `fullscale` at two crossings on the present bias, array schematic: ss with rsil high at 85 C and 1.08 V gave 0.9800 mA, and `ff_hot` at 1.08 V gave 1.0046 mA, both inside the window, with the unit source 40 to 57 mV above its Vdsat. `settling`, `wake` and `powerdown` at the crossings, ff with rsil low at -20 C, and the supply sweep of full scale at ss and -20 C are in `make crossings` and have not run on the present design, so they stay in `signoff/pending`.
+Each run is `make crossings`, which calls `signoff sim` for one crossing at a time, with the array extracted and the other blocks schematic. Every row that the benches hold was met.
+
+| Crossing | fullscale | settling | other |
+|---|---|---|---|
+| ss, rsil high, 85 C, 1.08 V | 0.9800 mA | 1.74 ns | wake 167.9 ns, overshoot 0.27 LSB |
+| ff, rsil low, -20 C, 1.32 V | 1.0108 mA | 1.02 ns | unit margin 50 mV |
+| ff, rsil low, 85 C, 1.08 V | within the window | met | powerdown 1.17 uA, pin 0.015 uA |
+| ss, -20 C, supply 1.08 to 1.20 V | 0.9928 to 0.9993 mA | | unit margin 40 mV at 1.08 V |
+
+The supply sweep moves full scale by 0.65% between 1.08 and 1.20 V, against the 0.2% that design review R2 asks of the PMOS leg. That is part of the corner shift that `signoff/pending` keeps under `bias:corner_shift`. The powerdown run at the low-supply crossing had the decoder in d_cosim.
+
+## Real-number model
+
+The model (`model/miyodac_model.sv`) takes its parameters from block runs that the `model` bench makes at each corner: the 19 cell currents and the unit output conductance at DC, the clock-to-switch delay and edge of each cell weight from one driven cell of each weight with its outputs held, the output time constant, and the wake from a run of the bias and array released from power-down.
+
+**One glitch charge was not enough.** The transistors' 127 to 128 step is a common-mode doublet on each pin. The fast rising gate of a switching cell pushes feedthrough charge into its drain, and the slow falling gate later pulls charge out while the tail node recovers. That gives about -14 LSB and then +6 LSB on each pin, which cancels in the difference (0.41 ns differential against 1.32 ns per pin at tt). A single charge at one instant cannot hold that shape. The model now takes each side of each edge as a ramp plus the rest of the charge in 50 ps bins from the clock edge.
+
+Runs: `signoff sim signoff/miyodac.toml model --corner X`, array extracted.
+
+| Corner | Transistors | Model | Error | Model without the glitch term |
+|---|---|---|---|---|
+| tt | 1.317 ns | 1.425 ns | 8.2% | 1.242 ns |
+| ss_cold | 1.578 ns | 1.685 ns | 6.8% | 1.578 ns |
+| ff_hot | 1.181 ns | 1.286 ns | 8.9% | 1.057 ns |
+
+The model is slower than the transistors by 0.10 to 0.11 ns at every corner, mostly on `outn`. Its output has one pole, while the rsil termination is distributed. The block run drives 5 drivers from the clock instead of 19, which makes the clock edge a few picoseconds faster, equally on every cell.
+
+## Spectrum and the model's linearity
+
+`spectrum` runs at each mismatch seed a DC run with every cell on its own probe (the cell currents, the termination and the unit output conductance) beside the transistor 256-code sweep of `linearity`, then the model with `dynamic off` on the 256 codes and on a 4,096-sample record of 41 cycles. On seeds 1 and 2 at tt the model's DNL and INL agree with the transistor sweep within 0.00003 and 0.0001 LSB at every code, so superposition of the cell currents with the output conductance carries the array's linearity. The SFDR of the two seeds was 64.0 and 67.0 dBc against 67.4 dBc for the ideal codes of the record (`signoff sim signoff/miyodac.toml spectrum --corner tt --samples 2`).
+
+The planted fault `tests/faults/tm7_unit_without_via.patch` leaves out the via of one unit of cell tm7, so that cell steers 15 units. On the same two seeds it gave a model DNL of 0.82 and 0.98 LSB and an INL of 0.51 and 0.66 LSB, so the row `model_dnl` catches it.
+
+## Logic bench
+
+The logic bench follows the decoder and the model with a copy of its own, clocked on the falling edge for the register and the rising edge for the cells. It allows exactly the cycle that the architecture allows after a release of `pd`: the register until the next falling edge after a release with `clk` low, and the cells until the next rising edge after a release with `clk` high. In Icarus, with no gate delays, the release edge of NOR(clk, pd) gives either the held code or the new one, never X, so the X seen in d_cosim (design review R13) is covered there by `wake`, and here by allowing any value in that cycle. The code changes in the cycles of entry and release, so the register and the cells hold different codes through power-down. Without that, a model whose cells kept clocking in power-down passed.
+
+In Icarus 13, `$isunknown({a, b})` can be true when every bit is known (`q = 4'b0101; if ($isunknown({q, 1'b0}))` takes the true branch), so the testbenches test a reduction XOR against `1'bx` instead.
+
+Slips tried on copies of the decoder, with the ideal parameter file (Icarus):
+
+| Slip | failures | reset_unknowns |
+|---|---|---|
+| `>=` in the thermometer compare (the planted fault) | 29,017 | 0 |
+| two binary bits swapped | 14,834 | 0 |
+| register clock without `pd` | 4,066 | 0 |
+| code not gated by `pd` | 1,570 | 0 |
+| register on the rising edge | 30,050 | 0 |
+| `b` not reset | 43 | 26 |
