@@ -123,7 +123,7 @@ Each run is `make crossings`, which calls `signoff sim` for one crossing at a ti
 |---|---|---|---|
 | ss, rsil high, 85 C, 1.08 V | 0.9800 mA | 1.74 ns | wake 167.9 ns, overshoot 0.27 LSB |
 | ff, rsil low, -20 C, 1.32 V | 1.0108 mA | 1.02 ns | unit margin 50 mV |
-| ff, rsil low, 85 C, 1.08 V | within the window | met | powerdown 1.17 uA, pin 0.015 uA |
+| ff, rsil low, 85 C, 1.08 V | 1.0046 mA | 1.34 ns | powerdown 1.17 uA, pin 0.015 uA |
 | ss, -20 C, supply 1.08 to 1.20 V | 0.9928 to 0.9993 mA | | unit margin 40 mV at 1.08 V |
 
 The supply sweep moves full scale by 0.65% between 1.08 and 1.20 V, against the 0.2% that design review R2 asks of the PMOS leg. That is part of the corner shift that `signoff/pending` keeps under `bias:corner_shift`. The powerdown run at the low-supply crossing had the decoder in d_cosim.
