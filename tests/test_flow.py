@@ -1,0 +1,177 @@
+"""Figures and checks of the stock-flow run, and the routed decoder's SPICE netlist."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from miyodac_measure import flow
+from scripts import gen_decoder_spice as generator
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "flow"
+PDK_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / generator.CELLS
+
+
+def report_text():
+    return (CASES / "report.txt").read_text()
+
+
+def work_folder(tmp_path, report=None):
+    (tmp_path / "report.txt").write_text(report if report is not None else report_text())
+    shutil.copy(CASES / "drc.lyrdb", tmp_path / "drc.lyrdb")
+    metrics = tmp_path / flow.ROUTE_METRICS
+    metrics.parent.mkdir(parents=True)
+    shutil.copy(CASES / "route.json", metrics)
+    return tmp_path
+
+
+# flow report
+
+def test_figures_of_a_finished_run(tmp_path):
+    figures = dict(flow.flow_figures(work_folder(tmp_path)))
+    assert figures["violations"] == 2 + 3
+    assert figures["setup_slack_ns"] == pytest.approx(1.5)
+    assert figures["hold_slack_ns"] == pytest.approx(0.2)
+    assert figures["fill_sg13g2_fill_1"] == 18 and figures["fill_sg13g2_fill_2"] == 400
+    assert figures["decap_cells"] == 0
+    assert figures["decoder_power_mw"] == pytest.approx(0.125015)
+
+
+def test_worst_slack_in_either_corner():
+    swapped = report_text().replace("section setup slow", "section setup TEMP")
+    swapped = swapped.replace("section setup fast", "section setup slow").replace("section setup TEMP", "section setup fast")
+    swapped = swapped.replace("section hold slow", "section hold TEMP")
+    swapped = swapped.replace("section hold fast", "section hold slow").replace("section hold TEMP", "section hold fast")
+    for text in (report_text(), swapped):
+        report = flow.read_report(text)
+        assert flow.worst_slack(report, "setup") == pytest.approx(1.5)
+        assert flow.worst_slack(report, "hold") == pytest.approx(0.2)
+
+
+def test_negative_slack_is_kept():
+    report = flow.read_report(report_text().replace("0.2000", "-0.3000 (VIOLATED)"))
+    assert flow.worst_slack(report, "hold") == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("section end\n", "", "before 'section end'"),
+    ("section hold fast", "section hold slower", "unknown section"),
+    ("clk                                     0.7000", "clk 0.7000 0.1", "unparsed slack"),
+    ("clk                                     0.7000", "", "no hold slack of clk at the fast"),
+    ("section hold fast\n", "", "repeated"),
+    ("Total ", "Totals ", "no total power"),
+    ("cell sg13g2_nor2_1 1", "cell sg13g2_nor2_1 one", "unparsed cell"),
+])
+def test_garbled_report_fails(old, new, words):
+    with pytest.raises(ValueError, match=words):
+        flow.read_report(report_text().replace(old, new, 1))
+
+
+def test_code_pins_and_clk_go_straight_into_their_gates():
+    assert flow.port_problems(flow.read_report(report_text())["loads"]) == []
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("load code[3] gate/_3_ sg13g2_nand2b_1 B", "load code[3] input3 sg13g2_buf_1 A", r"code\[3\] drives sg13g2_buf_1"),
+    ("load code[5] gate/_5_ sg13g2_nand2b_1 B", "load code[5] gate/_5_ sg13g2_nand2b_1 A_N", r"code\[5\] .* pin A_N"),
+    ("load clk gate/_8_ sg13g2_nor2_1 B", "load clk gate/_8_ sg13g2_nor2b_1 B_N", "clk drives sg13g2_nor2b_1"),
+    ("load clk gate/_8_ sg13g2_nor2_1 B", "load clk gate/_8_ sg13g2_nor2_1 B\nload clk clkbuf sg13g2_buf_2 A", "clk drives 2"),
+    ("load code[0] gate/_0_ sg13g2_nand2b_1 B\n", "", r"code\[0\] drives 0"),
+])
+def test_buffer_or_wrong_first_gate_is_found(old, new, words):
+    problems = flow.port_problems(flow.read_report(report_text().replace(old, new))["loads"])
+    assert len(problems) == 1 and re.search(words, problems[0]), problems
+
+
+def test_decap_cells_fail_the_run(tmp_path):
+    text = report_text().replace("cell sg13g2_fill_2 400", "cell sg13g2_decap_8 12\ncell sg13g2_fill_2 400")
+    with pytest.raises(ValueError, match="12 decap cells"):
+        flow.flow_figures(work_folder(tmp_path, text))
+
+
+def test_missing_or_garbled_drc_and_route_fail(tmp_path):
+    folder = work_folder(tmp_path)
+    (folder / "drc.lyrdb").write_text((CASES / "drc.lyrdb").read_text()[:300])
+    with pytest.raises(ValueError, match="drc.lyrdb"):
+        flow.flow_figures(folder)
+    shutil.copy(CASES / "drc.lyrdb", folder / "drc.lyrdb")
+    (folder / flow.ROUTE_METRICS).write_text('{"detailedroute__route__drc_errors__iter:0": 13}')
+    with pytest.raises(ValueError, match="has no count"):
+        flow.flow_figures(folder)
+    (folder / flow.ROUTE_METRICS).unlink()
+    with pytest.raises(ValueError, match="missing"):
+        flow.flow_figures(folder)
+
+
+def test_stale_result_is_refused(tmp_path):
+    folder = work_folder(tmp_path)
+    os.utime(folder / "report.txt", (1, 1))
+    with pytest.raises(ValueError, match="older than rtl/miyodac_decoder.sv"):
+        flow.flow(folder)
+
+
+# routed netlist
+
+@pytest.fixture(scope="module")
+def kit():
+    if not PDK_CELLS.is_dir():
+        pytest.fail(f"the kit's cells are missing at {PDK_CELLS}")
+    return (generator.read_cell_pins((PDK_CELLS / "spice/sg13g2_stdcell.spice").read_text()),
+            generator.read_outputs((PDK_CELLS / "lef/sg13g2_stdcell.lef").read_text()))
+
+
+def generate(kit, verilog=None, spef=None):
+    return generator.netlist(verilog or (CASES / "decoder.v").read_text(), *kit,
+                             generator.read_spef_caps(spef or (CASES / "decoder.spef").read_text()),
+                             "cells.spice", "decoder.v")
+
+
+def test_netlist_follows_the_cosim_ports_and_kit_pins(kit):
+    lines = generate(kit).splitlines()
+    cosim = (ROOT / "benches/decoder_cosim.spice").read_text()
+    ports = re.search(r"\.subckt miyodac_decoder (.*?)\n(?!\+)", cosim.replace("\n+", " "), re.S).group(1).split()
+    assert lines[4].split()[2:] == ports
+    assert "xgate__3_ n_code_gated_n_3_ pd code3 vddd vss sg13g2_nand2b_1" in lines
+    assert "xgate__8_ n_register_clock pd clk vddd vss sg13g2_nor2_1" in lines
+    assert "xt_14___DFF_PN0_ t14 n_register_clock n_code_gated_n_6_ rst_n vddd vss sg13g2_dfrbpq_1" in lines
+    assert "xclkload0 n_clkload0_Y_open n_register_clock vddd vss sg13g2_inv_1" in lines
+
+
+def test_wire_capacitance_in_femtofarads(kit):
+    lines = generate(kit).splitlines()
+    assert "cw_code3 code3 vss 1.9f" in lines
+    assert "cw_n_code_gated_n_0_ n_code_gated_n_0_ vss 0.5f" in lines
+    assert "cw_n_register_clock n_register_clock vss 12.3f" in lines
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("    .A_N(pd));\n sg13g2_nand2b_1 \\gate/_1_", ");\n sg13g2_nand2b_1 \\gate/_1_", "input A_N"),
+    ("sg13g2_nor2_1 \\gate/_8_", "sg13g2_nor9_1 \\gate/_8_", "no SPICE for sg13g2_nor9_1"),
+    (" wire register_clock;", " assign t[0] = b[0];", "assign"),
+    (".A_N(pd));\n sg13g2_nand2b_1 \\gate/_1_", ".A_N(1'b0));\n sg13g2_nand2b_1 \\gate/_1_", "constant"),
+    (" output [14:0] t;", " output [13:0] t;", "ports"),
+])
+def test_netlist_refuses_what_it_cannot_stand_for(kit, old, new, words):
+    verilog = (CASES / "decoder.v").read_text()
+    assert old in verilog
+    with pytest.raises(ValueError, match=words):
+        generate(kit, verilog=verilog.replace(old, new, 1))
+
+
+def test_spef_net_outside_the_netlist_fails(kit):
+    spef = (CASES / "decoder.spef").read_text().replace("*3 register_clock", "*3 lost_net")
+    with pytest.raises(ValueError, match="lost_net"):
+        generate(kit, spef=spef)
+
+
+def test_generator_exits_non_zero_on_a_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/gen_decoder_spice.py"), str(tmp_path / "none.v"),
+                             str(CASES / "decoder.spef"), str(tmp_path / "out.spice")],
+                            capture_output=True, text=True, check=False)
+    assert result.returncode == 1 and "none.v" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
