@@ -5,9 +5,10 @@ IVERILOG := iverilog
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout clean
+.PHONY: all rtl layout flow clean
+.DELETE_ON_ERROR:
 
-all: rtl layout
+all: rtl layout flow
 
 # Decoder for ngspice d_cosim
 rtl: $(BUILD)/rtl/miyodac_decoder.vvp
@@ -22,8 +23,20 @@ layout: $(BUILD)/gds/miyodac_array.gds
 $(BUILD)/gds/miyodac_array.gds: layout/miyodac_array.py
 	ARRAY_GDS=$@ $(KLAYOUT) -r $<
 
+# Decoder through the stock flow, checked, and its routed netlist on the kit's cell SPICE
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/miyodac_decoder/base
+flow: $(FLOW_WORK)/miyodac_decoder.spice
+
+$(FLOW_WORK)/report.txt: rtl/miyodac_decoder.sv $(wildcard flow/*) miyodac_measure/flow.py scripts/gen_vectors.py
+	FLOW_HOME=$(FLOW_HOME) python3 flow/run_flow.py $(FLOW_WORK)
+
+$(FLOW_WORK)/miyodac_decoder.spice: $(FLOW_WORK)/report.txt scripts/gen_decoder_spice.py
+	PDK_ROOT=$(PDK_ROOT) python3 scripts/gen_decoder_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
+
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/gds
+	rm -rf $(BUILD)/rtl $(BUILD)/gds $(FLOW_WORK)
 
 # Generated netlists and test sequences
 .PHONY: generate test sine plot

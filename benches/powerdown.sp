@@ -1,8 +1,9 @@
 * miyodac power-down: macro netlist, code 255 clocked in, then pd high with clk and codes running
 .model code_sequence d_source(input_file="$ROOT/tests/cases/powerdown.vec")
-.model miyodac_decoder_vvp d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/miyodac_decoder.vvp"]
 .param cref=0.2p
-.include $ROOT/benches/decoder_cosim.spice
+
+* the routed decoder on the kit's cells, written by make from the flow's netlist
+.include $ROOT/build/flow/miyodac_decoder.spice
 .include $ROOT/ip/miyodac_core.spice
 .include $ROOT/ip/miyodac.spice
 .include $ROOT/benches/sources.spice
