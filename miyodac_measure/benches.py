@@ -1,10 +1,12 @@
 """Figures of each bench, from the files that its deck leaves in the run folder."""
 
+import os
 from pathlib import Path
 
 import numpy as np
 
 from .files import read_marks, read_table
+from .flow import ROOT, decoder_power_mw, flow
 from .signals import (check_window, clip_record, decay_time_constant, endpoint_code_errors,
                       endpoint_dnl_inl, falling_edges, peak_deviation, rail_margin, settling_time,
                       sfdr_dbc, window_mean)
@@ -282,15 +284,18 @@ def sine_part(folder):
     return codes, values, mean_power, marks["t_power1"] - marks["t_power0"]
 
 
-def sine_figures(parts):
+def sine_figures(parts, decoder_mw=None):
     codes = np.concatenate([part[0] for part in parts])
     values = np.concatenate([part[1] for part in parts])
     if values.size < 16:
         raise ValueError(f"the sine has {values.size} windows, and SFDR needs at least 16")
     figures = worst_error(codes, values)
     duration = sum(part[3] for part in parts)
-    power = sum(part[2] * part[3] for part in parts) / duration
-    figures.append(("power_mw", power * 1e3))
+    power = sum(part[2] * part[3] for part in parts) / duration * 1e3
+    if decoder_mw is not None:
+        power += decoder_mw
+        figures.append(("decoder_power_mw", decoder_mw))
+    figures.append(("power_mw", power))
     figures.append(("sfdr_dbc", sfdr_dbc(values)))
     figures.append(("sfdr_ideal_dbc", sfdr_dbc(codes.astype(float))))
     return figures
@@ -308,7 +313,11 @@ def sine_quarters(folder):
         if not part.is_dir():
             raise ValueError(f"{part} does not exist")
         parts.append(sine_part(part))
-    return sine_figures(parts)
+
+    # The decoder runs in d_cosim here, so its power comes from the flow's
+    # report at the typical corner with the pin activity of this sine.
+    flow_folder = Path(os.environ.get("MIYODAC_FLOW", ROOT / "build/flow"))
+    return sine_figures(parts, decoder_power_mw(flow_folder))
 
 
 def powerdown(folder):
@@ -348,4 +357,5 @@ BENCHES = {
     "sine": sine,
     "sine_quarters": sine_quarters,
     "powerdown": powerdown,
+    "flow": flow,
 }

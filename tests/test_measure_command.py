@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,8 +32,8 @@ def write_marks(folder, bench, marks):
     (folder / f"{bench}.marks").write_text("\n".join(lines) + "\n")
 
 
-def run(bench, folder=None, signoff_dir=None, cwd=ROOT):
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
+def run(bench, folder=None, signoff_dir=None, cwd=ROOT, environment=None):
+    env = dict(os.environ, PYTHONPATH=str(ROOT), **(environment or {}))
     env.pop("SIGNOFF_DIR", None)
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
@@ -744,6 +745,27 @@ def quarter_levels():
     return FULL_SCALE * (np.sin(phase) + 10 ** (-50 / 20) * np.sin(3 * phase + 0.4))
 
 
+def flow_result(tmp_path):
+    """A finished flow run made of the flow cases."""
+    folder = tmp_path / "flow"
+    cases = ROOT / "tests" / "cases" / "flow"
+    metrics = folder / "logs/ihp-sg13g2/miyodac_decoder/base/5_2_route.json"
+    metrics.parent.mkdir(parents=True)
+    shutil.copy(cases / "route.json", metrics)
+    for name in ("report.txt", "drc.lyrdb"):
+        shutil.copy(cases / name, folder / name)
+    return folder
+
+
+def test_sine_quarters_without_the_flow_result_fails(tmp_path):
+    levels = quarter_levels()
+    for quarter in range(4):
+        part = tmp_path / f"quarter{quarter}"
+        part.mkdir()
+        write_sine_quarter(part, levels[8 * quarter:8 * quarter + 8], SINE_CODES[8 * quarter:8 * quarter + 8], 1e-3)
+    refused(run("sine_quarters", tmp_path, environment={"MIYODAC_FLOW": str(tmp_path / "none")}), "make flow")
+
+
 @pytest.mark.parametrize("lengths", [(8, 8, 8, 8), (5, 11, 9, 7)])
 def test_sine_quarters_join_in_order(tmp_path, lengths):
     levels = quarter_levels()
@@ -754,12 +776,14 @@ def test_sine_quarters_join_in_order(tmp_path, lengths):
         part.mkdir()
         write_sine_quarter(part, levels[start:start + length], SINE_CODES[start:start + length], idda)
         start += length
-    result = figures(run("sine_quarters", tmp_path))
+    result = figures(run("sine_quarters", tmp_path, environment={"MIYODAC_FLOW": str(flow_result(tmp_path))}))
     assert result["sfdr_dbc"] == pytest.approx(50.0, abs=1e-3)
     assert result["sfdr_ideal_dbc"] == pytest.approx(54.1156, abs=1e-3)
     durations = [length * 10 - 2 for length in lengths]
     power = sum((1.2 * idda + 1.1 * 0.15e-3) * duration for idda, duration in zip(currents, durations)) / sum(durations)
-    assert result["power_mw"] == pytest.approx(power * 1e3, rel=1e-6)
+    # the decoder's 0.125015 mW comes from the flow report of the case
+    assert result["decoder_power_mw"] == pytest.approx(0.125015)
+    assert result["power_mw"] == pytest.approx(power * 1e3 + 0.125015, rel=1e-5)
 
 
 def test_sine_quarters_refuses_a_missing_quarter(tmp_path):
