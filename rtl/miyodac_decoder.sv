@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
-// Segment decoder of the DAC. The upper nibble of the code becomes the
-// 15-bit thermometer code for the unary cells and the lower nibble passes
-// straight through to the binary cells. All 19 bits are retimed by one
-// register on the falling edge of clk, and pd stops that register's clock.
+// Segment decoder of the DAC. The code is retimed by one register on the
+// falling edge of clk, and pd stops that register's clock. Behind it the upper
+// nibble becomes the 15-bit thermometer code for the unary cells and the lower
+// nibble passes straight through to the binary cells, so the decode has half a
+// period to settle before the cell flip-flops take it on the rising edge.
 
 module miyodac_decoder (
     input  logic        clk,
@@ -25,26 +26,28 @@ module miyodac_decoder (
         .register_clock(register_clock)
     );
 
+    // Retiming register
+    // We register the eight code bits rather than the 19 outputs, because the
+    // flip-flops dominate the decoder's leakage in power-down.
+    logic [7:0] code_held;
+
+    always_ff @(posedge register_clock or negedge rst_n) begin
+        if (!rst_n)
+            code_held <= '0;
+        else
+            code_held <= ~code_gated_n;
+    end
+
     // Segment decode
-    logic [3:0]  segment;
-    logic [14:0] thermometer;
-    assign segment = ~code_gated_n[7:4];
+    logic [3:0] segment;
+    assign segment = code_held[7:4];
 
     always_comb begin
         for (int i = 0; i < 15; i++)
-            thermometer[i] = segment > i;
+            t[i] = segment > i;
     end
 
-    // Retiming register
-    always_ff @(posedge register_clock or negedge rst_n) begin
-        if (!rst_n) begin
-            t <= '0;
-            b <= '0;
-        end else begin
-            t <= thermometer;
-            b <= ~code_gated_n[3:0];
-        end
-    end
+    assign b = code_held[3:0];
 
 endmodule
 
