@@ -25,7 +25,11 @@ save i(vdda) i(vddd) i(vprobe_ref) v(clk) v(vddd)
 + v(xdac.xcore.gp_t12) v(xdac.xcore.gn_t12) v(xdac.xcore.gp_t13) v(xdac.xcore.gn_t13) v(xdac.xcore.gp_t14) v(xdac.xcore.gn_t14)
 + v(xdac.xcore.gp_b0) v(xdac.xcore.gn_b0) v(xdac.xcore.gp_b1) v(xdac.xcore.gn_b1) v(xdac.xcore.gp_b2) v(xdac.xcore.gn_b2)
 + v(xdac.xcore.gp_b3) v(xdac.xcore.gn_b3) v(outp) v(outn)
-tran 500p 1266n
+* The window is 20 whole cycles from 200 ns after pd rises. The routed decoder on
+* the kit's cells costs about 15 times the solver time of d_cosim, and a window at
+* the start of the sleep reads 2 to 3% above a later one while the bias leakage
+* still falls.
+tran 500p 466n
 
 * the macro must have reached code 255 before power-down, or the decoder never ran
 meas tran outp_active avg v(outp) from=52n to=55n
@@ -33,7 +37,7 @@ meas tran outn_active avg v(outn) from=52n to=55n
 let decoded = outn_active - outp_active > 0.08
 if decoded
   echo "t0 = 265.05e-9" > powerdown.marks
-  echo "t1 = 1265.05e-9" >> powerdown.marks
+  echo "t1 = 465.05e-9" >> powerdown.marks
   meas tran vddd_v avg v(vddd)
   echo "vddd = $&vddd_v" >> powerdown.marks
   echo "tolerance = 0.05" >> powerdown.marks

@@ -136,9 +136,13 @@ module miyodac_logic_tb;
 
     // Icarus 13 can take $isunknown of a concatenation as true in a condition
     // even when every bit is known, so the unknown test is a reduction XOR.
-    always @(model.decoder.t or model.decoder.b) begin
+    always @(model.decoder.t or model.decoder.b)
         if (pd === 1'b1 && rst_n === 1'b1)
             fail($sformatf("register moved in power-down to t %b, b %b", model.decoder.t, model.decoder.b));
+
+    // t is decoded behind the register, so it settles some delta cycles after b
+    always @(model.decoder.t or model.decoder.b) begin
+        #0.001;
         if (register_known && (^{model.decoder.t, model.decoder.b}) === 1'bx)
             fail($sformatf("unknown register output t %b, b %b", model.decoder.t, model.decoder.b));
     end
