@@ -25,9 +25,9 @@ covers it now. A cover marked pending names the part of the design that will car
      - blocks ``powerdown_current``
      - The decoder register is clocked by NOR(clk, pd), one static gate, so it stops
        in power-down. Decoder leakage is budgeted at 0.1 uA.
-     - ``rtl/miyodac_decoder.sv`` has the gate. Pending: the logic bench that fails
-       on a register clock edge while ``pd`` is high, and the routed decoder on the
-       kit's cell SPICE in the ``powerdown`` bench.
+     - ``rtl/miyodac_decoder.sv`` has the gate. ``logic`` fails on a register clock
+       edge while ``pd`` is high, and ``powerdown`` simulates the routed decoder on
+       the kit's cell SPICE.
    * - R2
      - The 200 uA enters ``vbn`` near 0.75 V, so at 1.08 V a plain cascoded PMOS
        output leg has 0.33 V for two devices and falls into triode.
@@ -35,7 +35,8 @@ covers it now. A cover marked pending names the part of the design that will car
      - Wide-swing PMOS cascode with its own cascode bias, wide devices at short L.
        The unit source came out with ``vbn`` near 0.5 V, which adds headroom.
      - ``fullscale`` prints ``vdda - vbn`` and the Vds of each PMOS at every corner.
-       Pending: the supply sweep from 1.08 V to 1.20 V at ss and -20 C.
+       The supply sweep at ss and -20 C moves full scale by 0.65% from 1.08 to
+       1.20 V, against 0.2%, which ``signoff/pending`` keeps as a missed budget.
    * - R3
      - With ``iref`` sent to ``vss`` in power-down, the pin, the input diode and the
        large PMOS gate all recharge at 10 uA on release, which takes 143 to 190 ns
@@ -76,9 +77,9 @@ covers it now. A cover marked pending names the part of the design that will car
      - minor
      - The output range is ``vdda - 0.135 V`` to ``vdda`` and the headroom floor is
        0.945 V.
-     - ``fullscale`` at ss with rsil high, 85 C and 1.08 V gave 0.980 mA (design
-       notes). Pending: ``settling`` there and both benches at ff with rsil low,
-       -20 C and 1.32 V (``make crossings``).
+     - ``make crossings``: at ss with rsil high, 85 C and 1.08 V full scale was
+       0.980 mA and settling 1.74 ns, and at ff with rsil low, -20 C and 1.32 V
+       1.011 mA and 1.02 ns (design notes).
    * - R8
      - The LSB unit and the 51-unit diode are odd groups and cannot both sit on the
        single centre slot.
@@ -98,9 +99,9 @@ covers it now. A cover marked pending names the part of the design that will car
      - The first gate on each ``code`` pin is a static NAND that ``pd`` forces to a
        constant, kept in its own module so synthesis cannot fold the pin into the
        decoding.
-     - ``powerdown`` changes the code every cycle during its measurement. Pending:
-       the routed decoder as transistors in that bench, and a flow setting that
-       keeps input buffers off the code pins.
+     - ``powerdown`` changes the code every cycle during its measurement, with the
+       routed decoder as transistors, and ``flow`` sets ``DONT_BUFFER_PORTS`` and
+       fails unless every code pin drives exactly one NAND input.
    * - R10
      - The full-scale rows run without mismatch. The 30 ``linearity`` samples of the
        first cut gave a full-scale sigma of 1.43% at code 255 at tt, with 2 of 30
@@ -157,8 +158,8 @@ covers it now. A cover marked pending names the part of the design that will car
      - risks ``powerdown_current``
      - No buffer on the code pins and ``clk``, checked by the flow script, and the
        routed decoder as transistors in ``powerdown``.
-     - Pending: the ``flow`` bench and the routed decoder in ``powerdown``. The
-       README says that the figure excludes the decoder.
+     - ``flow``, which also fails unless ``clk`` drives exactly one NOR input, and
+       ``powerdown`` with the routed decoder at every corner.
    * - R16
      - At ``ss_cold`` the unit source had 0.197 V of Vds, 18 mV below its Vdsat.
      - minor
@@ -204,4 +205,13 @@ covers it now. A cover marked pending names the part of the design that will car
        and the routed netlist that a bench would simulate leaves them out.
      - risks ``powerdown_current``
      - Plain fill cells only.
-     - Pending: the ``flow`` bench prints the fill cells that it placed.
+     - ``flow`` prints the fill cells that it placed and fails on any decap cell.
+   * - R22
+     - With the routed decoder as transistors, ``powerdown`` gave 2.09 uA at
+       ``ff_hot`` against 2 uA. The decoder alone leaked 0.78 uA against its
+       0.1 uA budget, which had been read from the fast Liberty at -40 C, and its
+       19 flip-flops took 0.46 uA of that.
+     - blocks ``powerdown_current``
+     - The register holds the eight gated code bits, and the thermometer decode
+       sits behind it, with half a period to settle before the cell flip-flops.
+     - ``powerdown`` at every corner with the routed decoder, and ``logic``.
