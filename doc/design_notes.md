@@ -166,3 +166,15 @@ Slips tried on copies of the decoder, with the ideal parameter file (Icarus):
 | code not gated by `pd` | 1,570 | 0 |
 | register on the rising edge | 30,050 | 0 |
 | `b` not reset | 43 | 26 |
+
+## Decoder through the stock flow
+
+`flow/run_flow.py` takes the decoder through the stock flow on sg13g2_stdcell at 100 MHz (`make flow`, into `build/flow`), with the slow and fast corners, a 5% derate, `DONT_BUFFER_PORTS` and plain fill cells. It then checks that every code pin drives exactly one NAND input and `clk` exactly one NOR input, and that no decap cell was placed. The `flow` bench reads that result, because `powerdown` needs the routed netlist from `make` anyway and a second flow run would cost CI about a minute.
+
+The platform's power grid wants a core of 100 um or more and stopped with PDN-0185 on this block, so `flow/pdn.tcl` is a grid of our own. The flow's `make drc` pipes KLayout through `tee`, which hides a crash, so the script runs the kit's deck itself and reads its report strictly. The deck runs with its density rules off, because they are global and 800 um window rules that belong to the chip's fill, and on a 59 um block they report 15 items that say nothing of it. This OpenSTA's `report_worst_slack` has no `-corner`, so the slack is read from `report_checks` per scene.
+
+**Decoder leakage at ff_hot.** With the first routed decoder (19 flip-flops behind the decode) as transistors, `powerdown` gave 2.09 uA at `ff_hot` against 2 uA (100 cycles, schematic bias). The decoder alone leaked 0.78 uA with everything still (its own deck, not committed), against the 0.1 uA that the plan had read from the fast Liberty, which is characterised at -40 C. The 19 `sg13g2_dfrbpq_1` took about 0.46 uA of it at 21 to 26 nA each, and `dfrbpq_1` is already the library's reset flip-flop with the least leakage. The register now holds the eight gated code bits and the thermometer decode sits behind it, which leaves 8 flip-flops and 49 cells. `powerdown` then gave 1.82 uA at `ff_hot` (`signoff sim signoff/miyodac.toml powerdown`, array extracted), with 0.15 uA at tt and ss_cold.
+
+**Power-down run time.** The routed decoder's 792 devices made `powerdown` about 15 times slower, 18 minutes at tt against 73 s with d_cosim. The number of time points hardly changed (20,060 against 16,094), and a decoder-only run spent 116 of its 134 s loading the matrix, so the cost is the device evaluation itself. Removing the wire capacitances changed nothing. The bench now averages 20 whole cycles from 200 ns after `pd` rises instead of 100. On the 100-cycle run at `ff_hot` the first 20 cycles read 2.15 uA against 2.09 uA for all 100, because the bias leakage is still falling, so the shorter window reads high. A run now takes about 11 minutes at the slowest corner.
+
+**Decoder power.** The decoder's active power in the `sine` figure comes from the flow's power report at the typical Liberty, with each code pin's toggle rate and duty taken from the sine's codes, because a transistor run of the decoder for one sine period would take longer than a quarter of the sine. The report gives 0.075 mW, 77% of it in the eight flip-flops.
