@@ -111,6 +111,28 @@ Four budget lines of the architecture are still missed, and stand in `signoff/pe
 
 **INL margin on the extracted array.** The CI run of the second cut gave a worst INL of 0.471 LSB (sample 26 of 30) and a midscale INL sigma of 0.143 LSB, against 0.380 LSB and 0.124 LSB in the first cut with the same unit devices. A `linearity` run at tt without mismatch on the extracted array gives an INL below 0.0001 LSB, because the extraction holds capacitance only, so the spread is the mismatch draw. The extracted netlist numbers its devices differently, so every sample draws other errors than before. The row still holds, but with 0.03 LSB to spare. Nothing was changed for it yet.
 
+## Third cut of the bias
+
+The full-scale error was split into its four ratios (NMOS 1:4, PMOS 1:5, the array's 51:255 and the input current) with a DC deck of the bias, the schematic array, the 19 switches held at code 255 and the terminations (its own deck, not committed), which matched `fullscale` to four digits on the second-cut bias. At the ss, 85 C, 1.08 V crossing almost all of the -2.0% (-1.97%) was the NMOS ratio. At `ff_hot` the +1.33% was NMOS +0.39%, PMOS +0.21%, array +0.66% and input +0.09%.
+
+**Both output stacks at 1.08 V.** At the slow, hot crossing `pcas` sat 0.115 V below what the NMOS output cascode needs, and the 1:4 bottom devices sat at the edge of saturation (gds/Id about 0.5 /V), so the NMOS ratio fell 2%. PMOS cascodes of W/L 667 (200u/0.3u) lower Vsg2, so `xrp` shrinks from 8 um to 4.5 um and `pcas` rises by 75 mV, while every PMOS mirror device keeps at least 50 mV over its Vdsat at ff. NMOS cascodes of W/L 40 leave the bottom devices 40 to 60 mV over Vdsat. The corner spread fell from 3.3% to 1.55%.
+
+**Array output conductance.** The array mirrors 0.3% high at tt and 0.66% high at `ff_hot`, because the tails of its outputs sit up to 0.44 V above the diode at `vbn` (about 1.5%/V). Raising `vcas` made this worse. `xmp1` is 0.35% wider than its copies to centre full scale, which leaves +0.80% at `ff_hot` and -0.76% at the ss, 85 C crossing.
+
+**Mirror area against wake, third attempt.** A 26 um2 NMOS pair with the PMOS mirror at L = 1.5 um met both sigmas (0.556% and 0.325% over 30 DC samples) but woke in 238 ns at the slow, hot crossing. The longer PMOS mirror alone took it to 208 ns. The bias keeps 18 um2 and L = 1.25 um, and wakes there in 193 ns, because `pcas`, now more heavily loaded, settles 33 ns after `ng`.
+
+Runs of the third cut, `signoff sim signoff/miyodac.toml`, array extracted:
+
+| Run | Full scale | PMOS diode / output over Vdsat | Unit source over Vdsat |
+|---|---|---|---|
+| tt | 1.0010 mA | 59.7 / 62.0 mV | 46.6 mV |
+| ss_cold | 0.99356 mA | 67.6 / 67.7 mV | 40.3 mV |
+| ff_hot | 1.00804 mA | 52.2 / 57.0 mV | 56.6 mV |
+| ss, 85 C, 1.08 V | 0.99238 mA | 68.1 / 68.6 mV | 42.4 mV |
+| ff, -20 C, 1.32 V | 1.00648 mA | 50.2 / 54.1 mV | 49.5 mV |
+
+The supply sweep at ss and -20 C gave 0.99356 to 0.99759 mA from 1.08 to 1.20 V, 0.41% against 0.2%. About 0.15% of that comes from `vddd` through the array tails and 0.07% from the input current, so the bias alone cannot reach 0.2%. The wake at the ss, 85 C crossing was 192.9 ns with 0.28 LSB of overshoot and T0 of 58.6 ns, and at `ff_hot` 172.7 ns (both with `xmp1` at 50.2 um, one step before the final 50.175 um). The mismatch sigmas stay at 0.665% (NMOS) and 0.382% (PMOS), and the PMOS margin of 50 mV is met at every corner and crossing that ran.
+
 ## Wake with 1 pF on the reference (second cut)
 
 Run: `wake` at `ff_hot` on a copy of the bench with `cref` at 1 pF (design review R18), array schematic. The wake took 248 ns with 103 LSB of overshoot on `outp` and 51 LSB on the difference, so the pin's shared charge lands above the final gate level. This is outside the condition of the datasheet, which limits the `iref` pin to 0.3 pF.
