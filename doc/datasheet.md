@@ -40,17 +40,44 @@ With 1 pF on the `iref` pin the wake took 248 ns with 103 LSB of overshoot at ff
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow transistors and resistors) and ff_hot (1.32 V, 85 C, fast). A figure marked "extracted" comes from a transistor simulation with the current-source array extracted from its drawn layout (capacitance only) and the bias, switches, drivers and terminations from their schematics. "Schematic" has every block from its schematic, and "model" comes from the real-number model with parameters from block runs at the same corner. One LSB is 3.92 uA on each output, and the settling and wake times are those of the worse output.
 
-FIGURES
+All figures come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone. The planted faults and the logic rows are held to the same run.
+
+| Parameter | Condition | Min | Typ (tt) | Max | Limit | Source, bench |
+|---|---|---|---|---|---|---|
+| Resolution | | | 8 bits | | | |
+| Sample rate | | | 100 MS/s | | | |
+| Full-scale current per output | code 255 (`outp`), code 0 (`outn`) | 0.9936 mA (ss_cold) | 1.0010 mA | 1.0080 mA (ff_hot) | 0.97 to 1.03 mA | extracted, `fullscale` |
+| Full scale over 30 mismatch samples | tt | 0.9896 mA | sigma 0.66% | 1.0192 mA | 0.97 to 1.03 mA | extracted, `linearity` |
+| Unit current mismatch sigma_e | 1:1 mirror over sqrt(2), 200 samples | | 1.46% | | at most 2% | schematic, `mirror` |
+| \|DNL\| | worst of 30 samples | | | 0.246 LSB | at most 0.5 LSB | extracted, `linearity` |
+| \|INL\|, endpoint fit | worst of 30 samples | | | 0.472 LSB | at most 0.5 LSB | extracted, `linearity` |
+| sigma of DNL at midscale | 30 samples | | 0.075 LSB (0.082 predicted) | | | extracted, `linearity` |
+| sigma of INL at midscale | 30 samples | | 0.144 LSB (0.117 predicted) | | | extracted, `linearity` |
+| Settling of 127 to 128 to 0.5 LSB | from the rising edge of `clk` | 1.18 ns (ff_hot) | 1.32 ns | 1.58 ns (ss_cold) | at most 5 ns | extracted, `settling` |
+| Settling of the same step 200 ns after wake | | 1.16 ns (ff_hot) | 1.30 ns | 1.56 ns (ss_cold) | at most 5 ns | extracted, `wake_step` |
+| Wake to 1 LSB of final | code 255, worse `clk` phase | 147.9 ns (ss_cold) | 157.7 ns | 172.7 ns (ff_hot) | at most 200 ns | extracted, `wake` |
+| Overshoot after wake | | | | 0.41 LSB | at most 4 LSB | extracted, `wake` |
+| Power-down supply current | clock and codes running, decoder included | 0.20 uA (ss_cold) | 0.34 uA | 1.96 uA (ff_hot) | at most 2 uA | extracted, routed decoder, `powerdown` |
+| Current into `iref` in power-down | | | | 0.018 uA (ff_hot) | at most 0.1 uA | extracted, `powerdown` |
+| Active power | 1 MHz full-scale sine, 100 MS/s | | 1.68 mW | | at most 3.5 mW | extracted, `sine`, with 0.075 mW of decoder power from the flow's power report |
+| Sampled error of a 1 MHz sine | one period | | 0.0027 LSB | | at most 0.5 LSB | extracted, `sine` |
+| Settled error, code walk | codes 0 to 255 through every cell weight | | | 0.0053 LSB | at most 0.5 LSB | extracted, `codes` |
+| SFDR, 1.00098 MHz, 41 cycles in 4,096 samples | 20 mismatch seeds | 59.4 dBc | median 66.4 dBc | 67.5 dBc | median at least 55 dBc | model, `spectrum` (ideal codes 67.4 dBc) |
+| Model \|DNL\| and \|INL\| | worst of 20 seeds | | | 0.246 and 0.455 LSB | | model, `spectrum` |
+| Model against transistors, settling | tt, ss_cold, ff_hot | 6.8% | 8.2% | 8.9% | within 20% | model and extracted, `model` |
+| Decoder timing at 100 MHz | slow and fast Liberty, 5% derate | setup slack 2.47 ns, hold slack 5.18 ns | | | at least 0 | routed decoder, `flow` |
+
+One LSB is 3.92 uA on each output. The settling and wake times are those of the worse output against its own LSB, and the differential output settles faster because the switching glitch is common mode (0.41 ns at tt in `model`). The model's settling agrees with the transistors at 1.42 ns against 1.32 ns at tt, 1.68 against 1.58 ns at ss_cold and 1.29 against 1.18 ns at ff_hot. The SFDR of one period at exactly 1 MHz (100 samples) is 55.0 dBc, the same as its ideal codes, so it is no measure of the circuit. No noise figure is given, because ngspice has no periodic noise analysis and none was estimated.
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
 | Current-source array with its diode and dummy ring | 12,010 um2 (116.9 x 102.7 um) | drawn layout |
-| Decoder and retiming register | DECODER_AREA | stock flow, placed and routed |
-| Macro as planned | about 24,000 um2 (160 x 150 um) | estimate |
+| Decoder and retiming register | 3,502 um2 (59.2 x 59.2 um), 751 um2 of cells | stock flow, placed and routed |
+| Macro as planned | about 26,000 um2 (160 x 160 um) | estimate |
 
-Only the array and the decoder are drawn. The planned macro adds to them the bias (743 um2 of gate area, about 2,200 um2 drawn), nineteen drivers of about 120 um2, nineteen switch pairs of about 40 um2 along the array's output trunks and two rsil terminations of 4 x 56 um, with about 20% for wiring.
+Only the array and the decoder are laid out. The planned macro adds to them the bias (743 um2 of gate area, about 2,200 um2 drawn), nineteen drivers of about 120 um2, nineteen switch pairs of about 40 um2 along the array's output trunks and two rsil terminations of 4 x 56 um, with about 20% for wiring.
 
 ## Curves
 
