@@ -200,3 +200,7 @@ The platform's power grid wants a core of 100 um or more and stopped with PDN-01
 **Power-down run time.** The routed decoder's 792 devices made `powerdown` about 15 times slower, 18 minutes at tt against 73 s with d_cosim. The number of time points hardly changed (20,060 against 16,094), and a decoder-only run spent 116 of its 134 s loading the matrix, so the cost is the device evaluation itself. Removing the wire capacitances changed nothing. The bench now averages 20 whole cycles from 200 ns after `pd` rises instead of 100. On the 100-cycle run at `ff_hot` the first 20 cycles read 2.15 uA against 2.09 uA for all 100, because the bias leakage is still falling, so the shorter window reads high. A run now takes about 11 minutes at the slowest corner.
 
 **Decoder power.** The decoder's active power in the `sine` figure comes from the flow's power report at the typical Liberty, with each code pin's toggle rate and duty taken from the sine's codes, because a transistor run of the decoder for one sine period would take longer than a quarter of the sine. The report gives 0.075 mW, 77% of it in the eight flip-flops.
+
+## CI time
+
+The first CI run with the model, spectrum, logic, flow and routed decoder took 43 minutes on 8 cores, and `wake` ran past its 15-minute time-out at every corner, because the command benches each start several ngspice runs and the machine ran at a load of about 13. `wake` may now take 30 minutes, and the next run on a clean clone took 39 minutes and passed both configurations. The third cut of the bias leaks more in power-down than the second, so `powerdown` gave 1.96 uA at `ff_hot` in that run, against 1.82 uA with the second-cut bias and the same decoder. The CI time stays in `signoff/pending` against its 30-minute aim.
