@@ -14,6 +14,41 @@ from scripts import gen_decoder_spice as generator
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
+
+# Wire loads of three nets, in the form of the flow's 6_final.spef
+WIRES = """*SPEF "ieee 1481-1999"
+*DESIGN "miyodac_decoder"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 code[3]
+*2 code_gated_n\\[0\\]
+*3 register_clock
+
+*D_NET *1 0.0019
+
+*CONN
+*P code[3] I
+*I gate/_3_:B I
+*END
+
+*D_NET *2 0.0005
+
+*CONN
+*I gate/_0_:Y O
+*END
+
+*D_NET *3 0.0123
+
+*CONN
+*I gate/_8_:Y O
+*END
+"""
 PDK_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / generator.CELLS
 
 
@@ -127,7 +162,7 @@ def kit():
 
 def generate(kit, verilog=None, spef=None):
     return generator.netlist(verilog or (CASES / "decoder.v").read_text(), *kit,
-                             generator.read_spef_caps(spef or (CASES / "decoder.spef").read_text()),
+                             generator.read_spef_caps(spef or WIRES),
                              "cells.spice", "decoder.v")
 
 
@@ -164,14 +199,15 @@ def test_netlist_refuses_what_it_cannot_stand_for(kit, old, new, words):
 
 
 def test_spef_net_outside_the_netlist_fails(kit):
-    spef = (CASES / "decoder.spef").read_text().replace("*3 register_clock", "*3 lost_net")
+    spef = WIRES.replace("*3 register_clock", "*3 lost_net")
     with pytest.raises(ValueError, match="lost_net"):
         generate(kit, spef=spef)
 
 
 def test_generator_exits_non_zero_on_a_missing_file(tmp_path):
+    (tmp_path / "wires.spef").write_text(WIRES)
     result = subprocess.run([sys.executable, str(ROOT / "scripts/gen_decoder_spice.py"), str(tmp_path / "none.v"),
-                             str(CASES / "decoder.spef"), str(tmp_path / "out.spice")],
+                             str(tmp_path / "wires.spef"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True, check=False)
     assert result.returncode == 1 and "none.v" in result.stderr
     assert not (tmp_path / "out.spice").exists()
