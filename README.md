@@ -68,7 +68,7 @@ The model (`model/miyodac_model.sv`) takes the cell currents, output conductance
 
 The decoder registers the eight gated code bits on the falling edge of `clk` and decodes behind the register. It goes through the stock OpenROAD flow on sg13g2_stdcell (`make flow`, `flow/run_flow.py`) with no buffer on a code pin or `clk` and plain fill cells only (18 `fill_1`, 229 `fill_2`, no decap), into 751 um2 of cells on a 59.2 x 59.2 um block. The flow's DRC deck runs without its density rules, which are chip-level fill rules. The power-down figure of 1.96 uA leaves 2% of margin at ff_hot, and the decoder's leakage (about 0.5 uA there) is most of what the plan did not foresee. `powerdown` averages 20 cycles from 200 ns after `pd` rises, which reads 2 to 3% above a later window (design notes).
 
-The wake figure is 173 ns with the release 2.5 ns after a rising edge of `clk` and 168 ns after a falling edge, and the mirror gate node settles with T0 of 43 to 53 ns. The `iref` pin may carry at most 0.3 pF: with 1 pF the wake of the second-cut bias took 248 ns with 103 LSB of overshoot at ff_hot. `make crossings` ran every crossing of the corners and every row held there (design notes). The worst INL of 0.472 LSB comes from the mismatch draw and leaves little margin. Two budgets of the architecture are still missed after three recorded attempts, the corner shift of full scale (+0.80% against 0.8%, and 0.41% over supply against 0.2%) and the two mirror sigmas, and `signoff/pending` lists them. CI took 39 minutes on 8 cores against its 30-minute aim, which `signoff/pending` also keeps.
+The wake figure is 173 ns with the release 2.5 ns after a rising edge of `clk` and 168 ns after a falling edge, and the mirror gate node settles with T0 of 43 to 53 ns. The `iref` pin may carry at most 0.3 pF: with 1 pF the wake of the second-cut bias took 248 ns with 103 LSB of overshoot at ff_hot (`wake` on a copy of the bench, array schematic, design notes). `make crossings` ran every crossing of the corners on the second-cut bias, array extracted, and every row held there (design notes). The third-cut bias ran at the two crossings that bound full scale and wake (design notes). The worst INL of 0.472 LSB comes from the mismatch draw and leaves little margin. Two budgets of the architecture are still missed after three recorded attempts, the corner shift of full scale (+0.80% against 0.8%, and 0.41% over supply against 0.2%) and the two mirror sigmas, and `signoff/pending` lists them. CI took 39 minutes on 8 cores against its 30-minute aim, which `signoff/pending` also keeps.
 
 ## Getting started
 

@@ -4,7 +4,7 @@ miyodac is an 8-bit, 100 MS/s segmented current-steering DAC hard macro for IHP 
 
 ## Function
 
-The four MSBs of `code` are decoded into a thermometer code for fifteen cells of 16 unit sources, and the four LSBs drive binary cells of 8, 4, 2 and 1 units. The decoder register captures the code on the falling edge of `clk`, and each cell's flip-flop takes it over on the next rising edge and drives the cell's switch pair, so the output changes about 0.5 ns after a rising edge of `clk`. A unit is 1.000 mA / 255 = 3.92 uA. Code 255 puts 1.000 mA into `outp` and none into `outn`, and code 0 the reverse. Full scale is set by the ratio chain from the 10 uA reference (4 x 5 x 255 / 51) with no trim.
+The four MSBs of `code` are decoded into a thermometer code for fifteen cells of 16 unit sources, and the four LSBs drive binary cells of 8, 4, 2 and 1 units. The decoder register captures the code on the falling edge of `clk`, and each cell's flip-flop takes it over on the next rising edge and drives the cell's switch pair, so the output changes about 0.5 ns after a rising edge of `clk` (0.43 to 0.50 ns from the clock edge to the middle of each cell's switching edge in the block runs of `model` at tt, schematic drivers and switches). A unit is 1.000 mA / 255 = 3.92 uA. Code 255 puts 1.000 mA into `outp` and none into `outn`, and code 0 the reverse. Full scale is set by the ratio chain from the 10 uA reference (4 x 5 x 255 / 51) with no trim.
 
 When `pd` is high, the reference pin is opened, every bias gate is parked, the register and the cell flip-flops stop clocking and keep their state, and both outputs rise to `vdda`. When `pd` falls, the bias recharges from its parked state and the output approaches its final value from below. `rst_n` clears the register to code 0. After power-up, `rst_n` must be pulsed and three codes clocked in before the output is valid.
 
@@ -34,7 +34,7 @@ When `pd` is high, the reference pin is opened, every bias gate is parked, the r
 | Clock | 100 MHz, edges of 100 ps |
 | Code change | 1 ns after a rising edge of `clk` |
 
-With 1 pF on the `iref` pin the wake took 248 ns with 103 LSB of overshoot at ff_hot, so the pin must carry no more than 0.3 pF.
+With 1 pF on the `iref` pin the wake took 248 ns with 103 LSB of overshoot at ff_hot (`wake` on a copy of the bench with 1 pF, second-cut bias, array schematic, design notes), so the pin must carry no more than 0.3 pF.
 
 ## Characteristics
 
@@ -85,7 +85,7 @@ The curves are drawn by `scripts/plot_datasheet.py` from the runs of `make plots
 
 ![DNL and INL of one mismatch sample](plot_linearity.png)
 
-The DNL and INL of mismatch sample 1 at tt, from the transistor DC sweep and from the model with that sample's cell currents. The two agree within 0.0001 LSB at every code.
+The DNL and INL of mismatch sample 1 at tt, from the transistor DC sweep and from the model with that sample's cell currents. The two agree within 0.0001 LSB at every code (`make plots`, and within 0.00015 LSB over the 20 seeds of the CI run).
 
 ![127 to 128 step](plot_step.png)
 

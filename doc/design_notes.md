@@ -201,6 +201,10 @@ The platform's power grid wants a core of 100 um or more and stopped with PDN-01
 
 **Decoder power.** The decoder's active power in the `sine` figure comes from the flow's power report at the typical Liberty, with each code pin's toggle rate and duty taken from the sine's codes, because a transistor run of the decoder for one sine period would take longer than a quarter of the sine. The report gives 0.075 mW, 77% of it in the eight flip-flops.
 
+## Bench slips of the model benches
+
+The first cell-current deck of `spectrum` printed its probe currents with `$&i(...)` inside `echo`, which ngspice does not expand, and kept a gate level in a vector that the next `op` put out of reach in a new plot. The currents are now copied into a vector first, and the gate level into a shell variable. The first logic bench checked for unknown outputs on every change of `t` or `b`. Once the decode sat behind the register, `b` changed a delta cycle before `t`, and the check saw a decoded `t` that was still X at reset (1 failure in `logic`). It now checks 1 ps after the change.
+
 ## CI time
 
 The first CI run with the model, spectrum, logic, flow and routed decoder took 43 minutes on 8 cores, and `wake` ran past its 15-minute time-out at every corner, because the command benches each start several ngspice runs and the machine ran at a load of about 13. `wake` may now take 30 minutes, and the next run on a clean clone took 39 minutes and passed both configurations. The third cut of the bias leaks more in power-down than the second, so `powerdown` gave 1.96 uA at `ff_hot` in that run, against 1.82 uA with the second-cut bias and the same decoder. The CI time stays in `signoff/pending` against its 30-minute aim.
