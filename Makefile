@@ -10,17 +10,21 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all: rtl layout flow
 
-# Decoder for ngspice d_cosim
-rtl: $(BUILD)/rtl/miyodac_decoder.vvp
+# Decoder for ngspice d_cosim, and its copy for the wake bench with the register held at code 255
+rtl: $(BUILD)/rtl/miyodac_decoder.vvp $(BUILD)/rtl/miyodac_decoder_held.vvp
 
 $(BUILD)/rtl/miyodac_decoder.vvp: rtl/miyodac_decoder.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s miyodac_decoder -o $@ $<
 
+$(BUILD)/rtl/miyodac_decoder_held.vvp: rtl/miyodac_decoder.sv benches/miyodac_decoder_held.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s miyodac_decoder_held -o $@ $^
+
 # Current-source array, drawn by script
 layout: $(BUILD)/gds/miyodac_array.gds
 
-$(BUILD)/gds/miyodac_array.gds: layout/miyodac_array.py
+$(BUILD)/gds/miyodac_array.gds: layout/miyodac_array.py layout/miyodac_placement.py
 	ARRAY_GDS=$@ $(KLAYOUT) -r $<
 
 # Decoder through the stock flow, checked, and its routed netlist on the kit's cell SPICE
@@ -81,3 +85,11 @@ crossings: all
 	$(SIM) fullscale settling powerdown --corner ff_hot --at vdd=1.08 --at vddd=1.08 > $(CROSSINGS)/ff_hot_low_supply.log 2>&1 || status=1; \
 	$(SIM) fullscale --corner ss_cold --at vdd=1.08,1.14,1.2 --at vddd=1.08,1.14,1.2 > $(CROSSINGS)/ss_cold_supply.log 2>&1 || status=1; \
 	tail -n 4 $(CROSSINGS)/*.log; exit $$status
+
+# Level shifter of pd: vddd ramped up under vdda at ff and 85 C, run once and recorded in doc/design_notes.md
+RAMP := build/pd_ramp
+.PHONY: pd_ramp
+pd_ramp:
+	mkdir -p $(RAMP)
+	cd $(RAMP) && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ROOT=$(CURDIR) SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \
+		ngspice -b $(CURDIR)/benches/pd_ramp.sp > run.log 2>&1; status=$$?; grep ' = ' run.log; exit $$status

@@ -49,5 +49,24 @@ let msb_cell_ua = i(vp7)*1e6
 let vbn_v = v(vbn)
 let vcas_v = v(vcas)
 print full_scale_ma lsb_ua msb_cell_ua vbn_v vcas_v
+
+* each cell against its weight in units of full scale over 255
+let unit = (thermometer + binary) / 255
+let cell_error_lsb = 0
+foreach probe vp0 vp1 vp2 vp3 vp4 vp5 vp6 vp7 vp8 vp9 vp10 vp11 vp12 vp13 vp14
+  let error = abs(i($probe) / unit - 16)
+  if error gt cell_error_lsb
+    let cell_error_lsb = error
+  end
+end
+let weight = 1
+foreach probe vpb0 vpb1 vpb2 vpb3
+  let error = abs(i($probe) / unit - weight)
+  if error gt cell_error_lsb
+    let cell_error_lsb = error
+  end
+  let weight = 2 * weight
+end
+print cell_error_lsb
 .endc
 .end

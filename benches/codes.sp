@@ -11,7 +11,8 @@ vpd pdsrc 0 0
 .control
 set num_threads=1
 save i(vprobe_p) i(vprobe_n)
-tran 100p 316n
+* The step is capped at 1 ns, not at the 100 ps print step, which cuts a fifth of the run time
+tran 100p 316n 0 1n
 shell cp $ROOT/tests/cases/codes.marks codes.marks
 
 let ip = i(vprobe_p)

@@ -1,12 +1,13 @@
 """Parallel ngspice runs of the command benches, one folder and one thread each."""
 
 import os
+import re
 import subprocess
 import time
 import zlib
 from pathlib import Path
 
-DECODER = "build/rtl/miyodac_decoder.vvp"
+DECODERS = "build/rtl"
 
 
 def private_decoder(text, root, part):
@@ -16,17 +17,27 @@ def private_decoder(text, root, part):
     with the decoder stuck at code 0, so each run gets a link of its own name,
     as the plain decks do.
     """
-    shared = str(Path(root) / DECODER)
-    if text.count(shared) == 0:
+    found = re.findall(rf'"({re.escape(str(Path(root) / DECODERS))}/[^"/]+\.vvp)"', text)
+    if not found:
         return text
-    if text.count(shared) != 1:
-        raise ValueError(f"the deck must load the decoder at most once from {shared}")
+    if len(found) != 1:
+        raise ValueError(f"the deck must load at most one decoder from {Path(root) / DECODERS}")
+    shared = found[0]
     name = f"decoder_{zlib.crc32(str(part).encode()):08x}.vvp"
     link = Path(part) / name
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(shared)
     return text.replace(shared, f"./{name}")
+
+
+def with_corner(path, root, header, netlist):
+    """A deck of benches/ with the corner's header and netlist included after its title line.
+
+    $ROOT is the project root, as signoff makes it in the plain decks.
+    """
+    title, body = Path(path).read_text().split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n" + body.replace("$ROOT", str(root))
 
 
 def errors_in(log):

@@ -4,6 +4,7 @@
 .include $ROOT/benches/reference.spice
 .param cref=0.2p
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vsupply_ref vddref 0 {vdd}
 xref refout vddref 0 miyodac_reference
 vprobe_ref refout iref 0
@@ -19,7 +20,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * bias and array
-xbias iref vbn vcas pd vdda 0 miyodac_bias
+xbias iref vbn vcas pd vdda vddd 0 miyodac_bias
 xarray vbn vcas tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tb0 tb1 tb2 tb3 0 miyodac_array
 
 * code sweep, switch gates held at driver levels (0 and vddd)

@@ -7,13 +7,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-SOURCES = ("model/miyodac_model.sv", "rtl/miyodac_decoder.sv")
-PARAMETERS = "tests/cases/ideal_model.params"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from miyodac_measure.model import format_header, ideal_static  # noqa: E402
 
-# testbench, then the count that it prints
+SOURCES = ("model/miyodac_model.sv", "rtl/miyodac_decoder.sv")
+
+# testbench, then the counts that it prints
 BENCHES = {
-    "miyodac_logic_tb": "failures",
-    "miyodac_reset_tb": "reset_unknowns",
+    "miyodac_logic_tb": ("failures", "checks", "checks_planned"),
+    "miyodac_reset_tb": ("reset_unknowns",),
 }
 
 
@@ -25,6 +27,15 @@ def summary(log, name):
     if not re.fullmatch(r"\d+", found[0].strip()):
         raise ValueError(f"'{name} = {found[0]}' is not a count")
     return int(found[0])
+
+
+def enough_checks(counts):
+    """A stalled clock or a stimulus cut short makes fewer checks than planned."""
+    if counts["checks_planned"] < 1:
+        raise ValueError("the logic bench plans no checks")
+    if counts["checks"] < counts["checks_planned"]:
+        raise ValueError(f"the logic bench made {counts['checks']} checks, "
+                         f"fewer than the {counts['checks_planned']} that its stimulus plans")
 
 
 def echo(bench, text):
@@ -49,14 +60,16 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     counts = {}
     try:
-        for bench, name in BENCHES.items():
+        (folder / "miyodac_model_params.svh").write_text(format_header(
+            "ideal cells for the logic benches: no output conductance and no dynamics", ideal_static()))
+        for bench, names in BENCHES.items():
             sources = [str(root / "verif" / f"{bench}.sv")] + [str(root / source) for source in SOURCES]
             program = folder / f"{bench}.vvp"
-            run(["iverilog", "-g2012", "-Wall", "-s", bench, "-o", str(program)] + sources,
+            run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", bench, "-o", str(program)] + sources,
                 bench, folder / f"{bench}.compile.log", root)
-            log = run(["vvp", "-n", str(program), f"+params={root / PARAMETERS}"],
-                      bench, folder / f"{bench}.log", folder)
-            counts[name] = summary(log, name)
+            log = run(["vvp", "-n", str(program)], bench, folder / f"{bench}.log", folder)
+            counts.update((name, summary(log, name)) for name in names)
+        enough_checks(counts)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

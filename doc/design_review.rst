@@ -5,9 +5,10 @@ The plan was reviewed before design by reading it against the specification, its
 budgets and the kit's model and Liberty files (R1 to R8). The first-cut schematic was
 then reviewed from its netlists, its CI run and the waveforms of its benches (R10 to
 R16), and the plan as changed for those findings was reviewed once more by hand
-calculation (R17 to R21). R9 came from a case found in the decoder. The table keeps
-each fault that was shown with a failing case, how it was fixed, and the run that
-covers it now. A cover marked pending names the part of the design that will carry it.
+calculation (R17 to R21). R9 came from a case found in the decoder, and R22 from the
+routed decoder. The built macro was reviewed again (R23 to R30), and so was the plan as
+changed for those findings (R31 to R35). The table keeps each fault that was shown with
+a failing case, how it was fixed, and the run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +61,9 @@ covers it now. A cover marked pending names the part of the design that will car
      - risks ``powerdown_current``, ``full_scale_*``
      - Every bench pulses ``rst_n`` and clocks three codes in with ``pd`` low before
        it measures.
-     - ``powerdown`` averages 100 whole cycles from 200 ns after ``pd`` rises and
-       fails unless every switch gate is within 50 mV of a rail.
+     - ``powerdown`` sleeps 2 us with the clock stopped, then takes windows of four
+       whole cycles with the clock and codes running, and fails unless every switch
+       gate is within 50 mV of a rail in them.
    * - R6
      - A model with unit errors, output resistance and one time constant settles a
        1-LSB step 67 to 90% faster than the transistors.
@@ -70,7 +72,8 @@ covers it now. A cover marked pending names the part of the design that will car
        from block runs.
      - ``model`` at the three corners, which prints both settling times, each
        component and the model's time without its glitch term. The glitch turned
-       out to be a doublet, so the model takes it as charges in 50 ps bins.
+       out to be a doublet, so the model takes a feedthrough and a recovery pulse
+       on each side of each edge (R28).
    * - R7
      - The output swing was quoted at the low resistor corner. At the high corner and
        85 C the termination is about 135 ohm, so ``outp`` sits at 0.945 V at 1.08 V.
@@ -215,3 +218,124 @@ covers it now. A cover marked pending names the part of the design that will car
      - The register holds the eight gated code bits, and the thermometer decode
        sits behind it, with half a period to settle before the cell flip-flops.
      - ``powerdown`` at every corner with the routed decoder, and ``logic``.
+   * - R23
+     - The wake held only while the reference ran through the sleep. With the pin
+       drained and the reference starting at release, ``ng`` reached its threshold
+       only after 43 ns at 10 uA, and the wake took 212.7 ns at ``ff_hot``.
+     - blocks ``wake``
+     - Voltage-defined presets on every large bias node at release (R31, R32).
+     - ``wake`` runs four cases at every corner, both clock phases with the
+       reference running or drained, 0.3 pF on the pin, from the state of a long
+       sleep.
+   * - R24
+     - ``pd`` reached the bias's reference switch and power-down inverter at
+       ``vddd`` levels. With ``vdda`` at 1.32 V and ``vddd`` at 1.08 V the pin sank
+       1.81 uA in power-down at ``ff_hot``.
+     - blocks ``iref_powerdown``
+     - A cross-coupled level shifter in the bias, with no static current, that
+       defaults to power-down while ``vddd`` is low.
+     - ``powerdown_split`` at every corner, with both supplies at 1.32 V, ``vddd`` at
+       1.08 V, both at 1.08 V and ``vddd`` at 1.32 V, holds the pin at 0.1 uA and the
+       ``vdda`` current within 5% of equal supplies at ``ff_hot``. The supply ramp of
+       ``make pd_ramp`` is in the design notes.
+   * - R25
+     - The thermometer cells were placed in switching order from the outside in, so
+       a 1% bowl added about 0.15 LSB of INL, and the single ``vss`` label added
+       about 0.12 LSB of drop that capacitance-only extraction cannot show, against
+       0.028 LSB of margin on ``inl``.
+     - risks ``inl``
+     - A placement paired from both ends of the array with a switching sequence
+       chosen so that a 1% bowl, 1% gradients in x and y, bowls along each axis and a
+       saddle each add at most 0.013 LSB. ``vss`` is strapped on both sides, and the
+       diode's drains have a force line of their own.
+     - ``make layout`` prints the six figures and fails above 0.05 LSB. One
+       ``linearity`` run with wire resistance, outside CI, gave 0.00078 LSB of INL
+       (design notes). ``spectrum`` prints the model's INL under a 1% bowl.
+   * - R26
+     - The cell flip-flop's master opens on the decoder's launch edge, one inverter
+       before its slave closes, and no transistor bench ran the two together.
+     - risks ``codes`` and ``sine`` at the fast corner
+     - Measured first, with retiming held back for a margin under 50 ps.
+     - ``launch`` runs the routed decoder on the kit's cell SPICE into the drivers and
+       switch pairs at ``ff_hot`` and ``ss_cold``: no wrong code, and ``launch_margin``
+       holds the smallest time from a slave's closing to its input's change at 50 ps
+       or more (183 ps at ``ff_hot``).
+   * - R27
+     - ``powerdown`` took its window while the current still fell, and its guard
+       ``let decoded = ... > 0.08`` was an output redirect.
+     - the row read high, and the bench checked less than it said
+     - A sleep of 2 us with the clock stopped, then windows of four whole cycles on a
+       repeating code pattern, the figure taken from the first two that agree within
+       2% or 50 nA. The guard compares with ``gt``.
+     - ``powerdown`` prints every window and fails when no two agree.
+   * - R28
+     - The model agreed with the transistors on each output by replaying the glitch
+       of its block run in 50 ps bins, but on the difference it was 31% fast at
+       ``ss_cold`` and 58% slow at ``ff_hot``, and ``spectrum`` ran it without its
+       dynamic terms.
+     - ``model_settling`` proved less than it said, and the SFDR was static
+     - A law for each edge and side (ramp, feedthrough pulse, recovery pulse), a
+       tail-coupling doublet read with the extracted tail-to-tail capacitance,
+       closed-form outputs and charges, and the spectrum from the mean of each
+       period. The agreement and linearity rows of ``spectrum`` are named for the
+       superposition that they check, bounded at 0.001 LSB.
+     - ``model`` (worst of each output and the difference), ``spectrum``,
+       ``model_dnl_superposition``, ``model_inl_superposition``.
+   * - R29
+     - One circuit fault, where two are asked, and none in a circuit moved a figure
+       of the model.
+     - checks
+     - ``binary_dummy_left_out``: the binary cells' switch without its dummy pair.
+     - ``cell_skew`` fails on it with 75.7 ps at tt.
+   * - R30
+     - The decoder's layout was judged by the platform's minimal DRC deck, from a
+       result whose freshness was read from file times.
+     - checks
+     - ``make flow`` writes a manifest of the hashes of its sources and results,
+       and the bench runs the kit's full KLayout deck on the routed GDS without its
+       density rules, which are rules of the filled chip.
+     - ``flow`` prints the deck's violations beside the router's and refuses a result
+       that differs from its manifest. The logic bench fails below the number of
+       checks that its stimulus plans.
+   * - R31
+     - A preset on the mirror gate alone could not shorten the wake, because ``pg``
+       and ``vbn`` slewed in series after it.
+     - blocks the wake goal, risks ``wake``
+     - Replica branches for ``ng``/``gt``, ``pg``/``pcas``, ``vbn`` and ``vcas``,
+       joined to their nodes for 16 to 42 ns after release, ``pg`` to ``vcas``
+       about 15 ns after ``ng`` and ``gt`` so that no output falls back.
+     - ``wake`` prints each node where its preset ends against its final level.
+   * - R32
+     - A charge-defined one-shot would add a fixed charge to the 0.39 pC that the
+       pin brings in one case and not in the other.
+     - risks ``wake_overshoot`` or ``wake``
+     - Each preset is a replica diode with a feed below its current at the final
+       level, so the node settles below final whatever the pin brought.
+     - ``wake`` in the drained and the running cases, and the feed ratios over the
+       corners in the design notes.
+   * - R33
+     - The new cases could not fit the CI aim as first planned.
+     - CI time
+     - Split supplies with the decoder in d_cosim, ``launch`` without the array and
+       bias at two corners, the long sleep of ``powerdown`` with the clock stopped,
+       wake cases from the operating point in power-down, the solver's step capped
+       at 1 ns in the long whole-DAC decks, and the missing-via fault on the array's
+       own bench.
+     - The CPU table by bench in the design notes, and ``ci:time`` in
+       ``signoff/pending`` while CI exceeds 30 minutes.
+   * - R34
+     - A switching sequence only relabels cells, so it cannot equalize their second
+       moments, and the check as first written could not pass.
+     - the layout check
+     - The check is the INL that each imposed pattern adds, computed from the unit
+       positions and the sequence, with the track fit checked before drawing.
+     - ``make layout`` and ``tests/test_placement.py``.
+   * - R35
+     - The binary cells' dummy pairs sat in the core netlist, and at full width they
+       loaded the drivers about twice as much as the switches they stand in for, so
+       the binary cells switched 66 to 94 ps after the 16-unit cell.
+     - the skew budget, every driver's load
+     - The dummy pair is part of the binary cells' switch subcircuit,
+       ``miyodac_switch_binary``, with fingers half as wide as the switch's.
+     - ``cell_skew`` and ``cell_skew_slow``: 6.7, 13.1 and 3.5 ps at tt, ``ss_cold``
+       and ``ff_hot``.

@@ -10,11 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from miyodac_measure.flow import flow_figures  # noqa: E402
+from miyodac_measure.flow import flow_figures, write_manifest  # noqa: E402
 from scripts.gen_vectors import sine_codes  # noqa: E402
 
 PLATFORM = "ihp-sg13g2"
-DRC_DECK = f"platforms/{PLATFORM}/drc/sg13g2_minimal.lydrc"
 
 
 def run(command, work, log_name, environment, output=None):
@@ -50,7 +49,8 @@ def main():
 
     # A fresh work folder, so that no stage is taken over from an older run.
     # Yosys's abc hangs with a long TMPDIR.
-    for stale in ("results", "logs", "reports", "objects", "report.txt", "drc.lyrdb", "activity.tcl"):
+    for stale in ("results", "logs", "reports", "objects", "report.txt", "drc.lyrdb", "activity.tcl",
+                  "manifest.txt"):
         path = work / stale
         if path.is_dir():
             shutil.rmtree(path)
@@ -62,16 +62,12 @@ def main():
     results = work / "results" / PLATFORM / "miyodac_decoder" / "base"
 
     try:
+        # The sources are hashed before the flow starts, so an edit during the run shows as stale
+        sources = write_manifest(work, ROOT)
+
         # stock flow, RTL to routed and filled layout
         run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
              f"WORK_HOME={work}", "finish"], work, "flow.log", environment)
-
-        # The flow's DRC deck, without its density rules. Those are global and
-        # per 800 um window of the chip, so they are judged on the filled chip,
-        # not on a 72 um block.
-        run(["klayout", "-b", "-rd", f"in_gds={results / '6_final.gds'}",
-             "-rd", f"report_file={work / 'drc.lyrdb'}", "-rd", "densityRules=false",
-             "-r", str(flow_home / DRC_DECK)], work, "drc.log", environment)
 
         # timing, power, port loads and cells, read back from the final database
         (work / "activity.tcl").write_text(activity_script(sine_codes()))
@@ -81,6 +77,7 @@ def main():
                                                    "FLOW_ACTIVITY": str(work / "activity.tcl")},
                 output=report)
 
+        write_manifest(work, ROOT, sources)
         figures = flow_figures(work)
     except (RuntimeError, ValueError) as error:
         print(f"run_flow: {error}", file=sys.stderr)

@@ -6,17 +6,10 @@ import pya
 
 OUTPUT = os.environ.get("ARRAY_GDS", "build/gds/miyodac_array.gds")
 
-THERMOMETER = [f"tm{k}" for k in range(15)]
-BINARY = ["tb3", "tb2", "tb1", "tb0"]
-OUTPUTS = THERMOMETER + BINARY
-SIZES = dict({name: 16 for name in THERMOMETER}, tb3=8, tb2=4, tb1=2, tb0=1, ref=51)
-
-# grid of active slots, odd both ways so that one slot sits on the centre
-COLUMNS = 15
-ROWS = 21
-CENTRE = (COLUMNS // 2, ROWS // 2)
-PITCH_X = 6.0
-PITCH_Y = 4.4
+# placement, sequence and their checks are plain Python, shared with the measurement code
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from miyodac_placement import (CENTRE, COLUMNS, OUTPUTS, PITCH_X, PITCH_Y, ROWS, THERMOMETER,  # noqa: E402
+                               check, placement, row_outputs)
 
 # unit geometry in um, origin at the source device's lower left diffusion corner
 CASCODE_X = 4.38
@@ -25,6 +18,7 @@ DRAIN_STRIP = (5.33, 5.49)
 SOURCE_GATE_X = 2.04
 CASCODE_GATE_X = 4.97
 VBN_Y = -1.05
+FORCE_Y = -0.1
 VCAS_Y = -0.55
 TRACK_Y = 0.35
 TRACK_PITCH = 0.5
@@ -32,79 +26,19 @@ RAIL = (-2.05, -1.69)
 LINE_WIDTH = 0.24
 TRUNK_WIDTH = 0.3
 TRUNK_PITCH = 0.6
+VBN_TRUNK_WIDTH = 3.0
+STRAP_WIDTH = 6.0
+VIA_PITCH = 0.5
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "metal1_pin": (8, 2), "metal3_pin": (30, 2), "metal1_text": (8, 25),
+    "via3": (49, 0), "metal4": (50, 0),
+    "metal3_pin": (30, 2), "metal4_pin": (50, 2), "metal1_text": (8, 25),
 }
 
 # schematic prefixes of the units' inner nodes (source drain to cascode source)
 INNER = dict({name: f"sm{k}" for k, name in enumerate(THERMOMETER)}, tb0="sb0", tb1="sb1", tb2="sb2", tb3="sb3", ref="sref")
-
-
-# placement
-def placement():
-    """Slot (column, row) to group name, point-symmetric about CENTRE."""
-    slots = {}
-
-    def pair(column, row, name):
-        slots[(column, row)] = name
-        slots[(COLUMNS - 1 - column, ROWS - 1 - row)] = name
-
-    # Every thermometer cell takes four pairs in one outer and four in one inner row pair,
-    # so that a bowl-shaped gradient hits all fifteen cells alike.
-    members = {row: [] for row in range(ROWS // 2)}
-    for k, name in enumerate(THERMOMETER):
-        members[k // 3].append(name)
-        members[5 + k % 5].append(name)
-
-    # the three other slots of each row pair
-    others = {
-        0: ["ref", "dummy", "ref"], 1: ["ref", "dummy", "ref"],
-        2: ["ref", "dummy", "ref"], 3: ["ref", "dummy", "ref"],
-        4: ["ref", "ref", "ref"], 5: ["ref", "ref", "ref"],
-        6: ["ref", "tb3", "ref"], 7: ["ref", "tb3", "ref"],
-        8: ["ref", "tb3", "ref"], 9: ["ref", "tb3", "ref"],
-    }
-    for row in range(ROWS // 2):
-        other_columns = (2, 7, 12)
-        cycle = 0
-        for column in range(COLUMNS):
-            if column in other_columns:
-                pair(column, row, others[row][other_columns.index(column)])
-            else:
-                pair(column, row, members[row][cycle % 3])
-                cycle += 1
-
-    # centre row: the LSB on the centre, the diode's odd unit beside it
-    row = CENTRE[1]
-    for column, name in enumerate(["ref", "tb2", "ref", "tb1", "tb2", "ref"]):
-        pair(column, row, name)
-    slots[CENTRE] = "tb0"
-    slots[(CENTRE[0] + 1, row)] = "ref"
-    slots[(CENTRE[0] - 1, row)] = "dummy"
-    return slots
-
-
-def check_centroids(slots):
-    failed = False
-    for name in OUTPUTS + ["ref"]:
-        members = [slot for slot, group in slots.items() if group == name]
-        if len(members) != SIZES[name]:
-            print(f"{name}: {len(members)} units, expected {SIZES[name]}")
-            failed = True
-            continue
-        dx = sum(c for c, _ in members) / len(members) - CENTRE[0]
-        dy = sum(r for _, r in members) / len(members) - CENTRE[1]
-        offset = (dx * dx + dy * dy) ** 0.5
-        print(f"centroid {name:4s} {len(members):3d} units  offset {offset:.4f} pitch  (dx {dx:+.4f}, dy {dy:+.4f})")
-        if offset >= 1.0:
-            failed = True
-    if len(slots) != COLUMNS * ROWS:
-        print(f"{len(slots)} slots filled of {COLUMNS * ROWS}")
-        failed = True
-    return not failed
 
 
 # drawing
@@ -136,6 +70,17 @@ class Array:
 
     def via2(self, x, y):
         self.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def stack(self, x1, x2, y):
+        """Vias from a Metal1 rail at height y up to Metal4, on Metal2 and Metal3 bars as tall as the rail."""
+        half = (RAIL[1] - RAIL[0]) / 2
+        count = int((x2 - x1 - 0.2) / VIA_PITCH) + 1
+        start = (x1 + x2 - (count - 1) * VIA_PITCH) / 2
+        for layer in ("metal2", "metal3"):
+            self.box(layer, x1, y - half, x2, y + half)
+        for k in range(count):
+            for layer in ("via1", "via2", "via3"):
+                self.box(layer, start + k * VIA_PITCH - 0.095, y - 0.095, start + k * VIA_PITCH + 0.095, y + 0.095)
 
     def place(self, cell, x, y):
         self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
@@ -169,6 +114,19 @@ class Array:
         strip_x = x + (DRAIN_STRIP[0] + DRAIN_STRIP[1]) / 2
         self.box("metal1", x + DRAIN_STRIP[0], y + 0.6, x + DRAIN_STRIP[1], y + level)
         self.via1(strip_x, y + level)
+
+    def drain_to_force(self, x, y):
+        """Drop a diode drain strip onto its row's Metal3 force line, through a Metal2 pad.
+
+        The Metal1 pad is narrowed so that it clears the cascode gate pad, and the Metal2
+        pad sits between the vcas line and the first track.
+        """
+        strip_x = x + (DRAIN_STRIP[0] + DRAIN_STRIP[1]) / 2
+        self.box("metal1", x + DRAIN_STRIP[0], y + 0.6, x + DRAIN_STRIP[1], y + FORCE_Y)
+        self.box("metal1", strip_x - 0.105, y + FORCE_Y - 0.145, strip_x + 0.105, y + FORCE_Y + 0.145)
+        self.box("metal2", strip_x - 0.4, y + FORCE_Y - 0.11, strip_x + 0.4, y + FORCE_Y + 0.11)
+        self.box("via1", strip_x - 0.095, y + FORCE_Y - 0.095, strip_x + 0.095, y + FORCE_Y + 0.095)
+        self.via2(strip_x, y + FORCE_Y)
 
     def rail(self, x1, x2, y1, y2, margin=0.0):
         """Substrate tie: p+ diffusion with a row of contacts, none within margin of either end."""
@@ -204,10 +162,8 @@ def draw(slots):
             array.unit(x, y, dummy=(name == "dummy"))
 
     # tracks of each row: one per output group present, in output order
-    tracks = {}
-    for row in range(ROWS):
-        present = [name for name in OUTPUTS if any(slots[(c, row)] == name for c in range(COLUMNS))]
-        tracks[row] = {name: TRACK_Y + k * TRACK_PITCH for k, name in enumerate(present)}
+    tracks = {row: {name: TRACK_Y + k * TRACK_PITCH for k, name in enumerate(present)}
+              for row, present in row_outputs(slots).items()}
 
     # Name every inner node as the schematic does, so that benches can probe them
     # in the extracted array too.
@@ -219,11 +175,11 @@ def draw(slots):
                 pya.DText(f"{INNER[name]}_{count[name]}", x + 4.2, y + 0.6))
             count[name] += 1
 
-    # drains: the diode onto the vbn line, every other unit onto its group's track
+    # drains: the diode onto its force line, every other unit onto its group's track
     for (column, row), name in slots.items():
         x, y = origin(column, row)
         if name == "ref":
-            array.drain_to(x, y, VBN_Y)
+            array.drain_to_force(x, y)
         elif name != "dummy":
             array.drain_to(x, y, tracks[row][name])
 
@@ -238,11 +194,20 @@ def draw(slots):
         array.rail(left, right + 0.5, y + RAIL[0], y + RAIL[1], margin=0.8)
     array.rail(left, left + 0.5, bottom, top)
     array.rail(right, right + 0.5, bottom, top)
-    array.label("metal1", "vss", left + 0.25, PITCH_Y * CENTRE[1])
 
-    # gate lines on metal2, to trunks on metal3 left of the ring
-    vbn_x = left - 1.2
-    vcas_x = left - 0.6
+    # vss straps on Metal4 over the dummy columns at both sides, each fed from every rail,
+    # so that no row's sources see the drop of a long Metal1 path
+    for strap_left in (left, right + 0.5 - STRAP_WIDTH):
+        strap_right = strap_left + STRAP_WIDTH
+        for row in range(-1, ROWS + 2):
+            array.stack(strap_left + 0.3, strap_right - 0.3, row * PITCH_Y + (RAIL[0] + RAIL[1]) / 2)
+        array.box("metal4", strap_left, bottom, strap_right, top)
+        array.label("metal4", "vss", (strap_left + strap_right) / 2, PITCH_Y * CENTRE[1])
+
+    # gate lines on metal2, to trunks on metal3 left of the ring, vbn's next to the ring
+    vbn_right = left - 0.45
+    vbn_x = vbn_right - 0.3
+    vcas_x = vbn_right - VBN_TRUNK_WIDTH - 0.6
     line_end = COLUMNS * PITCH_X - 0.3
     for row in range(ROWS):
         y = row * PITCH_Y
@@ -250,9 +215,21 @@ def draw(slots):
             array.box("metal2", trunk_x - 0.145, y + line_y - LINE_WIDTH / 2, line_end, y + line_y + LINE_WIDTH / 2)
             array.via2(trunk_x, y + line_y)
     trunk_top = top + 1.0
-    for name, trunk_x in (("vbn", vbn_x), ("vcas", vcas_x)):
-        array.box("metal3", trunk_x - TRUNK_WIDTH / 2, VBN_Y - 0.2, trunk_x + TRUNK_WIDTH / 2, trunk_top)
-        array.label("metal3", name, trunk_x, trunk_top - 0.2)
+    array.box("metal3", vcas_x - TRUNK_WIDTH / 2, VBN_Y - 0.2, vcas_x + TRUNK_WIDTH / 2, trunk_top)
+    array.label("metal3", "vcas", vcas_x, trunk_top - 0.2)
+
+    # The diode's 200 uA reaches its drains on a Metal3 force line per row, so that no gate
+    # line carries it: along the gate lines it gave 0.014 LSB of INL. The vbn trunk joins the
+    # gate and force lines, and it is wide and fed at mid-height for the same reason.
+    for row in range(ROWS):
+        diode = [column for column in range(COLUMNS) if slots[(column, row)] == "ref"]
+        if diode:
+            y = row * PITCH_Y + FORCE_Y
+            end = max(diode) * PITCH_X + (DRAIN_STRIP[0] + DRAIN_STRIP[1]) / 2 + 0.3
+            array.box("metal3", vbn_x, y - LINE_WIDTH / 2, end, y + LINE_WIDTH / 2)
+    vbn_left = vbn_right - VBN_TRUNK_WIDTH
+    array.box("metal3", vbn_left, VBN_Y - 0.2, vbn_right, trunk_top)
+    array.label("metal3", "vbn", vbn_left + VBN_TRUNK_WIDTH / 2, PITCH_Y * CENTRE[1])
 
     # group tracks on metal2, to trunks on metal3 right of the ring
     trunk = {name: right + 1.5 + k * TRUNK_PITCH for k, name in enumerate(OUTPUTS)}
@@ -272,8 +249,9 @@ def draw(slots):
 
 
 slots = placement()
-if not check_centroids(slots):
-    print("placement rejected")
+failures = check(slots)
+if failures:
+    print("placement rejected: " + "; ".join(failures))
     sys.exit(1)
 array = draw(slots)
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

@@ -14,6 +14,7 @@ STYLE = [
     ((8, 0), 0x3050d0, 5),   # Metal1
     ((10, 0), 0xa040c0, 9),  # Metal2
     ((30, 0), 0xe08000, 0),  # Metal3
+    ((50, 0), 0x008080, 12),  # Metal4
 ]
 
 view = pya.LayoutView()

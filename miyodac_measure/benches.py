@@ -7,7 +7,8 @@ import numpy as np
 
 from .files import read_marks, read_table
 from .flow import ROOT, decoder_power_mw, flow
-from .signals import (check_window, clip_record, decay_time_constant, endpoint_code_errors,
+from .model import skew
+from .signals import (check_window, clip_record, crossings, decay_time_constant, endpoint_code_errors,
                       endpoint_dnl_inl, falling_edges, peak_deviation, rail_margin, settling_time,
                       sfdr_dbc, window_mean)
 
@@ -151,57 +152,77 @@ def wake_step(folder):
     return step_settling(folder, "wake_step", marks) + [("step_delay_ns", delay * 1e9)]
 
 
-BIAS_NODES = ("iref", "ng", "pg", "pcas", "vbn", "vcas")
-WAKE_PHASES = ("clk_high", "clk_low")
-PARK_WINDOW = 50e-9
+BIAS_NODES = ("iref", "ng", "gt_node", "pg", "pcas", "vbn", "vcas")
+# preset nodes that approach from below, and those (pg, pcas) that approach from above
+PRESET_BELOW = ("ng", "gt_node", "vbn", "vcas")
+PRESET_ABOVE = ("pg", "pcas")
+# the mark at which each node's preset ends: ng and gt first, the rest with the later window
+PRESET_END = {"ng": "t_preset_end", "gt_node": "t_preset_end", "pg": "t_preset2_end",
+              "pcas": "t_preset2_end", "vbn": "t_preset2_end", "vcas": "t_preset2_end"}
+WAKE_CASES = ("clk_high_running", "clk_high_drained", "clk_low_running", "clk_low_drained")
 NODE_BAND = 1e-3
-T0_FIT = (0.03, 0.003)
+T0_FIT = (0.01, 0.001)
 
 
-def wake_release(folder, phase):
-    """Figures of one release from a full sleep, in a dict."""
+def wake_case(folder, case):
+    """Figures of one release from the state of a long sleep, in a dict."""
     table = timed_table(folder, "wake", ("ip", "in", "clk") + BIAS_NODES)
     marks = marks_of(folder, "wake", dict.fromkeys(
-        ("t_release", "t_final0", "t_final1", "lsb", "vddd", "tolerance"), 1))
+        ("t_release", "t_preset_end", "t_preset2_end", "t_final0", "t_final1", "lsb", "vddd", "tolerance"), 1))
     t = table["time"]
     release, start, stop = marks["t_release"], marks["t_final0"], marks["t_final1"]
+    preset_end, preset2_end = marks["t_preset_end"], marks["t_preset2_end"]
     lsb = positive(marks, "lsb")
     rail = positive(marks, "vddd")
     tolerance = positive(marks, "tolerance")
     check_window(t, start, stop, "final window")
-    check_window(t, release - PARK_WINDOW, stop, "wake window")
+    check_window(t, t[0], release, "sleep before the release")
     if start < release:
         raise ValueError("the final window must start after t_release")
+    if not release < preset_end <= preset2_end < start:
+        raise ValueError("t_preset_end and then t_preset2_end must fall between t_release and the final window")
 
     clk = float(np.interp(release, t, table["clk"]))
-    if (clk > 0.8 * rail) != (phase == "clk_high") or 0.2 * rail < clk < 0.8 * rail:
-        raise ValueError(f"{phase}: clk is at {clk:.3f} V when pd is released")
+    high = case.startswith("clk_high")
+    if (clk > 0.8 * rail) != high or 0.2 * rail < clk < 0.8 * rail:
+        raise ValueError(f"{case}: clk is at {clk:.3f} V when pd is released")
 
     figures = {}
     for name, signal, unit in output_signals(table, lsb):
         final = window_mean(t, signal, start, stop)
         if peak_deviation(t, signal, start, stop, final) > unit:
-            raise ValueError(f"{phase}: {name} is still outside its 1 LSB band in the final window")
+            raise ValueError(f"{case}: {name} is still outside its 1 LSB band in the final window")
         figures[f"wake_{name}_ns"] = settling_time(t, signal, release, final, unit, stop) * 1e9
         _, after = clip_record(t, signal, release, stop)
         figures[f"overshoot_{name}_lsb"] = max(0.0, float(after.max()) - final) / unit
-    figures["wake_ns"] = max(figures[f"wake_{name}_ns"] for name in ("p", "n", "diff"))
-    figures["overshoot_lsb"] = max(figures[f"overshoot_{name}_lsb"] for name in ("p", "n", "diff"))
+        # the largest fall below the highest level reached since the release
+        figures[f"fall_{name}_lsb"] = float(np.max(np.maximum.accumulate(after) - after)) / unit
+    for figure in ("wake", "overshoot", "fall"):
+        unit = "ns" if figure == "wake" else "lsb"
+        figures[f"{figure}_{unit}"] = max(figures[f"{figure}_{name}_{unit}"] for name in ("p", "n", "diff"))
 
+    # bias nodes, each within 0.1% of its final level
     finals, drift = {}, 0.0
     for node in BIAS_NODES:
         signal = table[node]
         final = finals[node] = window_mean(t, signal, start, stop)
         band = NODE_BAND * abs(final)
         if band <= 0:
-            raise ValueError(f"{phase}: {node} settles to 0, so its 0.1% band is empty")
+            raise ValueError(f"{case}: {node} settles to 0, so its 0.1% band is empty")
         if peak_deviation(t, signal, start, stop, final) > band:
-            raise ValueError(f"{phase}: {node} is still outside its 0.1% band in the final window")
+            raise ValueError(f"{case}: {node} is still outside its 0.1% band in the final window")
         figures[f"{node}_ns"] = settling_time(t, signal, release, final, band, stop) * 1e9
         figures[f"{node}_release_v"] = float(np.interp(release, t, signal))
-        _, parked = clip_record(t, signal, release - PARK_WINDOW, release)
+        _, parked = clip_record(t, signal, t[0], release)
         drift = max(drift, float(parked.max() - parked.min()))
     figures["park_drift_mv"] = drift * 1e3
+
+    # each preset node where its link opens, against its final level
+    figures["preset_ns"] = (preset_end - release) * 1e9
+    figures["preset2_ns"] = (preset2_end - release) * 1e9
+    for node in PRESET_BELOW + PRESET_ABOVE:
+        end = marks[PRESET_END[node]]
+        figures[f"{node}_preset_mv"] = (float(np.interp(end, t, table[node])) - finals[node]) * 1e3
 
     _, iref = clip_record(t, table["iref"], release, stop)
     figures["iref_excursion_v"] = max(0.0, float(iref.max()) - finals["iref"])
@@ -211,13 +232,13 @@ def wake_release(folder, phase):
     try:
         tau = decay_time_constant(t, table["ng"], release, stop, finals["ng"], upper, lower)
     except ValueError as error:
-        raise ValueError(f"{phase}: ng: {error}") from None
+        raise ValueError(f"{case}: ng: {error}") from None
     figures["ng_t0_ns"] = 2 * tau * 1e9
 
     # No switch gate may sit between the rails after the second falling edge of clk
     edges = falling_edges(t, table["clk"], 0.5 * rail, release)
     if edges.size < 2 or edges[1] >= stop:
-        raise ValueError(f"{phase}: clk does not fall twice between the release and t_final1")
+        raise ValueError(f"{case}: clk does not fall twice between the release and t_final1")
     gates = [name for name in table if name.startswith("gate_")]
     if not gates:
         raise ValueError("wake.dat has no gate_ column")
@@ -226,38 +247,45 @@ def wake_release(folder, phase):
         _, values = clip_record(t, table[gate], edges[1], stop)
         worst = float(np.max(rail_margin(values, rail)))
         if worst > tolerance:
-            raise ValueError(f"{phase}: {gate} is {worst * 1e3:.1f} mV from the nearer rail after the "
+            raise ValueError(f"{case}: {gate} is {worst * 1e3:.1f} mV from the nearer rail after the "
                              f"second falling edge of clk, beyond the {tolerance * 1e3:g} mV tolerance")
         margin = max(margin, worst)
     figures["gate_margin_mv"] = margin * 1e3
     return figures
 
 
-WAKE_WORST = ["wake_ns", "wake_p_ns", "wake_n_ns", "wake_diff_ns",
-              "overshoot_lsb", "overshoot_p_lsb", "overshoot_n_lsb", "overshoot_diff_lsb",
-              "iref_excursion_v", "ng_t0_ns"] + [f"{node}_ns" for node in BIAS_NODES]
+WAKE_HIGHEST = (["wake_ns", "wake_p_ns", "wake_n_ns", "wake_diff_ns",
+                 "overshoot_lsb", "overshoot_p_lsb", "overshoot_n_lsb", "overshoot_diff_lsb",
+                 "fall_lsb", "fall_p_lsb", "fall_n_lsb", "fall_diff_lsb",
+                 "iref_excursion_v", "ng_t0_ns"] + [f"{node}_ns" for node in BIAS_NODES]
+                + ["gate_margin_mv", "park_drift_mv"])
+WAKE_EACH = (["wake_ns", "overshoot_lsb", "fall_lsb", "ng_t0_ns", "pg_min_v", "preset_ns", "preset2_ns"]
+             + [f"{node}_preset_mv" for node in PRESET_BELOW + PRESET_ABOVE]
+             + [f"{node}_ns" for node in BIAS_NODES] + [f"{node}_release_v" for node in BIAS_NODES])
 
 
 def wake(folder):
-    """Release with clk high and with clk low, from the subfolders clk_high and clk_low.
+    """The four releases from the subfolders named in WAKE_CASES.
 
-    Times, overshoots and the gate margin are the worse of the two, the lowest
-    pg the lower, and the levels at release those of the later wake.
+    The first figures are the worst of the four cases: the highest, the lowest
+    pg, and each preset level nearest to or past its final level. Then come the
+    figures of each case under its name.
     """
-    releases = {}
-    for phase in WAKE_PHASES:
-        part = Path(folder) / phase
+    cases = {}
+    for case in WAKE_CASES:
+        part = Path(folder) / case
         if not part.is_dir():
             raise ValueError(f"{part} does not exist")
-        releases[phase] = wake_release(part, phase)
-    high, low = releases["clk_high"], releases["clk_low"]
-    later = high if high["wake_ns"] >= low["wake_ns"] else low
+        cases[case] = wake_case(part, case)
 
-    figures = [(name, max(high[name], low[name])) for name in WAKE_WORST]
-    figures += [("wake_clk_high_ns", high["wake_ns"]), ("wake_clk_low_ns", low["wake_ns"]),
-                ("pg_min_v", min(high["pg_min_v"], low["pg_min_v"]))]
-    figures += [(f"{node}_release_v", later[f"{node}_release_v"]) for node in BIAS_NODES]
-    figures += [(name, max(high[name], low[name])) for name in ("gate_margin_mv", "park_drift_mv")]
+    figures = [(name, max(each[name] for each in cases.values())) for name in WAKE_HIGHEST]
+    figures.append(("pg_min_v", min(each["pg_min_v"] for each in cases.values())))
+    figures += [(f"{node}_preset_mv", max(each[f"{node}_preset_mv"] for each in cases.values()))
+                for node in PRESET_BELOW]
+    figures += [(f"{node}_preset_mv", min(each[f"{node}_preset_mv"] for each in cases.values()))
+                for node in PRESET_ABOVE]
+    for case, each in cases.items():
+        figures += [(f"{case}_{name}", each[name]) for name in WAKE_EACH]
     return figures
 
 
@@ -326,35 +354,207 @@ def sine_quarters(folder):
     return sine_figures(parts, decoder_power_mw(flow_folder))
 
 
+# Two windows agree within 2%, or within 50 nA (2.5% of the power-down row). At tt
+# the current is below 0.1 uA, and windows of the same code pattern scatter by about
+# 23 nA, the solver's error on the charge of the code pins' switching.
+SETTLED = 0.02
+SETTLED_FLOOR = 50e-9
+
+
+def agree(first, second):
+    return abs(second - first) <= max(SETTLED * max(abs(first), abs(second)), SETTLED_FLOOR)
+
+
+def settled_pair(values):
+    """Index of the first window whose next one agrees with it, or ValueError."""
+    for index in range(len(values) - 1):
+        if agree(*values[index:index + 2]):
+            return index
+    raise ValueError(f"no two consecutive windows agree within {SETTLED:.0%} or 50 nA: "
+                     + ", ".join(f"{value * 1e6:.4g}" for value in values) + " uA")
+
+
 def powerdown(folder):
-    table = timed_table(folder, "powerdown", ("idda", "iddd", "iref_pin"))
-    marks = marks_of(folder, "powerdown", dict.fromkeys(("t0", "t1", "vddd", "tolerance"), 1))
+    """Supply current in power-down once settled: a long sleep with the clock stopped, then clocked windows.
+
+    The figure is the larger of the first two consecutive windows of whole
+    cycles that agree within 2%.
+    """
+    table = timed_table(folder, "powerdown", ("idda", "iddd", "iref_pin", "clk"))
+    marks = marks_of(folder, "powerdown", dict.fromkeys(("t_stop", "t_restart", "cycles", "vddd", "tolerance"), 1),
+                     {"window": 2})
     t = table["time"]
-    t0, t1 = marks["t0"], marks["t1"]
     rail = positive(marks, "vddd")
     tolerance = positive(marks, "tolerance")
-    check_window(t, t0, t1, "measured window")
+    cycles = marks["cycles"]
+    windows = marks["window"]
+    if len(windows) < 2:
+        raise ValueError("powerdown.marks needs at least two windows")
+    if cycles < 1 or cycles != round(cycles):
+        raise ValueError(f"cycles = {cycles:g} is not a whole number of cycles")
+    if not marks["t_stop"] < marks["t_restart"] <= windows[0][0]:
+        raise ValueError("the sleep must end before the first window")
 
+    # the clock is still through the sleep and runs whole cycles in every window
+    check_window(t, marks["t_stop"], marks["t_restart"], "sleep")
+    _, sleeping = clip_record(t, table["clk"], marks["t_stop"] + 1e-9, marks["t_restart"])
+    if float(np.max(np.abs(sleeping))) > 0.1 * rail:
+        raise ValueError("clk moves during the sleep")
     gates = [name for name in table if name.startswith("gate_")]
     if not gates:
         raise ValueError("powerdown.dat has no gate_ column")
-    margin = 0.0
-    for gate in gates:
-        _, values = clip_record(t, table[gate], t0, t1)
-        worst = float(np.max(rail_margin(values, rail)))
-        if worst > tolerance:
-            raise ValueError(f"{gate} is {worst * 1e3:.1f} mV from the nearer rail, "
-                             f"beyond the {tolerance * 1e3:g} mV tolerance")
-        margin = max(margin, worst)
+    total, analog, digital, pin, margin = [], [], [], [], 0.0
+    for start, stop in windows:
+        check_window(t, start, stop, f"window from {start:g} s")
+        edges = falling_edges(t, table["clk"], 0.5 * rail, start)
+        if np.count_nonzero(edges < stop) != round(cycles):
+            raise ValueError(f"clk falls {np.count_nonzero(edges < stop)} times in the window from {start:g} s, "
+                             f"not {round(cycles)}")
+        analog.append(window_mean(t, table["idda"], start, stop))
+        digital.append(window_mean(t, table["iddd"], start, stop))
+        total.append(analog[-1] + digital[-1])
+        pin.append(window_mean(t, table["iref_pin"], start, stop))
+        for gate in gates:
+            _, values = clip_record(t, table[gate], start, stop)
+            worst = float(np.max(rail_margin(values, rail)))
+            if worst > tolerance:
+                raise ValueError(f"{gate} is {worst * 1e3:.1f} mV from the nearer rail, "
+                                 f"beyond the {tolerance * 1e3:g} mV tolerance")
+            margin = max(margin, worst)
 
-    idd = window_mean(t, table["idda"] + table["iddd"], t0, t1)
+    first = settled_pair(total)
+    chosen = first if total[first] >= total[first + 1] else first + 1
+    figures = [("idd_ua", total[chosen] * 1e6),
+               ("idda_ua", analog[chosen] * 1e6),
+               ("iddd_ua", digital[chosen] * 1e6),
+               ("settled_window", chosen)]
+    figures += [(f"idd_window{index}_ua", value * 1e6) for index, value in enumerate(total)]
 
     # The pin may neither sink nor source, so the figure is the size of its mean current
-    iref_pin = abs(window_mean(t, table["iref_pin"], t0, t1))
-    return [("idd_ua", idd * 1e6), ("gate_margin_mv", margin * 1e3), ("iref_pd_ua", iref_pin * 1e6)]
+    figures += [("gate_margin_mv", margin * 1e3),
+                ("iref_pd_ua", max(abs(pin[first]), abs(pin[first + 1])) * 1e6)]
+    return figures
+
+
+SUPPLY_MATCH = 1e-3
+
+
+def powerdown_split(folder):
+    """Power-down current with the supplies split both ways, each against equal supplies at the same vdda."""
+    table = timed_table(folder, "powerdown_split", ("idda", "iddd", "iref_pin", "supply_a", "supply_d"))
+    phases = marks_of(folder, "powerdown_split", {}, {"phase": 4})["phase"]
+    if not phases:
+        raise ValueError("powerdown_split.marks has no phase")
+    t = table["time"]
+
+    found = {}
+    for vdda, vddd, start, stop in phases:
+        check_window(t, start, stop, f"phase at vdda {vdda:g} V, vddd {vddd:g} V")
+        for name, level in (("supply_a", vdda), ("supply_d", vddd)):
+            _, values = clip_record(t, table[name], start, stop)
+            if float(np.max(np.abs(values - level))) > SUPPLY_MATCH:
+                raise ValueError(f"{name} is not at {level:g} V in the phase from {start:g} s")
+        middle = 0.5 * (start + stop)
+        halves = [window_mean(t, table["idda"], start, middle), window_mean(t, table["idda"], middle, stop)]
+        if not agree(*halves):
+            raise ValueError(f"the vdda current still moves at vdda {vdda:g} V, vddd {vddd:g} V: "
+                             f"{halves[0] * 1e6:.4g} and {halves[1] * 1e6:.4g} uA")
+        found[(vdda, vddd)] = (window_mean(t, table["idda"], start, stop), window_mean(t, table["iddd"], start, stop),
+                               abs(window_mean(t, table["iref_pin"], start, stop)))
+
+    figures, shifts = [], []
+    for (vdda, vddd), (analog, digital, pin) in found.items():
+        name = f"a{round(vdda * 100)}_d{round(vddd * 100)}"
+        figures += [(f"idda_{name}_ua", analog * 1e6), (f"iddd_{name}_ua", digital * 1e6),
+                    (f"iref_{name}_ua", pin * 1e6)]
+        if vdda != vddd:
+            if (vdda, vdda) not in found:
+                raise ValueError(f"no phase with both supplies at {vdda:g} V to compare the split one with")
+            shifts.append(100 * (analog / found[(vdda, vdda)][0] - 1))
+    if not shifts:
+        raise ValueError("powerdown_split.marks has no phase with split supplies")
+    worst = max(shifts, key=abs)
+    return [("iref_pd_ua", max(pin for _, _, pin in found.values()) * 1e6),
+            ("vdda_shift_pct", abs(worst)), ("vdda_shift_signed_pct", worst)] + figures
+
+
+THERMOMETER_CELLS = 15
+BINARY_CELLS = 4
+LAUNCH_CELLS = [f"t{k}" for k in range(THERMOMETER_CELLS)] + [f"b{k}" for k in range(BINARY_CELLS)]
+LAUNCH_WINDOW = (-1e-9, 4.5e-9)
+
+
+def cell_states(code):
+    """Steering of the 19 cells for a code: thermometer cells t0.. from the MSBs, then the binary bits."""
+    code = integer_code(code, "sample")
+    return [k < code >> 4 for k in range(THERMOMETER_CELLS)] + [bool(code >> k & 1) for k in range(BINARY_CELLS)]
+
+
+def launch(folder):
+    """Wrong codes at the switch gates, and the race of each decoder output against its driver's clock.
+
+    At every falling edge of clk the decoder launches and each driver's master
+    opens (ckb rises) one inverter before its slave closes (ck falls). A
+    decoder output that changes before the slave has closed can pass through
+    to the switch half a cycle early, so the margin is the output's change
+    less the slave's close.
+    """
+    columns = ("clk",) + tuple(f"{kind}_{cell}" for cell in LAUNCH_CELLS for kind in ("d", "gate", "slave", "master"))
+    table = timed_table(folder, "launch", columns)
+    marks = marks_of(folder, "launch", {"vddd": 1}, {"sample": 2})
+    t = table["time"]
+    rail = positive(marks, "vddd")
+    level = 0.5 * rail
+    if not marks["sample"]:
+        raise ValueError("launch.marks has no sample")
+
+    wrong, mid_level = 0, 0
+    for code, time in marks["sample"]:
+        if not t[0] <= time <= t[-1]:
+            raise ValueError(f"the sample at {time:g} s lies outside the record")
+        gates = [float(np.interp(time, t, table[f"gate_{cell}"])) for cell in LAUNCH_CELLS]
+        between = any(rail_margin(gate, rail) > 0.25 * rail for gate in gates)
+        mid_level += between
+        if between or [gate > level for gate in gates] != cell_states(code):
+            wrong += 1
+
+    edges = falling_edges(t, table["clk"], level, t[0])
+    edges = edges[edges + LAUNCH_WINDOW[1] <= t[-1]]
+    if not edges.size:
+        raise ValueError("clk never falls within the record")
+    margins, delays, overlaps, changes = [], [], [], 0
+    for cell in LAUNCH_CELLS:
+        moved = 0
+        for edge in edges:
+            start, stop = edge + LAUNCH_WINDOW[0], edge + LAUNCH_WINDOW[1]
+            opening = crossings(t, table[f"master_{cell}"], level, start, stop)
+            closing = crossings(t, table[f"slave_{cell}"], level, start, stop)
+            if opening.size != 1 or closing.size != 1:
+                raise ValueError(f"{cell}: the driver's clock does not switch once at the edge at {edge:g} s")
+            overlaps.append(closing[0] - opening[0])
+            change = crossings(t, table[f"d_{cell}"], level, start, stop)
+            if change.size:
+                margins.append(change[0] - closing[0])
+                delays.append(change[0] - opening[0])
+                moved += 1
+        if not moved:
+            raise ValueError(f"decoder output {cell} never changes, so the pattern does not test it")
+        changes += moved
+
+    return [
+        ("wrong_codes", wrong),
+        ("mid_level_samples", mid_level),
+        ("samples", len(marks["sample"])),
+        ("margin_ps", min(margins) * 1e12),
+        ("launch_delay_ps", min(delays) * 1e12),
+        ("overlap_ps", max(overlaps) * 1e12),
+        ("output_changes", changes),
+    ]
 
 
 BENCHES = {
+    "launch": launch,
+    "powerdown_split": powerdown_split,
     "linearity": linearity,
     "settling": settling,
     "wake": wake,
@@ -364,4 +564,5 @@ BENCHES = {
     "sine_quarters": sine_quarters,
     "powerdown": powerdown,
     "flow": flow,
+    "skew": skew,
 }

@@ -1,7 +1,11 @@
 """Figures and checks of the decoder's run through the stock flow."""
 
+import hashlib
 import json
+import os
 import re
+import subprocess
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -16,6 +20,16 @@ ROUTE_ERRORS = "detailedroute__route__drc_errors"
 # Files whose change makes the flow's result stale
 SOURCES = ("rtl/miyodac_decoder.sv", "flow/config.mk", "flow/constraint.sdc", "flow/pdn.tcl",
            "flow/tracks.tcl", "flow/fastroute.tcl", "flow/report.tcl")
+
+# Results of the flow that the benches read, relative to WORK_HOME
+FINAL = "results/ihp-sg13g2/miyodac_decoder/base"
+RESULTS = (f"{FINAL}/6_final.gds", f"{FINAL}/6_final.v", f"{FINAL}/6_final.spef", "report.txt", ROUTE_METRICS)
+MANIFEST = "manifest.txt"
+
+# The kit's full KLayout deck. Its density rules are left out: they are
+# windowed rules of the filled chip, and say nothing of a 59 um block.
+KIT_DRC = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+DRC_OPTIONS = ("--no_density", "--mp=1", "--run_mode=deep")
 
 # First gate of each pin. A code pin may only reach a NAND input that has no
 # inverter of its own (B of nand2b), and clk only a plain NOR input.
@@ -166,9 +180,72 @@ def drc_violations(path):
     return len(root.findall("items/item"))
 
 
-def stale_sources(folder, root=ROOT):
-    built = (Path(folder) / "report.txt").stat().st_mtime
-    return [name for name in SOURCES if (Path(root) / name).stat().st_mtime > built]
+def file_hash(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def source_hashes(root=ROOT):
+    return {name: file_hash(Path(root) / name) for name in SOURCES}
+
+
+def write_manifest(folder, root=ROOT, sources=None):
+    """Hashes of the flow's sources (taken before the run when given) and of its results."""
+    sources = source_hashes(root) if sources is None else sources
+    lines = [f"source {digest} {name}" for name, digest in sources.items()]
+    lines += [f"result {file_hash(Path(folder) / name)} {name}" for name in RESULTS
+              if (Path(folder) / name).is_file()]
+    (Path(folder) / MANIFEST).write_text("\n".join(lines) + "\n")
+    return sources
+
+
+def read_manifest(folder):
+    path = Path(folder) / MANIFEST
+    if not path.is_file():
+        raise ValueError(f"{path} is missing; 'make flow' writes it")
+    entries = {"source": {}, "result": {}}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 3 or fields[0] not in entries or not re.fullmatch(r"[0-9a-f]{64}", fields[1]):
+            raise ValueError(f"{path} line {number}: unparsed '{line}'")
+        entries[fields[0]][fields[2]] = fields[1]
+    return entries
+
+
+def stale_files(folder, root=ROOT):
+    """Sources that differ from those the flow ran on, and results changed since it wrote them."""
+    entries = read_manifest(folder)
+    stale = []
+    for name in SOURCES:
+        if entries["source"].get(name) != file_hash(Path(root) / name):
+            stale.append(name)
+    for name in RESULTS:
+        if entries["result"].get(name) != file_hash(Path(folder) / name):
+            stale.append(name)
+    return stale
+
+
+def kit_drc(gds, run_dir, pdk_root=None):
+    """Run the kit's full KLayout deck without its density rules; return the number of items."""
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    deck = pdk_root / KIT_DRC
+    if not deck.is_file():
+        raise ValueError(f"the kit's DRC runner {deck} is missing")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    with open(run_dir / "drc.log", "w") as log:
+        status = subprocess.run(["python3", str(deck), f"--path={Path(gds).resolve()}", f"--run_dir={run_dir.resolve()}",
+                                 *DRC_OPTIONS],
+                                cwd=run_dir, stdout=log, stderr=subprocess.STDOUT).returncode
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if len(reports) != 1:
+        raise ValueError(f"the kit's DRC left {len(reports)} full reports in {run_dir} (status {status})")
+    count = drc_violations(reports[0])
+    if status != 0 and count == 0:
+        raise ValueError(f"the kit's DRC stopped with status {status} and no item; see {run_dir / 'drc.log'}")
+    return count
 
 
 def flow_figures(folder):
@@ -186,8 +263,7 @@ def flow_figures(folder):
     if problems:
         raise ValueError("; ".join(problems))
 
-    violations = route_violations(folder / ROUTE_METRICS) + drc_violations(folder / "drc.lyrdb")
-    figures = [("violations", violations),
+    figures = [("route_violations", route_violations(folder / ROUTE_METRICS)),
                ("setup_slack_ns", worst_slack(report, "setup")),
                ("hold_slack_ns", worst_slack(report, "hold"))]
     fill = sorted((master, count) for master, count in report["cells"].items() if FILL.fullmatch(master))
@@ -197,17 +273,23 @@ def flow_figures(folder):
     return figures
 
 
+def current_figures(folder, root=ROOT):
+    """Figures of the result that 'make flow' left, refused where a source or result differs from its manifest."""
+    stale = stale_files(folder, root)
+    if stale:
+        raise ValueError(f"the flow's result does not match {', '.join(stale)}; run 'make flow'")
+    return flow_figures(folder)
+
+
 def decoder_power_mw(folder):
     """Decoder power of the flow's report at the typical corner with the sine's pin activity."""
-    figures = dict(flow(folder))
-    return figures["decoder_power_mw"]
+    return dict(current_figures(folder))["decoder_power_mw"]
 
 
 def flow(folder):
-    """The bench: the result that 'make flow' left, refused if a source changed since."""
-    if not (Path(folder) / "report.txt").is_file():
-        raise ValueError(f"{Path(folder) / 'report.txt'} is missing; 'make flow' writes it")
-    stale = stale_sources(folder)
-    if stale:
-        raise ValueError(f"the flow's result is older than {', '.join(stale)}; run 'make flow'")
-    return flow_figures(folder)
+    """The bench: the flow's figures, and the kit's full DRC deck on its final GDS."""
+    figures = current_figures(folder)
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="miyodac_drc_")) / "kit_drc"
+    drc = kit_drc(Path(folder) / FINAL / "6_final.gds", run_dir)
+    route = dict(figures)["route_violations"]
+    return [("violations", route + drc), ("drc_violations", drc), ("density_rules_checked", 0)] + figures

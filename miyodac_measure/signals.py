@@ -168,6 +168,15 @@ def falling_edges(t, y, level, t_start):
     return times[times > t_start]
 
 
+def crossings(t, y, level, t_start, t_stop):
+    """Times within (t_start, t_stop] at which y crosses level, either way, interpolated."""
+    t, y = _record(t, y)
+    above = y > level
+    edges = np.flatnonzero(above[:-1] != above[1:])
+    times = t[edges] + (level - y[edges]) / (y[edges + 1] - y[edges]) * (t[edges + 1] - t[edges])
+    return times[(times > t_start) & (times <= t_stop)]
+
+
 def decay_time_constant(t, y, t_start, t_stop, final, upper, lower):
     """Time constant of the exponential tail in which |y - final| falls from upper to lower.
 

@@ -1,4 +1,4 @@
-"""Cell currents from the DC run, the model's parameter file, and the figures of the spectrum bench."""
+"""Cell currents from the DC run, the model's static parameters, and the figures of the spectrum bench."""
 
 import math
 from pathlib import Path
@@ -45,8 +45,11 @@ def read_cells(path):
     return levels, {kind: [currents[kind][cell] for cell in CELLS] for kind in CURRENTS}
 
 
-def model_parameters(levels, currents):
-    """Static parameter lines of the model: cell currents, termination and unit output conductance."""
+def static_parameters(levels, currents):
+    """The model's static parameters: cell currents, termination and unit output conductance.
+
+    Returns the dict that model.format_header takes as static.
+    """
     on_p, on_n, low_p = (np.array(currents[kind]) for kind in CURRENTS)
     if np.any(on_p <= 0) or np.any(on_n <= 0):
         raise ValueError("a cell carries no current")
@@ -58,15 +61,8 @@ def model_parameters(levels, currents):
 
     # The cascoded units lose a little current as their output falls
     unit_gout = (full_p - low_p.sum()) / shift / UNITS
-    lines = [
-        "dynamic off",
-        f"vdda_v {levels['vdda']:.9g}",
-        f"term_ohm {term_ohm:.9g}",
-        f"cell_vout_v {levels['vout_p']:.9g}",
-        f"unit_gout_s {unit_gout:.9g}",
-    ]
-    lines += [f"cell {index} {p:.12e} {n:.12e}" for index, (p, n) in enumerate(zip(on_p, on_n))]
-    return "\n".join(lines) + "\n", term_ohm, unit_gout
+    return {"vdda_v": levels["vdda"], "term_ohm": term_ohm, "cell_vout_v": levels["vout_p"],
+            "unit_gout_s": unit_gout, "cells": list(zip(on_p.tolist(), on_n.tolist()))}
 
 
 def sine_codes(samples, cycles):
@@ -77,45 +73,53 @@ def sine_codes(samples, cycles):
 
 
 def read_record(path, codes):
-    """Differential output of each sample of a model record, checked against the codes that were sent."""
+    """Differential output of each sample of a model record, settled and as its mean over the period.
+
+    Each line holds the code, the settled outputs and their means. The codes
+    are checked against those that were sent. Returns (settled, mean).
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) != len(codes):
         raise ValueError(f"{path.name} holds {len(lines)} samples, expected {len(codes)}")
-    difference = np.empty(len(codes))
+    settled, mean = np.empty(len(codes)), np.empty(len(codes))
     for index, (words, code) in enumerate(zip(lines, codes)):
         where = f"{path.name} line {index + 1}"
-        if len(words) != 3:
-            raise ValueError(f"{where}: expected code, ioutp and ioutn")
+        if len(words) != 5:
+            raise ValueError(f"{where}: expected the code, both settled outputs and both means")
         if parse_number(words[0], where) != code:
             raise ValueError(f"{where}: sample of code {words[0]}, expected {code}")
-        difference[index] = parse_number(words[1], where) - parse_number(words[2], where)
-    return difference
+        values = [parse_number(word, where) for word in words[1:]]
+        settled[index] = values[0] - values[1]
+        mean[index] = values[2] - values[3]
+    return settled, mean
 
 
-def spectrum_figures(sweep, record, codes, transistor):
+def spectrum_figures(sweep, settled, mean, codes, transistor):
     """Figures of one seed: the record's SFDR, and the model's linearity against the transistors'.
 
-    sweep and transistor are the differential outputs of the model and of the
-    transistor DC sweep for codes 0 to 255, and record is the model's output
-    on the sine codes.
+    sweep and transistor are the settled differential outputs of the model and
+    of the transistor DC sweep for codes 0 to 255. settled and mean are the
+    model's settled output on the sine codes and its mean over each period,
+    which holds the dynamic terms.
     """
     sweep, transistor = np.asarray(sweep, dtype=float), np.asarray(transistor, dtype=float)
     if sweep.shape != (256,) or transistor.shape != (256,):
         raise ValueError("both sweeps need the 256 codes")
     model_dnl, model_inl, _ = endpoint_dnl_inl(sweep)
     transistor_dnl, transistor_inl, _ = endpoint_dnl_inl(transistor)
-    sfdr = sfdr_dbc(record)
+    sfdr = sfdr_dbc(mean)
     return [
         ("sfdr_dbc", sfdr),
         ("sfdr_pass", int(sfdr >= PASS_DBC)),
+        ("sfdr_static_dbc", sfdr_dbc(settled)),
         ("sfdr_ideal_dbc", sfdr_dbc(np.asarray(codes, dtype=float))),
         ("model_dnl_lsb", float(np.max(np.abs(model_dnl[1:])))),
         ("model_inl_lsb", float(np.max(np.abs(model_inl)))),
         ("transistor_dnl_lsb", float(np.max(np.abs(transistor_dnl[1:])))),
         ("transistor_inl_lsb", float(np.max(np.abs(transistor_inl)))),
-        ("dnl_agreement_lsb", float(np.max(np.abs(model_dnl - transistor_dnl)))),
-        ("inl_agreement_lsb", float(np.max(np.abs(model_inl - transistor_inl)))),
+        ("dnl_superposition_lsb", float(np.max(np.abs(model_dnl - transistor_dnl)))),
+        ("inl_superposition_lsb", float(np.max(np.abs(model_inl - transistor_inl)))),
     ]

@@ -1,48 +1,39 @@
 `timescale 1ns/1ps
 
-// Real-number model of the miyodac macro. The real decoder feeds 19 cell
-// flip-flops clocked by clk and gated by pd, as the drivers are, and each cell
-// steers its measured current to outp or outn. Each output is its termination
-// with one time constant, integrated on a fixed 1 ps step, and a switching cell
-// adds a current ramp and its glitch charge, both taken from block runs.
+// Real-number model of the miyodac macro. The real decoder feeds 19 cell flip-flops clocked
+// by clk and gated by pd, as the drivers are, and each cell steers its current to outp or
+// outn. A switching cell moves its current over a ramp and adds a feedthrough and a recovery
+// pulse on each side, its tail's swing couples a doublet into the other cells, and each
+// termination passes the sum through one pole. Every term is solved in closed form, so the
+// outputs are exact at any instant, and so is the charge through each termination.
 //
-// Parameters come from the file named by +params=PATH, one "key value ..." a
-// line, # to the end of a line a comment, SI units throughout:
-//
-//   vdda_v V, term_ohm R        supply and termination at the corner
-//   cell N IP IN                cell N (0..18) current drawn from outp and from
-//                               outn when steered there, at output voltage cell_vout_v
-//   cell_vout_v V, unit_gout_s G   a cell of weight w draws w*G*(V - cell_vout_v) more
-//   dynamic off                 ideal switching at the clock edge and settled outputs
-//
-// Unless "dynamic off" is given, every one of these is required as well:
-//
-//   switch W DIR SIDE DELAY WIDTH   a cell of weight W (16, 8, 4, 2, 1) turning on
-//                               (DIR on, steered to outp) or off moves the current of
-//                               SIDE (p or n) linearly over WIDTH, centred DELAY after
-//                               the rising edge of clk
-//   glitch_bin_s T              bin of the glitch charges
-//   glitch W DIR SIDE Q0 Q1 ... charge that the switching cell draws from SIDE beyond
-//                               its ramp, in consecutive bins from the clock edge
-//   output_tau_s T              termination times the output capacitance
-//   wake_s T, wake_tau_s T      after pd falls, the cells come within 1/255 of their
-//                               current at wake_s, the last part with wake_tau_s
+// The corner's values come from miyodac_model_params.svh, which miyodac_measure writes from
+// the block runs (iverilog -I FOLDER). Times are in ns, currents in A, charges in C. A
+// WAKE_TAU of 0 says that no wake was taken, and a release of pd then stops the run.
 
-module miyodac_model (
+module miyodac_model #(
+    // The outputs are updated on this step and on every change of the cells. With 0 the
+    // testbench calls update(time) itself wherever it samples them, which is far quicker.
+    parameter real STEP_NS = 0.001
+) (
     input  logic       clk,
     input  logic       pd,
     input  logic       rst_n,
     input  logic [7:0] code,
-    output real        ioutp,   // amperes drawn from vdda through the outp termination
-    output real        ioutn    // same for outn
+    output real        ioutp,   // drawn from vdda through the outp termination
+    output real        ioutn,
+    output real        qoutp,   // through the outp termination since time zero, without the wake
+    output real        qoutn
 );
 
+    `include "miyodac_model_params.svh"
+
     localparam int CELLS = 19;
-    localparam int WEIGHTS = 5;
-    localparam int MAX_BINS = 200;
-    localparam int MAX_FIELDS = MAX_BINS + 4;
-    localparam real STEP_NS = 0.001;
+    localparam real NS = 1e-9;
     localparam real WAKE_LEVELS = 255.0;
+
+    // A term whose exponent is below -SETTLED is taken as finished
+    localparam real SETTLED = 20.0;
 
     // Decoder and cell flip-flops
     logic [14:0] t;
@@ -67,255 +58,224 @@ module miyodac_model (
     always_ff @(posedge cell_clock)
         state <= data;
 
-    // Parameters
-    real vdda, term, cell_vout, unit_gout, output_tau, wake, wake_tau, glitch_bin;
-    real cell_p [CELLS];
-    real cell_n [CELLS];
-    int  cell_weight [CELLS];
-    bit  dynamic;
+    function automatic int weight_of(int i);
+        return i < 15 ? 16 : 1 << (i - 15);
+    endfunction
 
-    // Switching, indexed [weight index][0 on, 1 off][0 p, 1 n], times in ns
-    real ramp_delay [WEIGHTS][2][2];
-    real ramp_width [WEIGHTS][2][2];
-    real glitch [WEIGHTS][2][2][MAX_BINS];
-    int  glitch_bins [WEIGHTS][2][2];
-
-    function automatic int weight_index(int weight);
-        case (weight)
+    // Row of a weight in the tables: 16, 8, 4, 2, 1
+    function automatic int row_of(int i);
+        case (weight_of(i))
             16: return 0;
             8: return 1;
             4: return 2;
             2: return 3;
-            1: return 4;
-            default: return -1;
+            default: return 4;
         endcase
     endfunction
 
-    // Parser
-    string path;
-    int    line_number;
-    string words [MAX_FIELDS];
-    int    word_count;
+    // Terms of a switching cell, x ns after its clock edge
 
-    function automatic void fail(input string message);
-        if (line_number > 0)
-            $fatal(1, "miyodac_model: %s line %0d: %s", path, line_number, message);
-        $fatal(1, "miyodac_model: %s: %s", path, message);
+    // steering ramp from 0 to 1, centred on delay
+    function automatic real ramp(real x, real delay, real width);
+        if (x <= delay - width / 2)
+            return 0.0;
+        if (x >= delay + width / 2)
+            return 1.0;
+        return (x - delay) / width + 0.5;
     endfunction
 
-    // Splits a line into words, up to a comment
-    task automatic split(input string line);
-        int start;
-        byte character;
-        word_count = 0;
-        start = -1;
-        for (int i = 0; i <= line.len(); i++) begin
-            character = 8'h20;
-            if (i < line.len())
-                character = line[i];
-            if (character == 8'h23 || character == 8'h20 || character == 8'h09
-                    || character == 8'h0a || character == 8'h0d) begin
-                if (start >= 0) begin
-                    if (word_count == MAX_FIELDS)
-                        fail("too many fields");
-                    words[word_count] = line.substr(start, i - 1);
-                    word_count++;
-                    start = -1;
-                end
-                if (character == 8'h23)
-                    break;
-            end else if (start < 0) begin
-                start = i;
-            end
-        end
-    endtask
-
-    function automatic real number_of(int index);
-        real value;
-        string word, rest;
-        word = words[index];
-        if ($sscanf(word, "%f%s", value, rest) != 1)
-            fail($sformatf("'%s' is not a number", words[index]));
-        return value;
+    // running area of a unit step through the output pole, which the ramp is made of
+    function automatic real lag(real y);
+        if (y <= 0.0)
+            return 0.0;
+        if (y > SETTLED * OUTPUT_TAU)
+            return y - OUTPUT_TAU;
+        return y - OUTPUT_TAU * (1.0 - $exp(-y / OUTPUT_TAU));
     endfunction
 
-    function automatic int integer_of(int index);
-        int value;
-        string word, rest;
-        word = words[index];
-        if ($sscanf(word, "%d%s", value, rest) != 1)
-            fail($sformatf("'%s' is not an integer", words[index]));
-        return value;
+    function automatic real ramp_out(real x, real delay, real width);
+        return (lag(x - delay + width / 2) - lag(x - delay - width / 2)) / width;
     endfunction
 
-    task automatic fields(input int count);
-        if (word_count != count)
-            fail($sformatf("'%s' takes %0d fields, the line has %0d", words[0], count - 1, word_count - 1));
-    endtask
+    function automatic real ramp_area(real x, real delay, real width);
+        if (x <= delay - width / 2)
+            return 0.0;
+        if (x >= delay + width / 2)
+            return x - delay;
+        return (x - delay + width / 2) * (x - delay + width / 2) / (2.0 * width);
+    endfunction
 
-    task automatic once(inout bit seen);
-        if (seen)
-            fail($sformatf("'%s' is repeated", words[0]));
-        seen = 1;
-    endtask
+    // pulse of unit area that starts at start and decays with tau, per ns
+    function automatic real pulse_out(real x, real start, real tau);
+        real y;
+        y = x - start;
+        if (y <= 0.0 || y > SETTLED * (tau > OUTPUT_TAU ? tau : OUTPUT_TAU))
+            return 0.0;
+        // equal time constants have the limit y e^(-y/tau) / tau^2
+        if (tau - OUTPUT_TAU < 1e-6 * OUTPUT_TAU && OUTPUT_TAU - tau < 1e-6 * OUTPUT_TAU)
+            return y * $exp(-y / tau) / (tau * tau);
+        return ($exp(-y / tau) - $exp(-y / OUTPUT_TAU)) / (tau - OUTPUT_TAU);
+    endfunction
 
-    task automatic read_params();
-        string line;
-        int fd, index, weight, direction, side;
-        bit seen_vdda, seen_term, seen_vout, seen_gout, seen_dynamic;
-        bit seen_tau, seen_wake, seen_wake_tau, seen_bin;
-        bit seen_cell [CELLS];
-        bit seen_switch [WEIGHTS][2][2];
-        bit seen_glitch [WEIGHTS][2][2];
+    function automatic real pulse_area(real x, real start, real tau);
+        if (x <= start)
+            return 0.0;
+        if (x - start > SETTLED * tau)
+            return 1.0;
+        return 1.0 - $exp(-(x - start) / tau);
+    endfunction
 
-        if (!$value$plusargs("params=%s", path))
-            $fatal(1, "miyodac_model: no +params=PATH given");
-        fd = $fopen(path, "r");
-        if (fd == 0)
-            $fatal(1, "miyodac_model: cannot open %s", path);
-
-        dynamic = 1;
-        line_number = 0;
-        while (!$feof(fd)) begin
-            line = "";
-            if ($fgets(line, fd) == 0)
-                break;
-            line_number++;
-            split(line);
-            if (word_count == 0)
-                continue;
-
-            if (words[0] == "vdda_v") begin
-                fields(2); once(seen_vdda); vdda = number_of(1);
-            end else if (words[0] == "term_ohm") begin
-                fields(2); once(seen_term); term = number_of(1);
-            end else if (words[0] == "cell_vout_v") begin
-                fields(2); once(seen_vout); cell_vout = number_of(1);
-            end else if (words[0] == "unit_gout_s") begin
-                fields(2); once(seen_gout); unit_gout = number_of(1);
-            end else if (words[0] == "output_tau_s") begin
-                fields(2); once(seen_tau); output_tau = number_of(1) * 1e9;
-            end else if (words[0] == "wake_s") begin
-                fields(2); once(seen_wake); wake = number_of(1) * 1e9;
-            end else if (words[0] == "wake_tau_s") begin
-                fields(2); once(seen_wake_tau); wake_tau = number_of(1) * 1e9;
-            end else if (words[0] == "glitch_bin_s") begin
-                fields(2); once(seen_bin); glitch_bin = number_of(1) * 1e9;
-            end else if (words[0] == "dynamic") begin
-                fields(2);
-                if (words[1] != "off")
-                    fail("the only form is 'dynamic off'");
-                once(seen_dynamic);
-                dynamic = 0;
-            end else if (words[0] == "cell") begin
-                fields(4);
-                index = integer_of(1);
-                if (index < 0 || index >= CELLS)
-                    fail($sformatf("cell %0d does not exist", index));
-                if (seen_cell[index])
-                    fail($sformatf("cell %0d is repeated", index));
-                seen_cell[index] = 1;
-                cell_p[index] = number_of(2);
-                cell_n[index] = number_of(3);
-            end else if (words[0] == "switch" || words[0] == "glitch") begin
-                if (word_count < 5)
-                    fail($sformatf("'%s' needs W DIR SIDE and its numbers", words[0]));
-                weight = integer_of(1);
-                index = weight_index(weight);
-                direction = words[2] == "on" ? 0 : words[2] == "off" ? 1 : -1;
-                side = words[3] == "p" ? 0 : words[3] == "n" ? 1 : -1;
-                if (index < 0 || direction < 0 || side < 0)
-                    fail($sformatf("no cell edge '%s %s %s'", words[1], words[2], words[3]));
-                if (words[0] == "switch") begin
-                    fields(6);
-                    if (seen_switch[index][direction][side])
-                        fail("this switch line is repeated");
-                    seen_switch[index][direction][side] = 1;
-                    ramp_delay[index][direction][side] = number_of(4) * 1e9;
-                    ramp_width[index][direction][side] = number_of(5) * 1e9;
-                    if (ramp_width[index][direction][side] <= 0)
-                        fail("the ramp width must be positive");
-                end else begin
-                    if (seen_glitch[index][direction][side])
-                        fail("this glitch line is repeated");
-                    seen_glitch[index][direction][side] = 1;
-                    glitch_bins[index][direction][side] = word_count - 4;
-                    for (int k = 4; k < word_count; k++)
-                        glitch[index][direction][side][k - 4] = number_of(k);
-                end
-            end else begin
-                fail($sformatf("unknown key '%s'", words[0]));
-            end
-        end
-        $fclose(fd);
-        line_number = 0;
-
-        // Required keys
-        if (!seen_vdda) fail("vdda_v is missing");
-        if (!seen_term) fail("term_ohm is missing");
-        if (!seen_vout) fail("cell_vout_v is missing");
-        if (!seen_gout) fail("unit_gout_s is missing");
-        for (int i = 0; i < CELLS; i++)
-            if (!seen_cell[i])
-                fail($sformatf("cell %0d is missing", i));
-        if (term <= 0)
-            fail("term_ohm must be positive");
-
-        if (!dynamic) begin
-            if (seen_tau || seen_wake || seen_wake_tau || seen_bin)
-                fail("dynamic keys are given with 'dynamic off'");
-            for (int w = 0; w < WEIGHTS; w++)
-                for (int d = 0; d < 2; d++)
-                    for (int s = 0; s < 2; s++)
-                        if (seen_switch[w][d][s] || seen_glitch[w][d][s])
-                            fail("switch and glitch lines are given with 'dynamic off'");
-        end else begin
-            if (!seen_tau) fail("output_tau_s is missing");
-            if (!seen_wake) fail("wake_s is missing");
-            if (!seen_wake_tau) fail("wake_tau_s is missing");
-            if (!seen_bin) fail("glitch_bin_s is missing");
-            for (int w = 0; w < WEIGHTS; w++)
-                for (int d = 0; d < 2; d++)
-                    for (int s = 0; s < 2; s++) begin
-                        if (!seen_switch[w][d][s])
-                            fail($sformatf("switch %0d %s %s is missing", 16 >> w, d ? "off" : "on", s ? "n" : "p"));
-                        if (!seen_glitch[w][d][s])
-                            fail($sformatf("glitch %0d %s %s is missing", 16 >> w, d ? "off" : "on", s ? "n" : "p"));
-                    end
-            if (output_tau <= 0 || wake_tau <= 0 || glitch_bin <= 0 || wake < 0)
-                fail("output_tau_s, wake_tau_s and glitch_bin_s must be positive and wake_s not negative");
-        end
-    endtask
-
-    // Cell states as shares of outp, with the time of each cell's last change.
-    // An unknown flip-flop splits its current, as mid-level gates would.
+    // Cells, as shares of outp, each with its last clock edge
     real from_share [CELLS];
     real to_share [CELLS];
     real switched_at [CELLS];
+    int  direction [CELLS];             // 0 towards outp (on), 1 towards outn (off)
+    real edge_charge [CELLS][2];        // what the cell drew from each side up to its last edge
+    real coupled [CELLS][2];            // other cells' tail capacitance to this cell's tail, by side
     logic [CELLS-1:0] previous;
-    bit loaded;
 
+    // An unknown flip-flop splits its current, as mid-level gates would
     function automatic real steer(logic value);
         return value === 1'b1 ? 1.0 : value === 1'b0 ? 0.0 : 0.5;
     endfunction
 
-    always @(state) begin
-        for (int i = 0; i < CELLS; i++)
-            if (state[i] !== previous[i]) begin
-                from_share[i] = to_share[i];
-                to_share[i] = steer(state[i]);
-                switched_at[i] = $realtime;
-            end
-        previous = state;
-    end
+    function automatic real side_share(real share, int side);
+        return side == 0 ? share : 1.0 - share;
+    endfunction
+
+    // Current that cell i draws from a side through its own switch, as the termination sees
+    // it (area 0), or the charge it has drawn since its last edge (area 1)
+    function automatic real own(int i, int side, real x, bit area);
+        real base, prior, change, size, pulses;
+        int w, d;
+        base = side == 0 ? cell_p[i] : cell_n[i];
+        prior = side_share(from_share[i], side);
+        change = side_share(to_share[i], side) - prior;
+        size = change < 0.0 ? -change : change;
+        w = row_of(i);
+        d = direction[i];
+        if (!DYNAMIC)
+            return area ? base * (prior + change) * x * NS : base * (prior + change);
+        if (size == 0.0)
+            return area ? base * prior * x * NS : base * prior;
+        if (area) begin
+            pulses = feed_charge[w][d][side] * pulse_area(x, feed_start[w][d][side], feed_tau[w][d][side])
+                     + recovery_charge[w][d][side] * pulse_area(x, recovery_start[w][d][side], recovery_tau[w][d][side]);
+            return base * (prior * x + change * ramp_area(x, ramp_delay[w][d][side], ramp_width[w][d][side])) * NS
+                   + size * pulses;
+        end
+        pulses = feed_charge[w][d][side] * pulse_out(x, feed_start[w][d][side], feed_tau[w][d][side])
+                 + recovery_charge[w][d][side] * pulse_out(x, recovery_start[w][d][side], recovery_tau[w][d][side]);
+        return base * (prior + change * ramp_out(x, ramp_delay[w][d][side], ramp_width[w][d][side]))
+               + size * pulses / NS;
+    endfunction
+
+    // Doublet that the swing of cell i's tail couples into the cells on a side, in the same two forms
+    function automatic real coupling(int i, int side, real x, bit area);
+        real size, first, second;
+        int w, d;
+        size = to_share[i] - from_share[i];
+        size = size < 0.0 ? -size : size;
+        if (!DYNAMIC || size == 0.0 || coupled[i][side] == 0.0)
+            return 0.0;
+        w = row_of(i);
+        d = direction[i];
+        if (area) begin
+            first = pulse_area(x, coupling_first_start[w][d], coupling_first_tau[w][d]);
+            second = pulse_area(x, coupling_second_start[w][d], coupling_second_tau[w][d]);
+            return coupled[i][side] * size * coupling_volts[w][d] * (first - second);
+        end
+        first = pulse_out(x, coupling_first_start[w][d], coupling_first_tau[w][d]);
+        second = pulse_out(x, coupling_second_start[w][d], coupling_second_tau[w][d]);
+        return coupled[i][side] * size * coupling_volts[w][d] * (first - second) / NS;
+    endfunction
+
+    // Sums over the cells: what the termination sees of their currents, and their charge so far
+    real seen [2];
+    real drawn [2];
+
+    // A cell whose terms have all finished draws its settled current, and its charge grows
+    // from the offset that its ramp and pulses left.
+    real quiet_at [CELLS];
+    real settled_charge [CELLS][2];
+
+    function automatic real horizon(int i);
+        real last, end_of;
+        int w, d;
+        if (!DYNAMIC)
+            return 0.0;
+        w = row_of(i);
+        d = direction[i];
+        last = 0.0;
+        for (int side = 0; side < 2; side++) begin
+            end_of = ramp_delay[w][d][side] + ramp_width[w][d][side] / 2;
+            last = end_of > last ? end_of : last;
+            end_of = feed_start[w][d][side] + feed_tau[w][d][side] * SETTLED;
+            last = end_of > last ? end_of : last;
+            end_of = recovery_start[w][d][side] + recovery_tau[w][d][side] * SETTLED;
+            last = end_of > last ? end_of : last;
+        end
+        end_of = coupling_first_start[w][d] + coupling_first_tau[w][d] * SETTLED;
+        last = end_of > last ? end_of : last;
+        end_of = coupling_second_start[w][d] + coupling_second_tau[w][d] * SETTLED;
+        last = end_of > last ? end_of : last;
+        return last + OUTPUT_TAU * SETTLED;
+    endfunction
+
+    function automatic real offset_of(int i, int side);
+        real change, size;
+        int w, d;
+        if (!DYNAMIC)
+            return 0.0;
+        w = row_of(i);
+        d = direction[i];
+        change = side_share(to_share[i], side) - side_share(from_share[i], side);
+        size = change < 0.0 ? -change : change;
+        return -(side == 0 ? cell_p[i] : cell_n[i]) * change * ramp_delay[w][d][side] * NS
+               + size * (feed_charge[w][d][side] + recovery_charge[w][d][side]);
+    endfunction
+
+    task automatic sums(input real now);
+        real x, settled;
+        for (int side = 0; side < 2; side++) begin
+            seen[side] = 0.0;
+            drawn[side] = 0.0;
+        end
+        for (int i = 0; i < CELLS; i++) begin
+            x = now - switched_at[i];
+            for (int side = 0; side < 2; side++)
+                if (now >= quiet_at[i]) begin
+                    settled = (side == 0 ? cell_p[i] : cell_n[i]) * side_share(to_share[i], side);
+                    seen[side] += settled;
+                    drawn[side] += edge_charge[i][side] + settled * x * NS + settled_charge[i][side];
+                end else begin
+                    seen[side] += own(i, side, x, 0) + coupling(i, side, x, 0);
+                    drawn[side] += edge_charge[i][side] + own(i, side, x, 1) + coupling(i, side, x, 1);
+                end
+        end
+    endtask
+
+    // Output conductance of the cells on each side
+    real conductance [2];
+
+    task automatic conductances();
+        for (int side = 0; side < 2; side++) begin
+            conductance[side] = 0.0;
+            for (int i = 0; i < CELLS; i++)
+                conductance[side] += side_share(to_share[i], side) * weight_of(i) * UNIT_GOUT;
+        end
+    endtask
 
     // Wake. Only a fall of pd from 1 counts, so a bench that starts with pd low starts awake.
     logic last_pd;
     real released_at;
 
     always @(pd) begin
-        if (pd === 1'b0 && last_pd === 1'b1)
+        if (pd === 1'b0 && last_pd === 1'b1) begin
+            if (DYNAMIC && WAKE_TAU == 0.0)
+                $fatal(1, "miyodac_model: pd was released, and these parameters hold no wake");
             released_at = $realtime;
+        end
         last_pd = pd;
     end
 
@@ -323,106 +283,139 @@ module miyodac_model (
         real since, start;
         if (pd !== 1'b0)
             return 0.0;
-        if (!dynamic)
+        if (!DYNAMIC)
             return 1.0;
         since = now - released_at;
-        start = wake - wake_tau * $ln(WAKE_LEVELS);
+        start = WAKE - WAKE_TAU * $ln(WAKE_LEVELS);
         if (start < 0.0)
             start = 0.0;
-        return since < start ? 0.0 : 1.0 - $exp(-(since - start) / wake_tau);
+        return since < start ? 0.0 : 1.0 - $exp(-(since - start) / WAKE_TAU);
     endfunction
 
-    // Current that cell i draws from one side (0 p, 1 n) at time now
-    function automatic real side_current(int i, int side, real now);
-        real base, old_share, new_share, since, position, ramp, extra;
-        int w, direction, bin;
-        base = side == 0 ? cell_p[i] : cell_n[i];
-        old_share = side == 0 ? from_share[i] : 1.0 - from_share[i];
-        new_share = side == 0 ? to_share[i] : 1.0 - to_share[i];
-        if (!dynamic || to_share[i] == from_share[i])
-            return base * new_share;
+    // Outputs. Between two edges the cells' conductance G on a side is constant, and the
+    // termination current obeys tau dI/dt = D + G (VDDA - TERM_OHM I - CELL_VOUT) - I, where D
+    // is what the cells draw. So I = (seen + G (VDDA - CELL_VOUT)) / (1 + G TERM_OHM), with
+    // seen = D through the pole, and its charge over an interval is the drawn charge, less tau
+    // times the change of seen, plus G (VDDA - CELL_VOUT) times the time, over 1 + G TERM_OHM.
+    // The factor 1 + G TERM_OHM, within 1e-3 of 1, is left out of the time constant.
+    real charge_mark [2];
+    real seen_mark [2];
+    real drawn_mark [2];
+    real marked_at;
 
-        w = weight_index(cell_weight[i]);
-        direction = to_share[i] > from_share[i] ? 0 : 1;
-        since = now - switched_at[i];
-        position = (since - ramp_delay[w][direction][side]) / ramp_width[w][direction][side] + 0.5;
-        ramp = position < 0.0 ? 0.0 : position > 1.0 ? 1.0 : position;
-
-        // glitch charge of the bin, spread over it and scaled by the size of the change
-        extra = 0.0;
-        bin = $floor(since / glitch_bin);
-        if (bin >= 0 && bin < glitch_bins[w][direction][side])
-            extra = glitch[w][direction][side][bin] / (glitch_bin * 1e-9)
-                    * (to_share[i] > from_share[i] ? to_share[i] - from_share[i] : from_share[i] - to_share[i]);
-        return base * (old_share + (new_share - old_share) * ramp) + extra;
+    function automatic real charge_since_mark(int side, real now);
+        real tau;
+        tau = DYNAMIC ? OUTPUT_TAU : 0.0;
+        return charge_mark[side]
+               + ((drawn[side] - drawn_mark[side]) - tau * NS * (seen[side] - seen_mark[side])
+                  + conductance[side] * (VDDA - CELL_VOUT) * (now - marked_at) * NS)
+                 / (1.0 + conductance[side] * TERM_OHM);
     endfunction
 
-    // Drawn currents and conductances of both sides
-    real drawn_p, drawn_n, conductance_p, conductance_n;
-
-    task automatic sums(input real now);
+    task automatic update(input real now);
         real scale;
+        sums(now);
         scale = awake(now);
-        drawn_p = 0.0;
-        drawn_n = 0.0;
-        conductance_p = 0.0;
-        conductance_n = 0.0;
-        for (int i = 0; i < CELLS; i++) begin
-            drawn_p += side_current(i, 0, now);
-            drawn_n += side_current(i, 1, now);
-            conductance_p += to_share[i] * cell_weight[i] * unit_gout;
-            conductance_n += (1.0 - to_share[i]) * cell_weight[i] * unit_gout;
-        end
-        drawn_p *= scale;
-        drawn_n *= scale;
-        conductance_p *= scale;
-        conductance_n *= scale;
+        ioutp = scale * (seen[0] + conductance[0] * (VDDA - CELL_VOUT)) / (1.0 + conductance[0] * TERM_OHM);
+        ioutn = scale * (seen[1] + conductance[1] * (VDDA - CELL_VOUT)) / (1.0 + conductance[1] * TERM_OHM);
+        qoutp = charge_since_mark(0, now);
+        qoutn = charge_since_mark(1, now);
     endtask
 
-    // Settled current into one termination
-    function automatic real settled(real drawn, real conductance);
-        return (drawn + conductance * (vdda - cell_vout)) / (1.0 + conductance * term);
-    endfunction
+    // A clock edge that changes cells closes the charge of their last edge, starts the new
+    // one, and sets the coupling of each switching cell's tail to the idle cells on each side.
+    always @(state) begin
+        real now, x;
+        now = $realtime;
+        sums(now);
+        for (int side = 0; side < 2; side++)
+            charge_mark[side] = charge_since_mark(side, now);
 
-    initial begin
-        for (int i = 0; i < CELLS; i++) begin
-            cell_weight[i] = i < 15 ? 16 : 1 << (i - 15);
-            from_share[i] = 0.5;
-            to_share[i] = 0.5;
-            switched_at[i] = -1e9;
+        for (int i = 0; i < CELLS; i++)
+            if (state[i] !== previous[i]) begin
+                x = now - switched_at[i];
+                for (int side = 0; side < 2; side++)
+                    edge_charge[i][side] += own(i, side, x, 1) + coupling(i, side, x, 1);
+                from_share[i] = to_share[i];
+                to_share[i] = steer(state[i]);
+                direction[i] = to_share[i] >= from_share[i] ? 0 : 1;
+                switched_at[i] = now;
+                quiet_at[i] = now + horizon(i);
+                for (int side = 0; side < 2; side++)
+                    settled_charge[i][side] = offset_of(i, side);
+            end
+        previous = state;
+
+        // Cells that switch together already hold their mutual coupling in their own laws,
+        // which the block run takes with the cells of one step switching at once.
+        for (int i = 0; i < CELLS; i++)
+            if (switched_at[i] == now)
+                for (int side = 0; side < 2; side++) begin
+                    coupled[i][side] = 0.0;
+                    for (int j = 0; j < CELLS; j++)
+                        if (switched_at[j] != now)
+                            coupled[i][side] += side_share(to_share[j], side) * tail_capacitance[j][i];
+                end
+
+        conductances();
+        sums(now);
+        for (int side = 0; side < 2; side++) begin
+            seen_mark[side] = seen[side];
+            drawn_mark[side] = drawn[side];
         end
-        released_at = -1e9;
-        ioutp = 0.0;
-        ioutn = 0.0;
-        read_params();
-        #0 loaded = 1;
+        marked_at = now;
+        update(now);
     end
 
-    // Settled outputs on every change
-    always @(state, pd, loaded)
-        if (loaded && !dynamic) begin
-            sums($realtime);
-            ioutp = settled(drawn_p, conductance_p);
-            ioutn = settled(drawn_n, conductance_n);
-        end
+    always @(pd)
+        update($realtime);
 
-    // Termination currents with one time constant on a fixed step:
-    // tau dI/dt = drawn(V) - I, where V = vdda - term * I
     initial begin
-        real blend;
-        wait (loaded);
-        if (dynamic) begin
-            blend = 1.0 - $exp(-STEP_NS / output_tau);
-            sums($realtime);
-            ioutp = settled(drawn_p, conductance_p);
-            ioutn = settled(drawn_n, conductance_n);
-            forever begin
-                #(STEP_NS);
-                sums($realtime);
-                ioutp += blend * (drawn_p + conductance_p * (vdda - term * ioutp - cell_vout) - ioutp);
-                ioutn += blend * (drawn_n + conductance_n * (vdda - term * ioutn - cell_vout) - ioutn);
+        if (DYNAMIC) begin
+            if (OUTPUT_TAU <= 0.0 || WAKE_TAU < 0.0 || WAKE < 0.0)
+                $fatal(1, "miyodac_model: OUTPUT_TAU must be positive, and WAKE and WAKE_TAU not negative");
+            for (int w = 0; w < 5; w++)
+                for (int d = 0; d < 2; d++) begin
+                    if (coupling_first_tau[w][d] <= 0.0 || coupling_second_tau[w][d] <= 0.0)
+                        $fatal(1, "miyodac_model: coupling time constants must be positive");
+                    for (int side = 0; side < 2; side++)
+                        if (ramp_width[w][d][side] <= 0.0 || ramp_delay[w][d][side] < ramp_width[w][d][side] / 2
+                                || feed_tau[w][d][side] <= 0.0 || recovery_tau[w][d][side] <= 0.0)
+                            $fatal(1, "miyodac_model: a ramp must start after its edge, and widths and time constants must be positive");
+                end
+        end
+        if (TERM_OHM <= 0.0)
+            $fatal(1, "miyodac_model: TERM_OHM must be positive");
+
+        for (int i = 0; i < CELLS; i++) begin
+            from_share[i] = 0.5;
+            to_share[i] = 0.5;
+            switched_at[i] = 0.0;
+            direction[i] = 0;
+            quiet_at[i] = 0.0;
+            for (int side = 0; side < 2; side++) begin
+                edge_charge[i][side] = 0.0;
+                coupled[i][side] = 0.0;
+                settled_charge[i][side] = 0.0;
             end
         end
+        released_at = -1e9;
+        conductances();
+        for (int side = 0; side < 2; side++) begin
+            charge_mark[side] = 0.0;
+            seen_mark[side] = 0.0;
+            drawn_mark[side] = 0.0;
+        end
+        marked_at = 0.0;
+        sums(0.0);
+        for (int side = 0; side < 2; side++)
+            seen_mark[side] = seen[side];
+        update(0.0);
+        if (DYNAMIC && STEP_NS > 0.0)
+            forever begin
+                #(STEP_NS);
+                update($realtime);
+            end
     end
 
 endmodule

@@ -1,26 +1,28 @@
 `timescale 1ns/1ps
 
-// Drives the model from a list of input changes and writes both output
-// currents as a table that miyodac_measure reads.
+// Drives the model from a list of input changes and writes both output currents and
+// their charges from start_ns on, as a table that miyodac_measure reads.
 module miyodac_model_tb;
 
     logic       clk = 0;
     logic       pd = 0;
     logic       rst_n = 1;
     logic [7:0] code = 0;
-    real        ioutp, ioutn;
+    real        ioutp, ioutn, qoutp, qoutn;
 
-    miyodac_model model (
+    miyodac_model #(.STEP_NS(0.0)) model (
         .clk  (clk),
         .pd   (pd),
         .rst_n(rst_n),
         .code (code),
         .ioutp(ioutp),
-        .ioutn(ioutn)
+        .ioutn(ioutn),
+        .qoutp(qoutp),
+        .qoutn(qoutn)
     );
 
     string stimulus_path, out_path, line;
-    real   sample_ns, stop_ns;
+    real   sample_ns, start_ns, stop_ns;
 
     // Stimulus: one "TIME_NS CLK PD RST_N CODE" line for every change, in time order
     initial begin
@@ -62,13 +64,18 @@ module miyodac_model_tb;
             $fatal(1, "miyodac_model_tb: no positive +sample_ns=STEP given");
         if (!$value$plusargs("stop_ns=%f", stop_ns) || stop_ns <= 0)
             $fatal(1, "miyodac_model_tb: no positive +stop_ns=TIME given");
+        if (!$value$plusargs("start_ns=%f", start_ns))
+            start_ns = 0.0;
+        if (start_ns < 0 || start_ns >= stop_ns)
+            $fatal(1, "miyodac_model_tb: +start_ns must lie from 0 to stop_ns");
         fd = $fopen(out_path, "w");
         if (fd == 0)
             $fatal(1, "miyodac_model_tb: cannot write %s", out_path);
-        $fdisplay(fd, " time ip in");
-        #(sample_ns / 2);
+        $fdisplay(fd, " time ip in qp qn");
+        #(start_ns + sample_ns / 2);
         while ($realtime <= stop_ns) begin
-            $fdisplay(fd, " %.12e %.12e %.12e", $realtime * 1e-9, ioutp, ioutn);
+            model.update($realtime);
+            $fdisplay(fd, " %.12e %.12e %.12e %.12e %.12e", $realtime * 1e-9, ioutp, ioutn, qoutp, qoutn);
             #(sample_ns);
         end
         $fclose(fd);

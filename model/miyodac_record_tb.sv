@@ -1,26 +1,30 @@
 `timescale 1ns/1ps
 
-// Clocks a list of codes through the model and writes one output sample for
-// each code, taken at the end of the cycle in which that code is at the cells.
+// Clocks a list of codes through the model and writes one line for each code: the outputs
+// settled at the end of the period in which that code holds the cells, and their mean over
+// that period, from the charge through each termination.
 
 module miyodac_record_tb;
 
     localparam real PERIOD = 10.0;
     localparam int MAX_CODES = 65536;
 
-    logic       clk = 1'b0;
+    // rising edges on the multiples of the period
+    logic       clk = 1'b1;
     logic       pd = 1'b0;
     logic       rst_n = 1'b0;
     logic [7:0] code = '0;
-    real        ioutp, ioutn;
+    real        ioutp, ioutn, qoutp, qoutn;
 
-    miyodac_model model (
+    miyodac_model #(.STEP_NS(0.0)) model (
         .clk  (clk),
         .pd   (pd),
         .rst_n(rst_n),
         .code (code),
         .ioutp(ioutp),
-        .ioutn(ioutn)
+        .ioutn(ioutn),
+        .qoutp(qoutp),
+        .qoutn(qoutn)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -28,6 +32,7 @@ module miyodac_record_tb;
     logic [7:0] codes [MAX_CODES];
     int         count, file, status, value;
     string      code_path, out_path;
+    real        settled_p, settled_n, charge_p, charge_n;
 
     initial begin
         if (!$value$plusargs("codes=%s", code_path)) $fatal(1, "no +codes=FILE");
@@ -56,13 +61,22 @@ module miyodac_record_tb;
         #1 rst_n = 1'b1;
         repeat (3) @(posedge clk);
 
-        // A code set in one cycle reaches the cells on the next rising edge,
-        // so its sample is taken half a nanosecond before the edge after that.
-        for (int index = 0; index <= count; index++) begin
+        // A code set just after one rising edge is in the decoder's register from the falling
+        // edge and holds the cells from the next rising edge to the one after, so its line is
+        // written two edges later, with the settled outputs taken 0.5 ns before that edge.
+        for (int index = 0; index <= count + 1; index++) begin
             @(posedge clk);
+            model.update($realtime);
+            if (index >= 2)
+                $fdisplay(file, "%0d %.12e %.12e %.12e %.12e", codes[index - 2], settled_p, settled_n,
+                          (qoutp - charge_p) / (PERIOD * 1e-9), (qoutn - charge_n) / (PERIOD * 1e-9));
+            charge_p = qoutp;
+            charge_n = qoutn;
             #1 if (index < count) code = codes[index];
             #(PERIOD - 1.5);
-            if (index > 0) $fdisplay(file, "%0d %.12e %.12e", codes[index - 1], ioutp, ioutn);
+            model.update($realtime);
+            settled_p = ioutp;
+            settled_n = ioutn;
         end
         $fclose(file);
         $finish;

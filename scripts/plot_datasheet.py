@@ -69,10 +69,10 @@ def step(model_run, out):
 
 
 def wake(wake_run, out):
-    """Output current after the release of pd, with clk high at release."""
+    """Output current after the release of pd, with clk high and the reference starting at release."""
     fig, axes = figure()
     table = timed_table(wake_run, "wake", ("ip", "in"))
-    marks = ("t_release", "t_final0", "t_final1", "lsb", "vddd", "tolerance")
+    marks = ("t_release", "t_preset_end", "t_preset2_end", "t_final0", "t_final1", "lsb", "vddd", "tolerance")
     release = marks_of(wake_run, "wake", dict.fromkeys(marks, 1))["t_release"]
     keep = table["time"] > release - 20e-9
     time = (table["time"][keep] - release) * 1e9
@@ -86,9 +86,9 @@ def wake(wake_run, out):
 
 
 def spectrum(sample, out):
-    """Spectrum of the model's 4,096-sample record of one mismatch sample."""
+    """Spectrum of the model's 4,096-sample record of one mismatch sample, from its means over each period."""
     record = np.loadtxt(sample / "sine.out")
-    signal = record[:, 1] - record[:, 2]
+    signal = record[:, 3] - record[:, 4]
     count = signal.size
     magnitude = np.abs(np.fft.rfft(signal - signal.mean())) / count
     magnitude[1:] *= 2
@@ -113,7 +113,7 @@ def main():
     linearity(sample, doc / "plot_linearity.png")
     spectrum(sample, doc / "plot_spectrum.png")
     step(runs / "model/spec/model/tt", doc / "plot_step.png")
-    wake(runs / "wake/spec/wake/tt/clk_high", doc / "plot_wake.png")
+    wake(runs / "wake/spec/wake/tt/clk_high_drained", doc / "plot_wake.png")
     return 0
 
 

@@ -58,18 +58,27 @@ def report_text():
 
 def work_folder(tmp_path, report=None):
     (tmp_path / "report.txt").write_text(report if report is not None else report_text())
-    shutil.copy(CASES / "drc.lyrdb", tmp_path / "drc.lyrdb")
     metrics = tmp_path / flow.ROUTE_METRICS
     metrics.parent.mkdir(parents=True)
     shutil.copy(CASES / "route.json", metrics)
     return tmp_path
 
 
+def finished_folder(tmp_path):
+    """A work folder with every result that the manifest names, and its manifest."""
+    folder = work_folder(tmp_path)
+    (folder / flow.FINAL).mkdir(parents=True)
+    for name in ("6_final.gds", "6_final.v", "6_final.spef"):
+        (folder / flow.FINAL / name).write_text(f"stand-in for {name}\n")
+    flow.write_manifest(folder, ROOT)
+    return folder
+
+
 # flow report
 
 def test_figures_of_a_finished_run(tmp_path):
     figures = dict(flow.flow_figures(work_folder(tmp_path)))
-    assert figures["violations"] == 2 + 3
+    assert figures["route_violations"] == 2
     assert figures["setup_slack_ns"] == pytest.approx(1.5)
     assert figures["hold_slack_ns"] == pytest.approx(0.2)
     assert figures["fill_sg13g2_fill_1"] == 18 and figures["fill_sg13g2_fill_2"] == 400
@@ -129,12 +138,17 @@ def test_decap_cells_fail_the_run(tmp_path):
         flow.flow_figures(work_folder(tmp_path, text))
 
 
-def test_missing_or_garbled_drc_and_route_fail(tmp_path):
-    folder = work_folder(tmp_path)
-    (folder / "drc.lyrdb").write_text((CASES / "drc.lyrdb").read_text()[:300])
+def test_drc_items_are_counted(tmp_path):
+    assert flow.drc_violations(CASES / "drc.lyrdb") == 3
+    (tmp_path / "drc.lyrdb").write_text((CASES / "drc.lyrdb").read_text()[:300])
     with pytest.raises(ValueError, match="drc.lyrdb"):
-        flow.flow_figures(folder)
-    shutil.copy(CASES / "drc.lyrdb", folder / "drc.lyrdb")
+        flow.drc_violations(tmp_path / "drc.lyrdb")
+    with pytest.raises(ValueError, match="missing"):
+        flow.drc_violations(tmp_path / "none.lyrdb")
+
+
+def test_missing_or_garbled_route_count_fails(tmp_path):
+    folder = work_folder(tmp_path)
     (folder / flow.ROUTE_METRICS).write_text('{"detailedroute__route__drc_errors__iter:0": 13}')
     with pytest.raises(ValueError, match="has no count"):
         flow.flow_figures(folder)
@@ -143,11 +157,62 @@ def test_missing_or_garbled_drc_and_route_fail(tmp_path):
         flow.flow_figures(folder)
 
 
-def test_stale_result_is_refused(tmp_path):
-    folder = work_folder(tmp_path)
-    os.utime(folder / "report.txt", (1, 1))
-    with pytest.raises(ValueError, match="older than rtl/miyodac_decoder.sv"):
-        flow.flow(folder)
+def test_result_matching_its_manifest_is_current(tmp_path):
+    folder = finished_folder(tmp_path)
+    assert flow.stale_files(folder) == []
+    assert dict(flow.current_figures(folder))["route_violations"] == 2
+
+
+def test_changed_source_or_result_is_stale(tmp_path):
+    folder = finished_folder(tmp_path)
+    manifest = (folder / flow.MANIFEST).read_text()
+    digest = flow.file_hash(ROOT / "rtl/miyodac_decoder.sv")
+    (folder / flow.MANIFEST).write_text(manifest.replace(digest, "0" * 64))
+    assert flow.stale_files(folder) == ["rtl/miyodac_decoder.sv"]
+
+    # a result rewritten after the flow, with its time stamp kept, is found by content
+    (folder / flow.MANIFEST).write_text(manifest)
+    gds = folder / flow.FINAL / "6_final.gds"
+    stamp = gds.stat().st_mtime
+    gds.write_text("another layout\n")
+    os.utime(gds, (stamp, stamp))
+    assert flow.stale_files(folder) == [f"{flow.FINAL}/6_final.gds"]
+    with pytest.raises(ValueError, match="does not match .*6_final.gds"):
+        flow.current_figures(folder)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "missing"),
+    ("source 1234 rtl/miyodac_decoder.sv\n", "unparsed"),
+    ("output " + "0" * 64 + " report.txt\n", "unparsed"),
+])
+def test_missing_or_garbled_manifest_fails(tmp_path, text, words):
+    folder = finished_folder(tmp_path)
+    if text is None:
+        (folder / flow.MANIFEST).unlink()
+    else:
+        (folder / flow.MANIFEST).write_text(text)
+    with pytest.raises(ValueError, match=words):
+        flow.stale_files(folder)
+
+
+def test_kit_drc_counts_a_spacing_error(tmp_path):
+    import klayout.db as db
+
+    # two Metal1 boxes 0.1 um apart, against the kit's 0.18 um minimum space
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("spacing")
+    metal1 = layout.layer(8, 0)
+    top.shapes(metal1).insert(db.DBox(0, 0, 1, 1))
+    top.shapes(metal1).insert(db.DBox(1.1, 0, 2.1, 1))
+    layout.write(str(tmp_path / "spacing.gds"))
+    assert flow.kit_drc(tmp_path / "spacing.gds", tmp_path / "drc") >= 1
+
+
+def test_kit_drc_without_the_kit_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        flow.kit_drc(tmp_path / "any.gds", tmp_path / "drc", pdk_root=tmp_path / "nokit")
 
 
 # routed netlist

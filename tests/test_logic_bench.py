@@ -38,6 +38,14 @@ def test_summary_refuses_a_missing_or_garbled_line(log):
         logic.summary(log, "failures")
 
 
+def test_checks_below_the_plan_fail():
+    logic.enough_checks({"checks": 11750, "checks_planned": 11748})
+    with pytest.raises(ValueError, match="fewer than the 11748"):
+        logic.enough_checks({"checks": 11747, "checks_planned": 11748})
+    with pytest.raises(ValueError, match="plans no checks"):
+        logic.enough_checks({"checks": 0, "checks_planned": 0})
+
+
 def test_bench_fails_without_its_sources(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
     done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], cwd=tmp_path, env=env,

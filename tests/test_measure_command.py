@@ -340,6 +340,9 @@ def test_wake_step_refuses_missing_release_and_a_pin_without_step(tmp_path):
 
 WAKE_RELEASES = {"clk_high": 102.5 * NS, "clk_low": 107.5 * NS}
 SECOND_FALL = {"clk_high": 115.05 * NS, "clk_low": 125.05 * NS}
+WAKE_CASES = ("clk_high_running", "clk_high_drained", "clk_low_running", "clk_low_drained")
+PRESET = 20 * NS
+PRESET2 = 35 * NS
 # overshoot of ip, delay and size of a late pulse on in, lowest pg, T0 of ng, drift and level of the parked nodes
 SLOW = {"overshoot_p": 20, "delay_n": 80 * NS, "pg_dip": 0.3, "t0": 34 * NS, "drift": 1e-3, "parked": 0.0}
 STEEP = {"overshoot_p": 30, "delay_n": 60 * NS, "pg_dip": 0.25, "t0": 30 * NS, "drift": 0.4e-3, "parked": -0.05}
@@ -351,7 +354,8 @@ def clock(t):
     return 1.2 * np.clip(np.minimum(phase / 0.1, (5.1 - phase) / 0.1), 0, 1)
 
 
-def write_wake_phase(folder, phase, shape, mid_level_until=None, drop=()):
+def write_wake_case(folder, case, shape, mid_level_until=None, drop=()):
+    phase = case.rsplit("_", 1)[0]
     release = WAKE_RELEASES[phase]
     grid = uneven_grid(400 * NS, 12000, seed=5)
     corners = release + np.array([0, 2, 5]) * NS
@@ -371,6 +375,7 @@ def write_wake_phase(folder, phase, shape, mid_level_until=None, drop=()):
     iref = 0.6 + 0.25 * np.exp(-np.clip(x - 2 * NS, 0, None) / (8 * NS))
     record["iref"] = np.where(after, np.where(x < 2 * NS, 0.58 + shape["parked"] + x / (2 * NS) * (0.27 - shape["parked"]), iref), 0.58 + shape["parked"])
     record["ng"] = settle(0.0, 0.0, 0.55, shape["t0"] / 2)
+    record["gt_node"] = settle(0.0, 0.0, 0.65, 6 * NS)
     pg_parked = 1.2 + shape["parked"]
     pg = 0.7 - (0.7 - shape["pg_dip"]) * np.exp(-np.clip(x - 5 * NS, 0, None) / (6 * NS))
     record["pg"] = np.where(after, np.where(x < 5 * NS, pg_parked + x / (5 * NS) * (shape["pg_dip"] - pg_parked), pg), pg_parked)
@@ -388,42 +393,67 @@ def write_wake_phase(folder, phase, shape, mid_level_until=None, drop=()):
     for name in drop:
         del record[name]
 
-    part = folder / phase
+    part = folder / case
     part.mkdir(exist_ok=True)
     write_dat(part, "wake", record)
-    write_marks(part, "wake", [("t_release", release), ("t_final0", release + 240 * NS),
-                               ("t_final1", release + 290 * NS), ("lsb", PIN_LSB), ("vddd", 1.2),
-                               ("tolerance", 0.05)])
+    write_marks(part, "wake", [("t_release", release), ("t_preset_end", release + PRESET),
+                               ("t_preset2_end", release + PRESET2),
+                               ("t_final0", release + 240 * NS), ("t_final1", release + 290 * NS),
+                               ("lsb", PIN_LSB), ("vddd", 1.2), ("tolerance", 0.05)])
 
 
-WAKE_FIGURES = ["wake_ns", "wake_p_ns", "wake_n_ns", "wake_diff_ns",
-                "overshoot_lsb", "overshoot_p_lsb", "overshoot_n_lsb", "overshoot_diff_lsb",
-                "iref_excursion_v", "ng_t0_ns", "iref_ns", "ng_ns", "pg_ns", "pcas_ns", "vbn_ns", "vcas_ns",
-                "wake_clk_high_ns", "wake_clk_low_ns", "pg_min_v",
-                "iref_release_v", "ng_release_v", "pg_release_v", "pcas_release_v", "vbn_release_v",
-                "vcas_release_v", "gate_margin_mv", "park_drift_mv"]
+def write_wake(folder, shapes, **changes):
+    for case, shape in zip(WAKE_CASES, shapes):
+        write_wake_case(folder, case, shape, **changes.get(case, {}))
 
 
-@pytest.mark.parametrize("high, low", [(SLOW, STEEP), (STEEP, SLOW)])
-def test_wake_takes_the_worse_release_of_each_figure(tmp_path, high, low):
-    write_wake_phase(tmp_path, "clk_high", high)
-    write_wake_phase(tmp_path, "clk_low", low)
+NODES = ["iref", "ng", "gt_node", "pg", "pcas", "vbn", "vcas"]
+PRESETS = ["ng", "gt_node", "vbn", "vcas", "pg", "pcas"]
+WAKE_EACH = (["wake_ns", "overshoot_lsb", "fall_lsb", "ng_t0_ns", "pg_min_v", "preset_ns", "preset2_ns"]
+             + [f"{node}_preset_mv" for node in PRESETS] + [f"{node}_ns" for node in NODES]
+             + [f"{node}_release_v" for node in NODES])
+WAKE_FIGURES = (["wake_ns", "wake_p_ns", "wake_n_ns", "wake_diff_ns",
+                 "overshoot_lsb", "overshoot_p_lsb", "overshoot_n_lsb", "overshoot_diff_lsb",
+                 "fall_lsb", "fall_p_lsb", "fall_n_lsb", "fall_diff_lsb",
+                 "iref_excursion_v", "ng_t0_ns"] + [f"{node}_ns" for node in NODES]
+                + ["gate_margin_mv", "park_drift_mv", "pg_min_v"] + [f"{node}_preset_mv" for node in PRESETS]
+                + [f"{case}_{name}" for case in WAKE_CASES for name in WAKE_EACH])
+
+# the slow case wakes last through the late pulse on in, 80 ns + 15 ns ln 12 after its release
+SLOW_WAKE = 80 + 15 * math.log(12)
+STEEP_WAKE = 60 + 15 * math.log(12)
+
+
+@pytest.mark.parametrize("shapes", [(SLOW, STEEP, STEEP, STEEP), (STEEP, STEEP, STEEP, SLOW),
+                                    (STEEP, SLOW, STEEP, STEEP)])
+def test_wake_takes_the_worst_of_four_cases(tmp_path, shapes):
+    write_wake(tmp_path, shapes)
     result = figures(run("wake", tmp_path))
     assert list(result) == WAKE_FIGURES
 
-    # in leaves its own band last, 80 ns + 15 ns ln 12 after the slow release
-    assert result["wake_ns"] == pytest.approx(80 + 15 * math.log(12), abs=0.01)
-    assert result["wake_n_ns"] == pytest.approx(80 + 15 * math.log(12), abs=0.01)
+    assert result["wake_ns"] == pytest.approx(SLOW_WAKE, abs=0.01)
+    assert result["wake_n_ns"] == pytest.approx(SLOW_WAKE, abs=0.01)
     assert result["wake_diff_ns"] == pytest.approx(80 + 15 * math.log(6), abs=0.01)
     assert result["wake_p_ns"] == pytest.approx(4 * math.log(30), abs=0.01)
-    slow, steep = 80 + 15 * math.log(12), 60 + 15 * math.log(12)
-    assert result["wake_clk_high_ns"] == pytest.approx(slow if high is SLOW else steep, abs=0.01)
-    assert result["wake_clk_low_ns"] == pytest.approx(steep if high is SLOW else slow, abs=0.01)
+    for case, shape in zip(WAKE_CASES, shapes):
+        expected = SLOW_WAKE if shape is SLOW else STEEP_WAKE
+        assert result[f"{case}_wake_ns"] == pytest.approx(expected, abs=0.01)
+        assert result[f"{case}_ng_t0_ns"] == pytest.approx(shape["t0"] * 1e9, rel=2e-3)
+        assert result[f"{case}_ng_release_v"] == pytest.approx(0.0, abs=1e-9)
+        assert result[f"{case}_iref_release_v"] == pytest.approx(0.58 + shape["parked"], abs=1e-6)
 
     assert result["overshoot_lsb"] == pytest.approx(30, abs=1e-3)
     assert result["overshoot_p_lsb"] == pytest.approx(30, abs=1e-3)
     assert result["overshoot_n_lsb"] == pytest.approx(12, abs=1e-3)
     assert result["overshoot_diff_lsb"] == pytest.approx(15, abs=1e-3)
+
+    # ip falls from its peak at the release, and the difference again when in pulses
+    assert result["fall_p_lsb"] == pytest.approx(30, abs=1e-3)
+    assert result["fall_n_lsb"] == pytest.approx(12, abs=1e-3)
+    assert result["fall_diff_lsb"] == pytest.approx((30 + 12) / 2, abs=1e-3)
+    assert result["fall_lsb"] == pytest.approx(30, abs=1e-3)
+    for case, shape in zip(WAKE_CASES, shapes):
+        assert result[f"{case}_fall_lsb"] == pytest.approx(shape["overshoot_p"], abs=1e-3)
 
     assert result["iref_excursion_v"] == pytest.approx(0.25, abs=1e-4)
     assert result["ng_t0_ns"] == pytest.approx(34, rel=2e-3)
@@ -431,56 +461,61 @@ def test_wake_takes_the_worse_release_of_each_figure(tmp_path, high, low):
     assert result["iref_ns"] == pytest.approx(2 + 8 * math.log(0.25 / 0.6e-3), abs=0.02)
     assert result["pg_ns"] == pytest.approx(5 + 6 * math.log(0.45 / 0.7e-3), abs=0.02)
     assert result["pcas_ns"] == pytest.approx(12 * math.log((1.2 - 0.4e-3 - 0.5) / 0.5e-3), abs=0.02)
+    assert result["gt_node_ns"] == pytest.approx(6 * math.log(1000), abs=0.02)
     assert result["vbn_ns"] == pytest.approx(15 * math.log(1000), abs=0.02)
     assert result["vcas_ns"] == pytest.approx(5 * math.log(1000), abs=0.02)
     assert result["pg_min_v"] == pytest.approx(0.25, abs=1e-6)
 
-    # levels at release come from the slow release
-    assert result["iref_release_v"] == pytest.approx(0.58, abs=1e-6)
-    assert result["ng_release_v"] == pytest.approx(0.0, abs=1e-9)
-    assert result["pg_release_v"] == pytest.approx(1.2, abs=1e-6)
-    assert result["pcas_release_v"] == pytest.approx(1.199, abs=1e-6)
-    assert result["vbn_release_v"] == pytest.approx(0.0, abs=1e-9)
+    # ng and gt 20 ns after the release, the others 35 ns after it: the nearest to final of the four cases
+    assert result["ng_preset_mv"] == pytest.approx(-550 * math.exp(-20 / 15), abs=0.01)
+    assert result["clk_high_running_ng_preset_mv"] == pytest.approx(
+        -550 * math.exp(-20 / (shapes[0]["t0"] * 0.5e9)), abs=0.01)
+    assert result["gt_node_preset_mv"] == pytest.approx(-650 * math.exp(-20 / 6), abs=0.01)
+    assert result["vbn_preset_mv"] == pytest.approx(-500 * math.exp(-35 / 15), abs=0.01)
+    assert result["vcas_preset_mv"] == pytest.approx(-800 * math.exp(-35 / 5), abs=0.01)
+    assert result["pg_preset_mv"] == pytest.approx(-450 * math.exp(-30 / 6), abs=0.01)
+    assert result["pcas_preset_mv"] == pytest.approx((0.7 - 1e-3) * 1000 * math.exp(-35 / 12), abs=0.01)
+    assert result["clk_low_drained_preset_ns"] == pytest.approx(20, abs=1e-6)
+    assert result["clk_high_running_preset2_ns"] == pytest.approx(35, abs=1e-6)
 
     assert result["gate_margin_mv"] == pytest.approx(12, abs=1e-6)
     assert result["park_drift_mv"] == pytest.approx(1.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("phase", ["clk_high", "clk_low"])
-def test_wake_refuses_a_mid_level_gate_after_the_second_falling_edge(tmp_path, phase):
-    for each in WAKE_RELEASES:
-        late = SECOND_FALL[each] + 0.5 * NS if each == phase else None
-        write_wake_phase(tmp_path, each, SLOW, mid_level_until=late)
-    refused(run("wake", tmp_path), phase, "gate_n_b3", "second falling edge")
+@pytest.mark.parametrize("case", WAKE_CASES)
+def test_wake_refuses_a_mid_level_gate_after_the_second_falling_edge(tmp_path, case):
+    phase = case.rsplit("_", 1)[0]
+    write_wake(tmp_path, [SLOW] * 4, **{case: {"mid_level_until": SECOND_FALL[phase] + 0.5 * NS}})
+    refused(run("wake", tmp_path), case, "gate_n_b3", "second falling edge")
 
 
 def test_wake_refuses_a_release_in_the_wrong_clk_phase(tmp_path):
-    write_wake_phase(tmp_path, "clk_high", SLOW)
-    write_wake_phase(tmp_path, "clk_low", STEEP)
-    (tmp_path / "swapped").rename(tmp_path / "unused") if (tmp_path / "swapped").exists() else None
-    (tmp_path / "clk_high").rename(tmp_path / "swapped")
-    (tmp_path / "clk_low").rename(tmp_path / "clk_high")
-    (tmp_path / "swapped").rename(tmp_path / "clk_low")
-    refused(run("wake", tmp_path), "clk_high: clk is at")
+    write_wake(tmp_path, [SLOW, STEEP, STEEP, STEEP])
+    (tmp_path / "clk_high_drained").rename(tmp_path / "swapped")
+    (tmp_path / "clk_low_drained").rename(tmp_path / "clk_high_drained")
+    (tmp_path / "swapped").rename(tmp_path / "clk_low_drained")
+    refused(run("wake", tmp_path), "clk_high_drained: clk is at")
 
 
-@pytest.mark.parametrize("column", ["ng", "pcas", "clk", "in"])
+@pytest.mark.parametrize("column", ["ng", "gt_node", "pcas", "clk", "in"])
 def test_wake_refuses_a_missing_column(tmp_path, column):
-    write_wake_phase(tmp_path, "clk_high", SLOW, drop=[column])
-    write_wake_phase(tmp_path, "clk_low", STEEP)
+    write_wake(tmp_path, [SLOW, STEEP, STEEP, STEEP], clk_low_running={"drop": [column]})
     refused(run("wake", tmp_path), f"no column '{column}'")
 
 
-def test_wake_refuses_missing_gates_and_a_missing_release(tmp_path):
-    write_wake_phase(tmp_path, "clk_high", SLOW, drop=["gate_p_t0", "gate_n_t0", "gate_p_b3", "gate_n_b3"])
-    write_wake_phase(tmp_path, "clk_low", STEEP)
-    refused(run("wake", tmp_path), "gate_")
-
-    write_wake_phase(tmp_path, "clk_high", SLOW)
-    for path in (tmp_path / "clk_low").iterdir():
+@pytest.mark.parametrize("case", WAKE_CASES)
+def test_wake_refuses_a_missing_case(tmp_path, case):
+    write_wake(tmp_path, [SLOW, STEEP, STEEP, STEEP])
+    for path in (tmp_path / case).iterdir():
         path.unlink()
-    (tmp_path / "clk_low").rmdir()
-    refused(run("wake", tmp_path), "clk_low")
+    (tmp_path / case).rmdir()
+    refused(run("wake", tmp_path), case)
+
+
+def test_wake_refuses_missing_gates(tmp_path):
+    write_wake(tmp_path, [SLOW, STEEP, STEEP, STEEP],
+               clk_high_running={"drop": ["gate_p_t0", "gate_n_t0", "gate_p_b3", "gate_n_b3"]})
+    refused(run("wake", tmp_path), "gate_")
 
 
 @pytest.mark.parametrize("column, change, words", [
@@ -489,26 +524,35 @@ def test_wake_refuses_missing_gates_and_a_missing_release(tmp_path):
     ("ng", lambda t, values: np.where(t > 120 * NS, 0.55 - 0.3 * np.clip(1 - (t - 120 * NS) / (80 * NS), 0, None), values), "ng: the tail is not exponential"),
 ])
 def test_wake_refuses_a_signal_that_does_not_settle_cleanly(tmp_path, column, change, words):
-    write_wake_phase(tmp_path, "clk_high", SLOW)
-    write_wake_phase(tmp_path, "clk_low", STEEP)
-    path = tmp_path / "clk_low" / "wake.dat"
+    write_wake(tmp_path, [SLOW, STEEP, STEEP, STEEP])
+    path = tmp_path / "clk_low_drained" / "wake.dat"
     lines = path.read_text().splitlines()
     header = lines[0].split()
     data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
     data[:, header.index(column)] = change(data[:, 0], data[:, header.index(column)])
-    write_dat(tmp_path / "clk_low", "wake", {name: data[:, index] for index, name in enumerate(header)})
-    refused(run("wake", tmp_path), "clk_low", words)
+    write_dat(tmp_path / "clk_low_drained", "wake", {name: data[:, index] for index, name in enumerate(header)})
+    refused(run("wake", tmp_path), "clk_low_drained", words)
 
 
-def test_wake_refuses_bad_windows(tmp_path):
-    write_wake_phase(tmp_path, "clk_high", SLOW)
-    write_wake_phase(tmp_path, "clk_low", STEEP)
-    marks = tmp_path / "clk_low" / "wake.marks"
+def test_wake_refuses_bad_windows_and_garbled_marks(tmp_path):
+    write_wake(tmp_path, [SLOW, STEEP, STEEP, STEEP])
+    marks = tmp_path / "clk_low_running" / "wake.marks"
     good = marks.read_text()
+    assert "t_final1 = 3.975e-07" in good and "t_release = 1.075e-07" in good
     marks.write_text(good.replace("t_final1 = 3.975e-07", "t_final1 = 4.1e-07"))
     refused(run("wake", tmp_path), "not inside the record")
     marks.write_text(good.replace("t_release = 1.075e-07", "t_release = 3.6e-07"))
     refused(run("wake", tmp_path), "t_release")
+    marks.write_text(good.replace("t_preset_end = 1.275e-07", "t_preset_end = 1.0e-07"))
+    refused(run("wake", tmp_path), "t_preset_end")
+    marks.write_text(good.replace("t_preset2_end = 1.425e-07", "t_preset2_end = 1.2e-07"))
+    refused(run("wake", tmp_path), "t_preset2_end")
+    marks.write_text(good.replace("t_preset2_end = 1.425e-07\n", ""))
+    refused(run("wake", tmp_path), "no mark 't_preset2_end'")
+    marks.write_text(good.replace("t_preset_end = 1.275e-07\n", ""))
+    refused(run("wake", tmp_path), "no mark 't_preset_end'")
+    marks.write_text(good.replace("t_preset_end = 1.275e-07", "t_preset_end = $&t_preset_end"))
+    refused(run("wake", tmp_path), "is not a number")
     marks.write_text(good.replace("lsb = ", "lsb = -"))
     refused(run("wake", tmp_path), "positive")
 
@@ -649,66 +693,247 @@ def test_sine_refuses_bad_power_marks(tmp_path):
 
 # powerdown
 
-def powerdown_record(margins):
-    """Gates near their rails, each with one excursion at 500 ns by its given margin."""
-    t = np.linspace(0, 1000, 1001) * NS
-    record = {"time": t, "idda": 0.8e-6 + 0.4e-6 * t / (1000 * NS), "iddd": np.full_like(t, 0.5e-6)}
-    # the pin still sinks the full 10 uA until 150 ns, then ramps from 0.05 to 0.09 uA
-    record["iref_pin"] = np.where(t < 150 * NS, 10e-6, 0.05e-6 + 0.04e-6 * t / (1000 * NS))
+POWERDOWN_WINDOWS = [(425 * NS + 40 * NS * k, 465 * NS + 40 * NS * k) for k in range(5)]
+POWERDOWN_MARKS = ([("t_stop", 100 * NS), ("t_restart", 400 * NS), ("cycles", 4)]
+                   + [("window", window) for window in POWERDOWN_WINDOWS]
+                   + [("vddd", 1.2), ("tolerance", 0.05)])
+
+
+def powerdown_record(analog_ua, margins=(0.01,), pin_ua=0.07):
+    """A sleep with clk still from 100 to 400 ns, then clk running; each window draws its own analog current."""
+    t = np.arange(0, 650 * NS, 0.25 * NS)
+    phase = np.mod(t - 5 * NS, 10 * NS)
+    running = (t < 100 * NS) | (t >= 400 * NS)
+    record = {"time": t, "idda": np.full_like(t, 3e-6), "iddd": np.full_like(t, 0.5e-6),
+              "iref_pin": np.full_like(t, pin_ua * 1e-6), "clk": np.where(running & (phase < 5 * NS), 1.2, 0.0)}
+    for (start, stop), value in zip(POWERDOWN_WINDOWS, analog_ua):
+        record["idda"][(t >= start) & (t < stop)] = value * 1e-6
     for index, margin in enumerate(margins):
         high = index % 2 == 0
         v = np.full_like(t, 1.2 - 0.004 if high else 0.003)
-        v[500] = 1.2 - margin if high else margin
-        v[100] = 0.6
+        v[2000] = 1.2 - margin if high else margin
         record[f"gate_{index}"] = v
     return record
 
 
-POWERDOWN_MARKS = [("t0", 200 * NS), ("t1", 800 * NS), ("vddd", 1.2), ("tolerance", 0.05)]
+def write_powerdown(folder, record, marks=POWERDOWN_MARKS):
+    write_dat(folder, "powerdown", record)
+    write_marks(folder, "powerdown", marks)
+
+
+@pytest.mark.parametrize("analog, window, expected", [
+    ([2.0, 1.8, 1.6, 1.59, 1.0], 2, 2.1),
+    ([2.0, 1.8, 1.59, 1.6, 1.0], 3, 2.1),
+    ([1.6, 1.61, 1.2, 1.2, 1.2], 1, 2.11),
+])
+def test_powerdown_takes_the_first_pair_of_windows_within_two_percent(tmp_path, analog, window, expected):
+    write_powerdown(tmp_path, powerdown_record(analog))
+    result = figures(run("powerdown", tmp_path))
+    # a window's ends each take a quarter of a nanosecond of the neighbouring current
+    assert result["idd_ua"] == pytest.approx(expected, abs=0.002)
+    assert result["settled_window"] == window
+    assert result["iddd_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert [result[f"idd_window{index}_ua"] for index in range(5)] == pytest.approx(
+        [value + 0.5 for value in analog], abs=0.01)
+
+
+def test_powerdown_that_never_settles_fails(tmp_path):
+    write_powerdown(tmp_path, powerdown_record([2.0, 1.8, 1.6, 1.4, 1.2]))
+    refused(run("powerdown", tmp_path), "no two consecutive windows agree")
 
 
 @pytest.mark.parametrize("margins, expected", [([0.031, 0.012, 0.02], 31), ([0.012, 0.02, 0.027], 27)])
-def test_powerdown_current_and_gate_margin(tmp_path, margins, expected):
-    write_dat(tmp_path, "powerdown", powerdown_record(margins))
-    write_marks(tmp_path, "powerdown", POWERDOWN_MARKS)
-    result = figures(run("powerdown", tmp_path))
-    assert list(result) == ["idd_ua", "gate_margin_mv", "iref_pd_ua"]
-    assert result["idd_ua"] == pytest.approx(1.5, rel=1e-6)
-    assert result["gate_margin_mv"] == pytest.approx(expected, abs=1e-3)
-    assert result["iref_pd_ua"] == pytest.approx(0.07, rel=1e-6)
+def test_powerdown_gate_margin_is_the_worst(tmp_path, margins, expected):
+    write_powerdown(tmp_path, powerdown_record([1.6] * 5, margins))
+    assert figures(run("powerdown", tmp_path))["gate_margin_mv"] == pytest.approx(expected, abs=1e-3)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_powerdown_reference_current_in_either_direction(tmp_path, sign):
-    record = powerdown_record([0.01])
-    record["iref_pin"] = sign * record["iref_pin"]
-    write_dat(tmp_path, "powerdown", record)
-    write_marks(tmp_path, "powerdown", POWERDOWN_MARKS)
+    write_powerdown(tmp_path, powerdown_record([1.6] * 5, pin_ua=sign * 0.07))
     assert figures(run("powerdown", tmp_path))["iref_pd_ua"] == pytest.approx(0.07, rel=1e-6)
 
 
+def test_powerdown_refuses_a_clock_that_runs_in_the_sleep_or_misses_a_cycle(tmp_path):
+    record = powerdown_record([1.6] * 5)
+    record["clk"][800] = 1.2
+    write_powerdown(tmp_path, record)
+    refused(run("powerdown", tmp_path), "clk moves during the sleep")
+
+    marks = [(name, 5 if name == "cycles" else value) for name, value in POWERDOWN_MARKS]
+    write_powerdown(tmp_path, powerdown_record([1.6] * 5), marks)
+    refused(run("powerdown", tmp_path), "not 5")
+
+
 def test_powerdown_names_the_gate_between_rails(tmp_path):
-    write_dat(tmp_path, "powerdown", powerdown_record([0.01, 0.2, 0.02]))
-    write_marks(tmp_path, "powerdown", POWERDOWN_MARKS)
+    write_powerdown(tmp_path, powerdown_record([1.6] * 5, [0.01, 0.2, 0.02]))
     refused(run("powerdown", tmp_path), "gate_1")
 
 
 def test_powerdown_refuses_missing_gates_and_marks(tmp_path):
-    record = powerdown_record([0.01])
+    record = powerdown_record([1.6] * 5)
     del record["gate_0"]
-    write_dat(tmp_path, "powerdown", record)
-    write_marks(tmp_path, "powerdown", POWERDOWN_MARKS)
+    write_powerdown(tmp_path, record)
     refused(run("powerdown", tmp_path), "gate_")
 
-    write_dat(tmp_path, "powerdown", powerdown_record([0.01]))
-    write_marks(tmp_path, "powerdown", POWERDOWN_MARKS[:3])
+    write_powerdown(tmp_path, powerdown_record([1.6] * 5), POWERDOWN_MARKS[:-1])
     refused(run("powerdown", tmp_path), "tolerance")
 
-    record = powerdown_record([0.01])
+    write_powerdown(tmp_path, powerdown_record([1.6] * 5), POWERDOWN_MARKS[:3] + POWERDOWN_MARKS[-2:])
+    refused(run("powerdown", tmp_path), "at least two windows")
+
+    record = powerdown_record([1.6] * 5)
     del record["iref_pin"]
-    write_dat(tmp_path, "powerdown", record)
-    write_marks(tmp_path, "powerdown", POWERDOWN_MARKS)
+    write_powerdown(tmp_path, record)
     refused(run("powerdown", tmp_path), "no column 'iref_pin'")
+
+
+# powerdown_split
+
+SPLIT_PHASES = [(1.32, 1.32, 100 * NS, 300 * NS), (1.32, 1.08, 400 * NS, 600 * NS),
+                (1.08, 1.08, 700 * NS, 900 * NS), (1.08, 1.32, 1000 * NS, 1200 * NS)]
+
+
+def split_record(analog_ua, pin_ua=(0.01, 0.02, 0.01, 0.03), drift_ua=0.0):
+    """Each phase holds its supplies and draws its own vdda current; the rest of the record is a ramp."""
+    t = np.arange(0, 1250 * NS, 1 * NS)
+    record = {"time": t, "idda": np.full_like(t, 5e-6), "iddd": np.full_like(t, 0.4e-6),
+              "iref_pin": np.zeros_like(t), "supply_a": np.full_like(t, 1.2), "supply_d": np.full_like(t, 1.2)}
+    for (vdda, vddd, start, stop), analog, pin in zip(SPLIT_PHASES, analog_ua, pin_ua):
+        inside = (t >= start - 10 * NS) & (t <= stop + 10 * NS)
+        record["idda"][inside] = (analog + drift_ua * (t[inside] - start) / (stop - start)) * 1e-6
+        record["iref_pin"][inside] = pin * 1e-6
+        record["supply_a"][inside] = vdda
+        record["supply_d"][inside] = vddd
+    return record
+
+
+def write_split(folder, record, phases=SPLIT_PHASES):
+    write_dat(folder, "powerdown_split", record)
+    write_marks(folder, "powerdown_split", [("phase", phase) for phase in phases])
+
+
+@pytest.mark.parametrize("analog, shift", [([1.0, 1.04, 0.8, 0.78], 4.0), ([1.0, 0.99, 0.8, 0.84], 5.0)])
+def test_split_vdda_current_against_equal_supplies_at_the_same_vdda(tmp_path, analog, shift):
+    write_split(tmp_path, split_record(analog))
+    result = figures(run("powerdown_split", tmp_path))
+    assert result["vdda_shift_pct"] == pytest.approx(shift, abs=1e-6)
+    assert result["idda_a132_d108_ua"] == pytest.approx(analog[1], rel=1e-6)
+    assert result["idda_a108_d132_ua"] == pytest.approx(analog[3], rel=1e-6)
+    assert result["iref_pd_ua"] == pytest.approx(0.03, rel=1e-6)
+
+
+def test_split_pin_current_in_either_direction(tmp_path):
+    write_split(tmp_path, split_record([1.0] * 4, pin_ua=(0.01, -0.09, 0.02, 0.05)))
+    assert figures(run("powerdown_split", tmp_path))["iref_pd_ua"] == pytest.approx(0.09, rel=1e-6)
+
+
+def test_split_takes_a_current_of_a_few_nanoamperes_that_still_moves_as_settled(tmp_path):
+    write_split(tmp_path, split_record([0.02, 0.021, 0.015, 0.02], drift_ua=0.008))
+    assert figures(run("powerdown_split", tmp_path))["idda_a108_d108_ua"] == pytest.approx(0.019, rel=1e-3)
+
+
+def test_split_refuses_a_moving_current_or_supply(tmp_path):
+    write_split(tmp_path, split_record([1.0] * 4, drift_ua=0.3))
+    refused(run("powerdown_split", tmp_path), "still moves")
+
+    record = split_record([1.0] * 4)
+    record["supply_d"][500] = 1.2
+    write_split(tmp_path, record)
+    refused(run("powerdown_split", tmp_path), "supply_d is not at 1.08 V")
+
+
+def test_split_needs_an_equal_phase_at_each_split_vdda(tmp_path):
+    write_split(tmp_path, split_record([1.0] * 4), SPLIT_PHASES[1:])
+    refused(run("powerdown_split", tmp_path), "no phase with both supplies at 1.32 V")
+    write_split(tmp_path, split_record([1.0] * 4), SPLIT_PHASES[::2])
+    refused(run("powerdown_split", tmp_path), "no phase with split supplies")
+
+
+# launch
+
+LAUNCH_CODES = [85, 170, 0, 255, 15, 240, 0]
+LAUNCH_CELLS = [f"t{k}" for k in range(15)] + [f"b{k}" for k in range(4)]
+
+
+def launch_states(code):
+    return [k < code >> 4 for k in range(15)] + [bool(code >> k & 1) for k in range(4)]
+
+
+def launch_record(delays_ps, wrong=None):
+    """Code k is launched at the falling edge 10 + 10 k ns and reaches the gates at the rising edge after.
+
+    Each driver's master opens 10 ps after the falling edge and its slave closes
+    40 ps after it; each decoder output changes after its own delay.
+    """
+    launches = [10 * NS + 10 * NS * k for k in range(len(LAUNCH_CODES))]
+    rises = [5 * NS + 10 * NS * k for k in range(len(LAUNCH_CODES) + 1)]
+    falls = [rise + 5 * NS for rise in rises]
+    ramp = 10e-12
+
+    def levels(times, values):
+        points = [(0.0, values[0])]
+        for time, value in zip(times, values[1:]):
+            points += [(time, points[-1][1]), (time + ramp, value)]
+        points.append((100 * NS, points[-1][1]))
+        return np.array(points)
+
+    signals = {"clk": levels(sorted(rises + falls), [0.0] + [1.2 if i % 2 == 0 else 0.0
+                                                           for i in range(len(rises + falls))])}
+    for index, cell in enumerate(LAUNCH_CELLS):
+        states = [0.0] + [1.2 * launch_states(code)[index] for code in LAUNCH_CODES]
+        signals[f"d_{cell}"] = levels([fall + delays_ps[cell] * 1e-12 for fall in launches], states)
+        gates = list(states)
+        if wrong and wrong[0] == cell:
+            gates[wrong[1] + 1] = 1.2 - gates[wrong[1] + 1]
+        signals[f"gate_{cell}"] = levels([fall + 5 * NS + 50e-12 for fall in launches], gates)
+        clock = sorted(rises + falls)
+        signals[f"master_{cell}"] = levels([time + 10e-12 for time in clock],
+                                           [1.2] + [0.0 if time in rises else 1.2 for time in clock])
+        signals[f"slave_{cell}"] = levels([time + 40e-12 for time in clock],
+                                          [0.0] + [1.2 if time in rises else 0.0 for time in clock])
+    t = np.unique(np.round(np.concatenate([points[:, 0] for points in signals.values()]), 15))
+    record = {"time": t}
+    record.update({name: np.interp(t, points[:, 0], points[:, 1]) for name, points in signals.items()})
+    return record
+
+
+def write_launch(folder, record):
+    write_dat(folder, "launch", record)
+    marks = [("sample", (code, 19.5 * NS + 10 * NS * k)) for k, code in enumerate(LAUNCH_CODES)]
+    marks += [("sample", (code, 24.5 * NS + 10 * NS * k)) for k, code in enumerate(LAUNCH_CODES)]
+    write_marks(folder, "launch", marks + [("vddd", 1.2)])
+
+
+@pytest.mark.parametrize("early", ["t3", "b2"])
+def test_launch_margin_is_the_earliest_change_after_the_slave_closes(tmp_path, early):
+    delays = dict.fromkeys(LAUNCH_CELLS, 200)
+    delays[early] = 60
+    delays["t9" if early == "b2" else "b1"] = 90
+    write_launch(tmp_path, launch_record(delays))
+    result = figures(run("launch", tmp_path))
+    assert result["wrong_codes"] == 0
+    assert result["margin_ps"] == pytest.approx(20, abs=0.5)
+    assert result["launch_delay_ps"] == pytest.approx(50, abs=0.5)
+    assert result["overlap_ps"] == pytest.approx(30, abs=0.5)
+    assert result["samples"] == 14
+
+
+def test_launch_counts_a_wrong_code(tmp_path):
+    write_launch(tmp_path, launch_record(dict.fromkeys(LAUNCH_CELLS, 200), wrong=("b1", 3)))
+    assert figures(run("launch", tmp_path))["wrong_codes"] == 2
+
+
+def test_launch_refuses_an_output_that_never_moves_or_a_missing_column(tmp_path):
+    record = launch_record(dict.fromkeys(LAUNCH_CELLS, 200))
+    record["d_t14"] = np.zeros_like(record["time"])
+    write_launch(tmp_path, record)
+    refused(run("launch", tmp_path), "t14 never changes")
+
+    record = launch_record(dict.fromkeys(LAUNCH_CELLS, 200))
+    del record["slave_b3"]
+    write_launch(tmp_path, record)
+    refused(run("launch", tmp_path), "no column 'slave_b3'")
 
 
 # folder selection and failures
@@ -752,8 +977,13 @@ def flow_result(tmp_path):
     metrics = folder / "logs/ihp-sg13g2/miyodac_decoder/base/5_2_route.json"
     metrics.parent.mkdir(parents=True)
     shutil.copy(cases / "route.json", metrics)
-    for name in ("report.txt", "drc.lyrdb"):
-        shutil.copy(cases / name, folder / name)
+    shutil.copy(cases / "report.txt", folder / "report.txt")
+    final = folder / "results/ihp-sg13g2/miyodac_decoder/base"
+    final.mkdir(parents=True)
+    for name in ("6_final.gds", "6_final.v", "6_final.spef"):
+        (final / name).write_text(f"stand-in for {name}\n")
+    from miyodac_measure.flow import write_manifest
+    write_manifest(folder, ROOT)
     return folder
 
 

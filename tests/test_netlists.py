@@ -68,28 +68,49 @@ def test_no_multiplier_on_own_subcircuits():
                 assert not re.search(r"\bm\s*=", line.lower()), f"{path.name}: {line}"
 
 
-def wake_phases():
+def wake_bench():
     sys.path.insert(0, str(ROOT / "benches"))
     try:
-        import wake_phases
+        import wake
     finally:
         sys.path.pop(0)
-    return wake_phases
+    return wake
 
 
-BIAS_WITHOUT_NG = """.subckt miyodac_bias iref vbn vcas pd vdda vss
+BIAS_WITHOUT_NG = """.subckt miyodac_bias iref vbn vcas pd vdda vddd vss
+xrin gt ng0 vss rppd w=0.5u l=20u
 xmi1 ni iref vss vss sg13_lv_nmos w=1u l=2u
 xmp1 xp1 pg vdda vdda sg13_lv_pmos w=40u l=0.5u ; pg and pcas only
 xmp2 pg pcas xp1 vdda sg13_lv_pmos w=40u l=0.2u
+xnln ng0 link ngq vss sg13_lv_nmos w=2u l=0.13u
+xpln pg link2 pgq vss sg13_lv_nmos w=4u l=0.13u
 .ends miyodac_bias
 """
 
 
 def test_wake_bench_refuses_a_bias_without_its_probed_nodes():
-    check = wake_phases().missing_bias_nodes
+    check = wake_bench().missing_bias_nodes
     assert check(BIAS_WITHOUT_NG) == ["ng"]
     assert check(BIAS_WITHOUT_NG.replace("xmi1 ni iref", "xmi1 ni ng")) == []
-    assert check(BIAS_WITHOUT_NG.replace("miyodac_bias", "other_bias")) == ["ng", "pg", "pcas"]
+    assert check(BIAS_WITHOUT_NG.replace(" link ", " hold ")) == ["ng", "link"]
+    assert check(BIAS_WITHOUT_NG.replace(" link2 ", " hold2 ")) == ["ng", "link2"]
+    assert check(BIAS_WITHOUT_NG.replace("miyodac_bias", "other_bias")) == ["ng", "gt", "pg", "pcas", "link", "link2"]
+
+
+def test_wake_decks_share_one_body():
+    decks = sorted((ROOT / "benches").glob("wake_clk_*.sp"))
+    assert [deck.stem[len("wake_"):] for deck in decks] == sorted(wake_bench().CASES)
+    for deck in decks:
+        lines = deck.read_text().splitlines()
+        assert lines[0].startswith("* miyodac wake")
+        assert [line for line in lines[1:] if line.startswith(".include")] == [".include $ROOT/benches/wake.spice"]
+        drained = re.search(r"^\.param release=(\S+) drained=([01])$", deck.read_text(), re.M)
+        assert drained and drained.group(2) == ("1" if deck.stem.endswith("drained") else "0")
+        assert drained.group(1) == ("17.5n" if "clk_high" in deck.stem else "22.5n")
+
+
+def test_the_bias_probes_exist():
+    assert wake_bench().missing_bias_nodes((ROOT / "ip/miyodac_bias.spice").read_text()) == []
 
 
 def test_array_bench_copies_the_vcas_stack():
@@ -119,3 +140,14 @@ def test_command_runs_get_a_decoder_link_of_their_own(tmp_path):
     with pytest.raises(ValueError):
         private_decoder(deck + deck, tmp_path, tmp_path / "one")
     assert private_decoder("* no decoder\n", tmp_path, tmp_path / "one") == "* no decoder\n"
+
+
+def test_binary_cells_carry_a_dummy_pair_to_sixteen_fingers():
+    core = (ROOT / "ip/miyodac_core.spice").read_text()
+    switches = dict(re.findall(r"^xsw_(\w+) \S+ \S+ \S+ outp outn vss (\S+) weight=\d+$", core, re.M))
+    assert len(switches) == 19
+    assert {bit for bit, cell in switches.items() if cell == "miyodac_switch_binary"} == {"b0", "b1", "b2", "b3"}
+    switch = (ROOT / "ip/miyodac_switch.spice").read_text()
+    binary = re.search(r"^\.subckt miyodac_switch_binary .*?^\.ends", switch, re.M | re.S).group(0)
+    fingers = re.findall(r"ng=\{(16-weight|weight)\}", binary)
+    assert sorted(fingers) == ["16-weight", "16-weight", "weight", "weight"]

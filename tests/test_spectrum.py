@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from miyodac_measure.spectrum import (CELLS, model_parameters, read_cells, read_record, sine_codes,
-                                      spectrum_figures)
+from miyodac_measure.spectrum import (CELLS, read_cells, read_record, sine_codes, spectrum_figures,
+                                      static_parameters)
 
 UNIT = 1e-3 / 255
 
@@ -24,13 +24,14 @@ def test_cells_give_termination_and_output_conductance(tmp_path):
     path = tmp_path / "cells.dat"
     path.write_text(cells_text())
     levels, currents = read_cells(path)
-    text, term_ohm, unit_gout = model_parameters(levels, currents)
+    static = static_parameters(levels, currents)
     # 1 mA through 0.1 V is 100 ohm, and 1 nA a unit over 0.1 V is 10 nS
-    assert term_ohm == pytest.approx(100.0, rel=1e-6)
-    assert unit_gout == pytest.approx(1e-8, rel=1e-3)
-    assert "dynamic off" in text
-    assert "cell 18 3.137254902000e-05 3.137254902000e-05" in text
-    assert sum(line.startswith("cell ") for line in text.splitlines()) == 19
+    assert static["term_ohm"] == pytest.approx(100.0, rel=1e-6)
+    assert static["unit_gout_s"] == pytest.approx(1e-8, rel=1e-3)
+    assert (static["vdda_v"], static["cell_vout_v"]) == (1.2, 1.1)
+    assert len(static["cells"]) == 19
+    assert static["cells"][18] == pytest.approx((8 * UNIT, 8 * UNIT), rel=1e-9)
+    assert static["cells"][15] == pytest.approx((UNIT, UNIT), rel=1e-9)
 
 
 @pytest.mark.parametrize("drop, extra", [("on_n b3 3.137254902e-05", ""), ("", "vdda 1.2\n"), ("", "on_p t99 1e-6\n"),
@@ -52,7 +53,7 @@ def test_dead_cell_fails(tmp_path):
     currents = [16 * UNIT] * 15 + [UNIT, 2 * UNIT, 0.0, 8 * UNIT]
     path.write_text(cells_text(on_p=currents))
     with pytest.raises(ValueError):
-        model_parameters(*read_cells(path))
+        static_parameters(*read_cells(path))
 
 
 def test_sine_codes_are_full_scale_and_coherent():
@@ -65,35 +66,41 @@ def test_sine_codes_are_full_scale_and_coherent():
 
 def test_record_must_match_the_codes_sent(tmp_path):
     path = tmp_path / "sine.out"
-    path.write_text("3 2e-3 1e-3\n4 3e-3 0.5e-3\n")
-    assert read_record(path, [3, 4]) == pytest.approx([1e-3, 2.5e-3])
+    path.write_text("3 2e-3 1e-3 1.9e-3 1.1e-3\n4 3e-3 0.5e-3 2.9e-3 0.4e-3\n")
+    settled, mean = read_record(path, [3, 4])
+    assert settled == pytest.approx([1e-3, 2.5e-3])
+    assert mean == pytest.approx([0.8e-3, 2.5e-3])
     with pytest.raises(ValueError):
         read_record(path, [4, 3])
     with pytest.raises(ValueError):
         read_record(path, [3, 4, 5])
-    path.write_text("3 2e-3\n4 3e-3 0.5e-3\n")
+    path.write_text("3 2e-3 1e-3 1.9e-3\n4 3e-3 0.5e-3 2.9e-3 0.4e-3\n")
+    with pytest.raises(ValueError):
+        read_record(path, [3, 4])
+    path.write_text("3 2e-3 1e-3 1.9e-3 nan\n4 3e-3 0.5e-3 2.9e-3 0.4e-3\n")
     with pytest.raises(ValueError):
         read_record(path, [3, 4])
 
 
-def figures_of(sweep, transistor=None):
+def figures_of(sweep, transistor=None, mean=None):
     codes = sine_codes(4096, 41)
-    record = np.array(codes, dtype=float)
+    settled = np.array(codes, dtype=float)
     transistor = np.arange(256.0) if transistor is None else transistor
-    return dict(spectrum_figures(sweep, record, codes, transistor))
+    return dict(spectrum_figures(sweep, settled, settled if mean is None else mean, codes, transistor))
 
 
 def test_ideal_sweep_has_no_error_and_the_ideal_record_passes():
     figures = figures_of(np.arange(256.0))
     assert figures["model_dnl_lsb"] == pytest.approx(0, abs=1e-12)
-    assert figures["dnl_agreement_lsb"] == pytest.approx(0, abs=1e-12)
+    assert figures["dnl_superposition_lsb"] == pytest.approx(0, abs=1e-12)
     assert figures["sfdr_dbc"] == pytest.approx(figures["sfdr_ideal_dbc"])
+    assert figures["sfdr_static_dbc"] == pytest.approx(figures["sfdr_ideal_dbc"])
     assert figures["sfdr_ideal_dbc"] == pytest.approx(67.4, abs=0.05)
     assert figures["sfdr_pass"] == 1
 
 
 @pytest.mark.parametrize("first, second", [(0.3, -0.6), (-0.6, 0.3)])
-def test_worst_dnl_and_agreement_take_the_larger_error_in_either_order(first, second):
+def test_worst_dnl_and_superposition_take_the_larger_error_in_either_order(first, second):
     # Steps into codes 100 and 200 move by first and second, and the end
     # points stay, so the endpoint LSB is unchanged
     sweep = np.arange(256.0)
@@ -101,19 +108,21 @@ def test_worst_dnl_and_agreement_take_the_larger_error_in_either_order(first, se
     sweep[200:255] += first + second
     figures = figures_of(sweep)
     assert figures["model_dnl_lsb"] == pytest.approx(0.6, abs=1e-9)
-    assert figures["dnl_agreement_lsb"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["dnl_superposition_lsb"] == pytest.approx(0.6, abs=1e-9)
     assert figures["model_inl_lsb"] == pytest.approx(max(abs(first), abs(first + second)), abs=1e-9)
+    assert figures["inl_superposition_lsb"] == pytest.approx(max(abs(first), abs(first + second)), abs=1e-9)
     assert figures["transistor_dnl_lsb"] == pytest.approx(0, abs=1e-12)
 
 
-def test_a_record_with_a_large_harmonic_fails_the_55_dbc_mark():
+def test_a_harmonic_in_the_means_fails_the_55_dbc_mark_and_leaves_the_static_figure():
     codes = sine_codes(4096, 41)
     n = np.arange(4096)
-    record = np.array(codes, dtype=float) + 0.3 * np.sin(2 * math.pi * 3 * 41 * n / 4096)
-    figures = dict(spectrum_figures(np.arange(256.0), record, codes, np.arange(256.0)))
+    mean = np.array(codes, dtype=float) + 0.3 * np.sin(2 * math.pi * 3 * 41 * n / 4096)
+    figures = figures_of(np.arange(256.0), mean=mean)
     # a third harmonic 0.3 LSB against 127.5 LSB is 52.6 dBc
     assert figures["sfdr_dbc"] == pytest.approx(52.6, abs=0.3)
     assert figures["sfdr_pass"] == 0
+    assert figures["sfdr_static_dbc"] == pytest.approx(67.4, abs=0.05)
 
 
 def test_sweeps_need_every_code():

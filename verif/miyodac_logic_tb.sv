@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Self-checking testbench of the decoder inside the real-number model, run with ideal +params=
+// Self-checking testbench of the decoder inside the real-number model, run with the ideal cells of benches/logic.py
 
 module miyodac_logic_tb;
 
@@ -31,6 +31,7 @@ module miyodac_logic_tb;
     // Failure count
     int failures = 0;
     int checks = 0;
+    int planned_cycles = 0;
 
     function automatic void fail(string what);
         failures++;
@@ -148,9 +149,15 @@ module miyodac_logic_tb;
     end
 
     // Stimulus
+    // Every rising edge that the stimulus waits for plans two sampled checks
+    task automatic wait_cycle();
+        @(posedge clk);
+        planned_cycles++;
+    endtask
+
     // codes change 1 ns after a rising edge, as in the analog benches
     task automatic next_code(logic [7:0] value);
-        @(posedge clk);
+        wait_cycle();
         #1 code = value;
     endtask
 
@@ -172,7 +179,7 @@ module miyodac_logic_tb;
     // The code also changes in the cycles of entry and release, so that the
     // register and the cells hold different codes through power-down.
     task automatic sleep_once(bit enter_high, bit release_high);
-        @(posedge clk);
+        wait_cycle();
         fork
             #1 code = 8'(draw(0, 255));
             #(random_phase(enter_high)) pd = 1'b1;
@@ -181,12 +188,12 @@ module miyodac_logic_tb;
 
         // codes keep changing twice a cycle in power-down
         repeat (draw(1, 6)) begin
-            @(posedge clk);
+            wait_cycle();
             #1 code = 8'(draw(0, 255));
             #5 code = 8'(draw(0, 255));
         end
 
-        @(posedge clk);
+        wait_cycle();
         fork
             #1 code = 8'(draw(0, 255));
             #(random_phase(release_high)) pd = 1'b0;
@@ -217,7 +224,7 @@ module miyodac_logic_tb;
         // power-up with the code moving, then reset for three cycles
         #2 rst_n = 1'b0;
         repeat (3) next_code(8'(draw(0, 255)));
-        @(posedge clk);
+        wait_cycle();
         #2 rst_n = 1'b1;
 
         // every code up and down, then the cell boundaries and large steps
@@ -231,10 +238,10 @@ module miyodac_logic_tb;
 
         // random codes with a reset in the middle
         repeat (RANDOM_CYCLES / 2) next_code(8'(draw(0, 255)));
-        @(posedge clk);
+        wait_cycle();
         #(random_phase(draw(0, 1))) rst_n = 1'b0;
         repeat (2) next_code(8'(draw(0, 255)));
-        @(posedge clk);
+        wait_cycle();
         #2 rst_n = 1'b1;
         repeat (RANDOM_CYCLES / 2) next_code(8'(draw(0, 255)));
 
@@ -248,10 +255,11 @@ module miyodac_logic_tb;
             sleep_once(draw(0, 1), draw(0, 1));
         end
         repeat (4) next_code(8'(draw(0, 255)));
-        @(posedge clk);
+        wait_cycle();
         #9.5;
 
-        $display("checks made: %0d", checks);
+        $display("checks = %0d", checks);
+        $display("checks_planned = %0d", 2 * planned_cycles);
         $display("power-down entries with clk low and high: %0d, %0d", entries[0], entries[1]);
         $display("power-down releases with clk low and high: %0d, %0d", releases[0], releases[1]);
         $display("failures = %0d", failures);

@@ -1,0 +1,5 @@
+* miyodac wake, pd released 2.5 ns after a falling edge of clk, reference running through the sleep
+.model miyodac_decoder_vvp d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/miyodac_decoder_held.vvp"]
+.param release=22.5n drained=0
+.include $ROOT/benches/wake.spice
+.end

@@ -109,7 +109,7 @@ Four budget lines of the architecture are still missed, and stand in `signoff/pe
 
 **Command benches sharing one decoder file.** In the first CI run of the second cut, the `wake` and `sine` command benches ran their ngspice decks with d_cosim loading the decoder from one shared path, ten runs at a time. The decoder then stayed at code 0 in every run, so `wake` timed the wrong output and printed 128 LSB of overshoot, and `sine` gave an error of 180,866 LSB. The same deck run alone was correct. The plain decks were not hit, because `signoff` gives each of their runs a link of its own to the decoder. The command benches now share one runner (`benches/deck_runs.py`) that does the same, and `wake` at the three corners at once (six runs) gave code 255 and an overshoot of 0.37 to 0.41 LSB. The runner also passes the project root to ngspice, because `benches/sources.spice` includes the bench reference by `$ROOT`.
 
-**INL margin on the extracted array.** The CI run of the second cut gave a worst INL of 0.471 LSB (sample 26 of 30) and a midscale INL sigma of 0.143 LSB, against 0.380 LSB and 0.124 LSB in the first cut with the same unit devices. A `linearity` run at tt without mismatch on the extracted array gives an INL below 0.0001 LSB, because the extraction holds capacitance only, so the spread is the mismatch draw. The extracted netlist numbers its devices differently, so every sample draws other errors than before. The row still holds, but with 0.03 LSB to spare. Nothing was changed for it yet.
+**INL margin on the extracted array.** The CI run of the second cut gave a worst INL of 0.471 LSB (sample 26 of 30) and a midscale INL sigma of 0.143 LSB, against 0.380 LSB and 0.124 LSB in the first cut with the same unit devices. A `linearity` run at tt without mismatch on the extracted array gives an INL below 0.0001 LSB, because the extraction holds capacitance only, so the spread is the mismatch draw. The extracted netlist numbers its devices differently, so every sample draws other errors than before. The row still holds, but with 0.03 LSB to spare. What the layout itself adds is taken up under the array placement below.
 
 ## Third cut of the bias
 
@@ -137,6 +137,114 @@ The supply sweep at ss and -20 C gave 0.99356 to 0.99759 mA from 1.08 to 1.20 V,
 
 Run: `wake` at `ff_hot` on a copy of the bench with `cref` at 1 pF (design review R18), array schematic. The wake took 248 ns with 103 LSB of overshoot on `outp` and 51 LSB on the difference, so the pin's shared charge lands above the final gate level. This is outside the condition of the datasheet, which limits the `iref` pin to 0.3 pF.
 
+## Wake from the state of a long sleep
+
+The `wake` bench now runs four decks in parallel (`benches/wake.py`), one for each clock phase at release (2.5 ns after a rising or a falling edge of `clk`) and each with the reference running through the sleep or starting at release with its pin drained to `vss`. The four thin decks `benches/wake_clk_*.sp` set `release` and `drained` and include one body, `benches/wake.spice`. The pin carries 0.3 pF, the most that the datasheet allows.
+
+Each case starts from an operating point in power-down, which is the state of a long sleep: every node held only by its own capacitance sits at its leakage level, whatever the sleep before was. The cell latches get `.ic` for code 255, and d_cosim runs `benches/miyodac_decoder_held.sv`, a copy of the decoder for this bench whose register holds code 255 from time 0, so that the decoder itself keeps no switch for it. `rst_n` stays released. pd falls 17.5 or 22.5 ns in, and the run ends 291 ns after the release. A drained reference is the bench reference with its output cascode held off until the release (`miyodac_reference_enabled` in `benches/reference.spice`), so it delivers nothing during the sleep and 10 uA from the release, and the pin starts at `vss` by `.ic`.
+
+Before any change to the bias, the bench ran on the third-cut bias (`signoff sim signoff/miyodac.toml wake --corner ff_hot`, bias schematic, array extracted):
+
+| Case | Wake | Overshoot | `ng` settles | `vbn` settles |
+|---|---|---|---|---|
+| `clk` high, reference running | 162.7 ns | 0.41 LSB | 122.3 ns | 162.7 ns |
+| `clk` high, pin drained | 222.7 ns | 0.50 LSB | 196.1 ns | 225.7 ns |
+| `clk` low, reference running | 162.6 ns | 0.41 LSB | 122.5 ns | 162.8 ns |
+| `clk` low, pin drained | 227.7 ns | 0.49 LSB | 196.1 ns | 225.7 ns |
+
+Both drained cases miss the 200 ns of the wake row. That is design review R23 again, a little worse than its 212.7 ns because the pin now carries 0.3 pF and every node starts from its long-sleep level. With the reference running, the pin's charge still puts `ng` near its threshold within a few nanoseconds, and the wake is 162.7 ns.
+
+The old bench slept 300 ns with the clock running, and a case took 478 and 445 s at tt (`signoff sim ... wake --corner tt`, one case at a time, wall time). A case of the new bench took 227 and 231 s of CPU at tt (two decks of the bench run by hand with ngspice). In the `ff_hot` run above, with three cases at a time beside other simulations on the machine, the drained cases took 221 and 287 s and the running cases about 710 s of wall time.
+
+## Fourth cut of the bias: presets and a level shifter for pd
+
+The wake may not depend on what the `iref` pin held during the sleep, so the fourth cut presets every large bias node at release to a level that a voltage sets, not a charge (design review R31, R32). Each pair of nodes has a replica branch of its own diode, many times its current on little area: the input branch (`xngr` with `xgqr`, 9.4 times `xmi1` and `xrin` over 9.4), the PMOS diode with a drop for `pcas` (`xpgr`, `xpqr`), part of the array's 51-unit diode (`xvbr`) and a copy of the `vcas` stack (`xvcrt`, `xvcrb`). A resistor feeds each replica from the supply through stacked switches. Transmission gates join `ng` and `gt` to their replica nodes while `link` is high, and `pg`, `pcas`, `vbn` and `vcas` while `link2` is high, so each pair works as one diode that carries its own current plus the feed. Every feed stays below what its replica draws at the node's final level, so the joined node settles below final (`pg` and `pcas` above it), and it settles there whether the pin brought 0.39 pC or nothing: the gates carry the pin's charge into the replica when the reference ran through the sleep, and charge the pin when it was drained. When `link` falls, each node goes on from where it is, and the reference finishes the approach from below.
+
+The windows are made from `pda`: `dly` charges from `pdab` through 40 kohm into a MOS capacitor, and `link` falls when `dly` passes the threshold of `xd1`, 16.4 ns after the release at `ff_hot`, 18.9 ns at tt and 23.5 ns at `ss_cold`. A second RC of the same size on `d2` lets `link2` fall 30.8, 34.8 and 41.8 ns after the release, once `ng` has come up far enough to hold the `pg` preset, so that no output falls back when the later nodes are let go. Each feed stops about 2 ns after its links open, through a small RC, so that one edge ends each preset. In power-down the links and feeds are low, every replica node sits at its parked level with nothing across its gate, and the presets draw no current.
+
+The feed over the replica's current at the node's final level, from a DC run of the bias and the schematic array with copies of each replica and feed on buffered node voltages (its own deck, not committed):
+
+| Corner | `ng` | `pg` | `vbn` | `vcas` |
+|---|---|---|---|---|
+| tt | 0.59 | 0.61 | 0.55 | 0.49 |
+| ss_cold | 0.41 | 0.39 | 0.39 | 0.31 |
+| ff_hot | 0.80 | 0.87 | 0.75 | 0.70 |
+| ff, -20 C, 1.32 V | 0.88 | 0.89 | 0.77 | 0.77 |
+| ss, 85 C, 1.08 V | 0.34 | 0.39 | 0.37 | 0.26 |
+| ff, 85 C, 1.08 V | 0.52 | 0.60 | 0.53 | 0.44 |
+
+The highest ratio is at ff, -20 C and 1.32 V, where the sizes hold `ng` and `pg` at 0.88 and 0.89, so that a replica off by three sigma of mismatch (about 3% for `xngr` against `xmi1`) still lands below final, and `vbn` and `vcas` lower still (see the failures below). The feeds follow `vdda` and the resistor corner while the replicas follow the reference, so the ratio falls to about 0.4 at `ss_cold` and 0.26 to 0.39 at the slow, hot crossing. There the presets land 40 to 60% of the current below final, and the rest of the wake is the approach of `ng` at its own T0.
+
+`pcas` is preset from the same replica through `xpqr`, which is `xrp` over the replica's ratio, so `pcas` lands a little above its final level, as `pg` does.
+
+`pd` now enters the bias through a cross-coupled shifter (`xls*`) into the `vdda` domain, and `pda` and `pdab` drive the reference switch, the parking devices and the window. `xlsd`, a weak PMOS from `vdda` with its gate on `vddd`, holds the shifter in power-down while `vddd` is low.
+
+Runs of the fourth cut, `signoff sim signoff/miyodac.toml wake --corner X`, bias schematic, array extracted. Each case's wake, and each node where its link opens against its final level:
+
+| Corner, case | Wake | `ng` | `gt` | `pg` | `pcas` | `vbn` | `vcas` |
+|---|---|---|---|---|---|---|---|
+| tt, `clk` high, running | 142.7 ns | -47.2 mV | -62.2 mV | +30.1 mV | +55.4 mV | -53.5 mV | -82.6 mV |
+| tt, `clk` high, drained | 142.7 ns | -51.0 mV | -66.9 mV | +30.4 mV | +56.3 mV | -53.9 mV | -83.2 mV |
+| tt, `clk` low, running | 142.7 ns | -47.2 mV | -62.2 mV | +30.1 mV | +55.4 mV | -53.5 mV | -82.6 mV |
+| tt, `clk` low, drained | 147.7 ns | -51.0 mV | -66.9 mV | +30.4 mV | +56.3 mV | -53.9 mV | -83.2 mV |
+| ss_cold, `clk` high, running | 142.8 ns | -57.4 mV | -70.7 mV | +41.1 mV | +75.9 mV | -74.0 mV | -138.9 mV |
+| ss_cold, `clk` high, drained | 142.8 ns | -72.6 mV | -83.2 mV | +44.3 mV | +81.2 mV | -78.5 mV | -150.4 mV |
+| ss_cold, `clk` low, running | 138.3 ns | -57.4 mV | -70.8 mV | +41.1 mV | +75.9 mV | -74.0 mV | -138.9 mV |
+| ss_cold, `clk` low, drained | 142.9 ns | -72.6 mV | -83.2 mV | +44.3 mV | +81.2 mV | -78.5 mV | -150.4 mV |
+| ff_hot, `clk` high, running | 137.6 ns | -23.1 mV | -28.0 mV | +12.9 mV | +23.6 mV | -27.5 mV | -45.8 mV |
+| ff_hot, `clk` high, drained | 142.7 ns | -26.8 mV | -32.4 mV | +13.1 mV | +24.3 mV | -27.7 mV | -46.0 mV |
+| ff_hot, `clk` low, running | 137.7 ns | -23.1 mV | -28.0 mV | +12.9 mV | +23.6 mV | -27.5 mV | -45.8 mV |
+| ff_hot, `clk` low, drained | 142.6 ns | -26.8 mV | -32.4 mV | +13.1 mV | +24.3 mV | -27.7 mV | -46.0 mV |
+
+Every preset lands on its safe side. The overshoot stays at 0.37, 0.37 and 0.41 LSB at tt, `ss_cold` and `ff_hot`, and the largest fall of an output below the highest level it had reached since the release (`fall_lsb`) is 0.75, 0.62 and 1.00 LSB, which is the clock feedthrough that the third cut showed too, so the approach is monotonic in every case. The wake times move in steps of 5 ns, because the output's last exit from its 1 LSB band is a clock edge's glitch. The worst wake is 147.7 ns at tt (142.9 ns at `ss_cold`, 142.7 ns at `ff_hot`), 12.3 ns inside the plan's goal of 160 ns, against 222.7 to 227.7 ns for the third cut with the pin drained. The times at which each node comes within 0.1% of final, in the same runs (worst of the four cases):
+
+| Corner | `ng` | `gt` | `pg` | `pcas` | `vbn` | `vcas` | T0 of `ng` | lowest `pg` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 114.1 ns | 115.1 ns | 117.7 ns | 132.6 ns | 142.7 ns | 147.7 ns | 41.2 ns | 0.702 V |
+| ss_cold | 111.7 ns | 114.0 ns | 123.6 ns | 139.5 ns | 137.8 ns | 142.8 ns | 37.6 ns | 0.522 V |
+| ff_hot | 110.8 ns | 111.1 ns | 103.3 ns | 117.9 ns | 142.6 ns | 147.6 ns | 48.1 ns | 0.896 V |
+
+At the slow, hot crossing, where the feeds are weakest, the bench ran once (`signoff sim signoff/miyodac.toml wake --corner ss_cold --at temp=85`, 3,337 s of CPU for the four cases): the wake is 192.8 to 197.8 ns, inside the row by 2.2 ns, with 0.30 LSB of overshoot and a largest fall of 0.44 LSB, against 192.9 ns for the third cut in the old bench with the reference running. There `ng` lands about 0.1 V below final and T0 is the slowest of all, so the wake row has little margin at that crossing. At the opposite crossing, ff, -20 C and 1.32 V, where the feeds are strongest, a deck of the bias and the array alone with the pin drained (not committed) woke in 92 ns with 0.02 LSB of overshoot and the reference running in 86 ns with 0.03 LSB, so the presets stay below final there.
+
+T0 is now fitted on the last part of the approach of `ng`, from 1% to 0.1% of its final level, because the presets start `ng` within a few percent. `pg` never falls below its final level.
+
+The wake bench took 1,023, 966 and 1,199 s of CPU at tt, `ss_cold` and `ff_hot` for its four cases, with the array's extraction (`signoff sim` under `/usr/bin/time`, four ngspice runs at a time beside other simulations), so about 240 to 300 s a case.
+
+Other runs of the fourth cut, `signoff sim signoff/miyodac.toml BENCH --corner X`, array extracted:
+
+| Run | Result | Third cut |
+|---|---|---|
+| `fullscale`, ss_cold | 0.99356 mA, unit source 40.3 mV over Vdsat | 0.99356 mA, 40.3 mV |
+| `fullscale`, ff_hot | 1.00740 mA, unit source 56.6 mV over Vdsat | 1.00804 mA |
+| `wake_step`, ff_hot | 1.17 ns | 1.16 ns (CI run) |
+| `linearity`, tt, 4 samples | full scale 0.9842 to 1.0053 mA, DNL at most 0.186 LSB, INL at most 0.268 LSB | |
+| `powerdown`, ff_hot | 1.983 uA, of which 1.072 uA from `vdda`, pin 0.018 uA | 1.96 uA (CI run) |
+| `powerdown`, ff_hot, `vddd` at 1.08 V | 1.800 uA, of which 1.053 uA from `vdda`, pin 0.018 uA | pin 1.81 uA (design review R24) |
+
+With `vddd` at 1.08 V under 1.32 V of `vdda` the pin sinks 0.018 uA, as with equal supplies, and the `vdda` current is 1.7% below the equal-supply figure, where the third cut drew 10% more by crowbar current (design review R24). The power-down figure of 1.983 uA compares with 1.96 uA in the CI run of the third cut, since the bias alone draws 27 nA more in power-down (see the failures below), and it keeps 0.85% to the limit of 2 uA in this bench, whose window still reads 2 to 3% high (design review R27). The planted fault `tests/faults/mirror_width_per_finger.patch`, applied to a copy, still fails `full_scale_p` (0.2396 mA at tt).
+
+`make pd_ramp` (`benches/pd_ramp.sp`, bias and schematic array at ff and 85 C, `vdda` at 1.32 V, `vddd` ramped from 0 to 1.08 V at 1 V/us, `pd` held low) shows the default. `pda` stays high until `vddd` reaches 0.511 V. Until then the pin sinks 18.1 nA and the bias draws 99.6 nA from `vdda`, the same as in power-down with `vddd` up, beside the array's 732 nA of leakage into its held outputs, and afterwards `vbn` settles at 0.4408 V as in operation.
+
+## Design failures of the fourth cut
+
+**Replica switched in its own source.** The first presets switched each replica diode in its source and its feed in the supply path, straight on the bias node. Whichever let go first moved the node: with the feed still on when the replica let go, `ng` rose to 0.549 V against a final 0.530 V and the output overshot by 10 to 14 LSB at `ff_hot`, and with the feed stopped 2 ns first, the replica pulled `ng` 30 mV down. Each replica now sits on a node of its own, and one gate per node ends the preset.
+
+**`gt` and `pcas` left behind.** With presets on `ng`, `pg`, `vbn` and `vcas` alone, `gt` and the drained pin still charged at 10 uA through `xrin`, and `pcas` followed `pg` through `xrp` and was 48 mV high when the window ended at `ff_hot`, which starved the PMOS cascodes. The drained case took 149 ns against 128 ns with the reference running. The replica branches now carry copies of `xrin` and `xrp`, so `gt` and `pcas` are preset with their partners.
+
+**Short replicas moved with temperature.** NMOS replicas of L = 1 um drew 7.3 to 8.8 times `xmi1` over the corners, and PMOS replicas of 0.25 um 4.3 to 5.0 times `xmp1`, so their feeds needed a wide margin. At L = 2 um (NMOS) and 0.5 um (PMOS) they stay within 3.5%.
+
+**The worst corner of the feeds is a crossing.** Sized for 0.88 at `ff_hot`, the feeds reached 1.05 (`ng`) and 1.07 (`pg`) of their replicas at ff, -20 C and 1.32 V, because `gt` sits lower there and the switches conduct better. They are now sized at that crossing.
+
+**MOS capacitor at vdda in power-down.** The window's capacitor first held `dly` at `vdda` through the sleep. Its 60 um2 of gate leaked 0.23 uA at `ff_hot` by tunnelling, and the bias drew 0.32 uA in power-down. The RC now charges from `pdab`, so the capacitor sits at `vss` in power-down.
+
+**Output falling back after the window.** With one window for all nodes and every feed sized at about 0.9 at its worst corner, the output fell by 7.7 LSB at tt and 11.7 LSB at `ss_cold` just after the links opened, at 14 to 36% of full scale (`wake`, drained case). At the slow corners the `pg` and `pcas` preset, 10 pF behind 0.1 mA of feed, had not finished when the window ended, `pcas` stayed about 0.2 V high and starved the PMOS outputs, and `vbn` and `vcas`, preset further, fell back to what those outputs held. Doubling the `pg` replica and its feed, a larger drop in `xpqr`, a wider gate on `gt` and the `vbn` and `vcas` feeds at 0.77 of their replicas brought the fall at tt and `ss_cold` down to the clock feedthrough of 0.6 to 1.0 LSB (`wake` at the three corners), but at the slow, hot crossing (ss, 85 C, 1.08 V) the output still fell by 17.6 LSB with a wake of 197.8 ns (`wake --corner ss_cold --at temp=85`), because `ng` lands about 0.1 V low there and cannot hold the `pg` preset. Making the `pg` feed a copy of the NMOS 1:4 on the `ng` replica made the fall worse (15.3 LSB at `ss_cold` in a deck of the bias and array alone, not committed), because `vbn` and `vcas` then led `pg` further. What removed it was the second window: `pg`, `pcas`, `vbn` and `vcas` stay joined to their replicas until `ng` has come up.
+
+**`pcas` held low.** With the later window and the larger `xpqr` drop of the previous fix, the output overshot by 3.2 LSB at ff, -20 C and 1.32 V in the bias-and-array deck, when `link2` opened. `pcas` was held 60 mV below final while `ng` was nearly final, so 60 uA instead of 40 uA ran through `xrp` into the PMOS diode and `pg` sat on the on side. `xpqr` is back at `xrp` over the replica's ratio, and the overshoot there is 0.03 LSB.
+
+**Leakage of the links.** The off links leak from `ng`, `gt`, `pg` and `pcas` into their discharged replica nodes. With gates of 2 um at minimum L they moved full scale by -0.074% at `ff_hot` (DC run of the bias and schematic array). Narrower NMOS gates and PMOS gates at L = 0.3 um leave -0.063% there, -0.001% at tt and none at `ss_cold`. Narrower still, the drained pin charged too slowly at `ss_cold` and the output fell back after the window.
+
+**Power-down leakage.** Every feed needs one device with `vdda` across it in power-down. With the switches stacked, the bias draws 99.5 nA from `vdda` in power-down at `ff_hot`, against 72.5 nA for the third cut (DC run of the bias and schematic array), most of it in the feeds and the logic of the two windows.
+
 ## Crossings
 
 Each run is `make crossings`, which calls `signoff sim` for one crossing at a time, with the array extracted and the other blocks schematic. Every row that the benches hold was met.
@@ -152,25 +260,52 @@ The supply sweep moves full scale by 0.65% between 1.08 and 1.20 V, against the 
 
 ## Real-number model
 
-The model (`model/miyodac_model.sv`) takes its parameters from block runs that the `model` bench makes at each corner: the 19 cell currents and the unit output conductance at DC, the clock-to-switch delay and edge of each cell weight from one driven cell of each weight with its outputs held, the output time constant, and the wake from a run of the bias and array released from power-down.
+The model (`model/miyodac_model.sv`) takes its laws from block runs that the `model` bench makes at each corner, all plain decks under `benches/`: the 19 cell currents, the termination and the unit output conductance at DC (`spectrum_cells.sp`), one cell of each weight switched by its own driver from the clock with every drain held (`model_switching.sp`, on the shared body `cell_switching.spice`), the output time constant from a current step on each termination (`model_output.sp`), and the wake of the bias and array released from power-down (`model_wake.sp`). The transistor reference is `settling.sp` itself. `miyodac_measure` fits the laws and writes them into `miyodac_model_params.svh`, which the model includes (`iverilog -I`). Icarus 13 refuses unpacked array parameters ("sorry: unpacked array parameters are not supported yet"), so the include holds the scalars as localparams and the tables as initialized arrays.
 
-**One glitch charge was not enough.** The transistors' 127 to 128 step is a common-mode doublet on each pin. The fast rising gate of a switching cell pushes feedthrough charge into its drain, and the slow falling gate later pulls charge out while the tail node recovers. That gives about -14 LSB and then +6 LSB on each pin, which cancels in the difference (0.41 ns differential against 1.32 ns per pin at tt). A single charge at one instant cannot hold that shape. The model now takes each side of each edge as a ramp plus the rest of the charge in 50 ps bins from the clock edge.
+Each side of each edge of a cell weight follows one law. Its current moves linearly over a ramp centred on the clock-to-switch delay, and what it draws beyond the ramp is two pulses that start at set times and decay exponentially, a feedthrough pulse from the gate edge and a recovery pulse from the tail. The two pulses together carry exactly the glitch charge of the block run, and their starts, time constants and split come from a least-squares fit of their output through the termination pole to the glitch's own output. A switching cell's tail also couples into the tails of the idle cells, and each coupled idle cell draws C V (p1 - p2) on its side, where C is the tail-to-tail capacitance that the model reads from the extracted array, and V with its two pulses is fitted per weight and direction to -C dV/dt of the switching tail. Every term has a closed form through the pole, so the outputs are exact at any instant, and so is the charge through each termination, which gives `spectrum` the mean over each period.
 
-Runs: `signoff sim signoff/miyodac.toml model --corner X`, array extracted.
+**The replayed glitch could not hold the difference.** The first model replayed each side's glitch in 50 ps bins and agreed on each output within 9%, but on the difference it was 31% fast at ss_cold and 58% slow at ff_hot (design review R28). Replaying the block run's currents exactly, with no fit at all, gave the same error (0.579 against 0.834 ns at ss_cold, array extracted, numpy on the waveforms of `model` and `settling`), so the bins were not the cause. A copy of the settling deck with every switch drain on its own probe showed the switching cells in the whole DAC drawing exactly what they draw in the block run, while the 14 idle thermometer cells carried a bipolar current that swung over 27 uA peak to peak on `outp` and 58 uA on `outn` at ss_cold. The drawn array runs the tail tracks side by side, with 43 fF from tm7 to tm6 and tm8 and 21 to 31 fF from tb3 to tm11 to tm14, all of them idle on `outn` at code 128, so the switching tails' swing of 30 to 57 mV moves the neighbours' tails. The block run had left the idle cells' drains on the held output, unprobed. With the idle cells' measured current added, the replay agreed within 1.2% on each output at the three corners, and within 2.0%, 7.3% and 2.5% on the difference at ss_cold, tt and ff_hot. The block run now probes the idle cells of each side, and the model carries the tail coupling above, whose fit leaves 6 to 7% of the idle cells' output unexplained.
 
-| Corner | Transistors | Model | Error | Model without the glitch term |
-|---|---|---|---|---|
-| tt | 1.317 ns | 1.425 ns | 8.2% | 1.242 ns |
-| ss_cold | 1.578 ns | 1.685 ns | 6.8% | 1.578 ns |
-| ff_hot | 1.181 ns | 1.286 ns | 8.9% | 1.057 ns |
+**Coupling counted twice.** The first model with coupling added it between every pair of cells, also between cells that switch at the same edge, such as the binary cells, whose neighbouring tails share 8 to 23 fF and whose mutual coupling is already in their own block-run currents. The difference then settled 13% late at ff_hot, against 1.5% early in a numpy version of the same laws. Cells that switch together are now left out of each other's coupling.
 
-The model is slower than the transistors by 0.10 to 0.11 ns at every corner, mostly on `outn`. Its output has one pole, while the rsil termination is distributed. The block run drives 5 drivers from the clock instead of 19, which makes the clock edge a few picoseconds faster, equally on every cell.
+**Run time.** Evaluated on a fixed 1 ps step, the closed forms took 206 s for one 106 ns step run in Icarus. The settling testbench now asks the model for its outputs only where it samples them, from 85 ns on, which takes 2.4 s.
+
+Runs: `signoff sim signoff/miyodac.toml model --corner X`, array extracted, settling to 0.5 LSB of each output and of the difference.
+
+| Corner | Output | Transistors | Model | Error | Model without the glitch pulses |
+|---|---|---|---|---|---|
+| tt | `outp` | 1.272 ns | 1.279 ns | +0.5% | 1.038 ns |
+| tt | `outn` | 1.227 ns | 1.301 ns | +6.1% | 1.111 ns |
+| tt | difference | 0.721 ns | 0.685 ns | -5.0% | 0.782 ns |
+| ss_cold | `outp` | 1.530 ns | 1.596 ns | +4.3% | 1.381 ns |
+| ss_cold | `outn` | 1.479 ns | 1.499 ns | +1.4% | 1.379 ns |
+| ss_cold | difference | 0.943 ns | 0.990 ns | +4.9% | 0.984 ns |
+| ff_hot | `outp` | 1.134 ns | 1.166 ns | +2.8% | 0.876 ns |
+| ff_hot | `outn` | 1.089 ns | 1.142 ns | +4.8% | 0.946 ns |
+| ff_hot | difference | 0.594 ns | 0.585 ns | -1.4% | 0.655 ns |
+
+`model.settling_error_pct` is the worst of the three, 6.1%, 4.9% and 4.8% at tt, ss_cold and ff_hot. The transistor times differ from the earlier table because the binary cells now switch with the 16-unit cell (below): the difference settles later, 0.72 against 0.41 ns at tt, since its step no longer passes through the band early. The CPU time of a `model` run is 209, 207 and 206 s at tt, ss_cold and ff_hot (the whole `signoff sim`, with the array's extraction), against 271 s at tt before.
+
+## Cell skew
+
+The model took the binary cells' switching edges 66 to 94 ps after the 16-unit cell's, against the architecture's 20 ps typical and 30 ps at ss_cold (mean of both directions and both sides, from the block runs of `model` at the three corners, array extracted). The core netlist gave each binary cell a dummy pair of weight 16 - w with source, drain and body on `vss`. Such a device's channel sees the whole gate swing, while the switch's source follows its gate, so the dummy loads the driver more than the switch that it stands in for. Three cuts were run on copies of the switching block run, one corner at a time with ngspice (array extracted):
+
+| Dummy pair of the binary cells | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 16 - w fingers of 2 um on `vss` (first cut) | +69 ps | +94 ps | +66 ps |
+| 16 - w fingers of 2 um on the cell's own tail | +75 ps | | |
+| none | -75 ps | -79 ps | -64 ps |
+| 16 - w fingers of 1 um on `vss` | -7 to -1 ps | -1 to +11 ps | -3 to +4 ps |
+
+On the cell's own tail the dummy's channel charge has to come from the small cell's own current, which delays the edge that turns on. Interpolated between none and the first cut, the zero lies at 0.45 to 0.59 of the full width at every weight and corner, so the dummy's fingers are now half the switch's width. The dummy pair moved into the switch's file as the subcircuit `miyodac_switch_binary`, so that the skew bench and the model's block run take the cells' load from the same place as the core. The `skew` bench, `benches/skew.sp` on the same shared body, measures the delays as the model takes them and gives 6.7, 13.1 and 3.5 ps at tt, ss_cold and ff_hot (`signoff sim signoff/miyodac.toml skew --corner X`, array extracted, 42, 30 and 29 s of CPU). The rows `cell_skew` (20 ps at tt and ff_hot) and `cell_skew_slow` (30 ps at ss_cold) hold it. The driver is unchanged.
+
+The planted fault `tests/faults/binary_dummy_left_out.patch` leaves the dummy pair out. On a patched copy, `skew` gave 75.7 ps at tt and 64.9 ps at ff_hot, so `cell_skew` fails.
 
 ## Spectrum and the model's linearity
 
-`spectrum` runs at each mismatch seed a DC run with every cell on its own probe (the cell currents, the termination and the unit output conductance) beside the transistor 256-code sweep of `linearity`, then the model with `dynamic off` on the 256 codes and on a 4,096-sample record of 41 cycles. On seeds 1 and 2 at tt the model's DNL and INL agree with the transistor sweep within 0.00003 and 0.0001 LSB at every code, so superposition of the cell currents with the output conductance carries the array's linearity. The SFDR of the two seeds was 64.0 and 67.0 dBc against 67.4 dBc for the ideal codes of the record (`signoff sim signoff/miyodac.toml spectrum --corner tt --samples 2`).
+`spectrum` runs at each mismatch seed the DC run of the cells, the transistor 256-code sweep of `linearity`, and the switching and output block runs of the model bench, then the model on the 256 codes and on a 4,096-sample record of 41 cycles. `sfdr_dbc` is taken from the mean of the differential output over each period, which holds the ramps, pulses and coupling, and `sfdr_static_dbc` from the output settled at the end of each period. On seeds 1 and 2 at tt the two were 63.8 and 66.4 dBc with the dynamic terms and 64.0 and 67.0 dBc settled, against 67.4 dBc for the ideal codes (`signoff sim signoff/miyodac.toml spectrum --corner tt --samples 2`, array extracted). The settled model's DNL and INL agree with the transistor sweep within 0.000026 and 0.000097 LSB at every code, which checks that the model's output is the sum of its cell currents with the output conductance. The rows that hold this are named for that superposition and bounded at 0.001 LSB. A seed costs about 84 s of CPU, against about 42 s before the switching and output runs: 13 s for the cells, 29 s for the sweep, 29 s for the switching run and 13 s for the output run, each run alone at tt.
 
-The planted fault `tests/faults/tm7_unit_without_via.patch` leaves out the via of one unit of cell tm7, so that cell steers 15 units. On the same two seeds it gave a model DNL of 0.82 and 0.98 LSB and an INL of 0.51 and 0.66 LSB, so the row `model_dnl` catches it.
+The planted fault `tests/faults/tm7_unit_without_via.patch` leaves out the via of one unit of cell tm7, so that cell steers 15 units. On the same two seeds, on a patched copy rebuilt with `make layout`, it gave a model DNL of 0.82 and 0.98 LSB and an INL of 0.51 and 0.66 LSB, so the row `model_dnl` still catches it.
 
 ## Logic bench
 
@@ -205,6 +340,111 @@ The platform's power grid wants a core of 100 um or more and stopped with PDN-01
 
 The first cell-current deck of `spectrum` printed its probe currents with `$&i(...)` inside `echo`, which ngspice does not expand, and kept a gate level in a vector that the next `op` put out of reach in a new plot. The currents are now copied into a vector first, and the gate level into a shell variable. The first logic bench checked for unknown outputs on every change of `t` or `b`. Once the decode sat behind the register, `b` changed a delta cycle before `t`, and the check saw a decoded `t` that was still X at reset (1 failure in `logic`). It now checks 1 ps after the change.
 
+In Icarus 13, `cell` (from the Verilog configurations) and `before` are keywords, and the first model with its laws did not compile with them as names. A test of the model's charge first compared it with the trapezoid integral of its own current at 2 ps samples and failed by 3e-19 C, which is the trapezoids' error where a pulse starts and the output has a kink. The model's charge agreed with its closed form within 2e-23 C, and the test now samples at 1 ps and allows 1e-18 C.
+
+## Array placement and the drop along its rails
+
+**Bowl from the switching order.** The first placement split every thermometer cell between an outer and an inner row pair, but took the outer row pair in switching order from the outside in, so the cells' mean squared row offset fell from 62.5 rows squared (`tm0`) to 18.5 (`tm14`). The layout note claimed that a bowl would hit all fifteen cells alike, and it did not. Computed from the placement with the functions of `layout/miyodac_placement.py`, a 1% bowl added 0.089 LSB of INL, a 1% bowl in y alone 0.153 LSB and a saddle 0.034 LSB (design review R25). The outer and inner row pairs are now paired from both ends, each row splits into three column groups whose offsets sum to zero, the binary cells left the centre row, and the sequence alternates cells above and below the mean. The six figures are now 0.013 LSB or less (`python3 layout/miyodac_placement.py`, which prints them as `make layout` does), where the architecture allows 0.05 LSB for each of the bowl and the two gradients. `doc/array_layout.md` has the definitions and the table.
+
+**Rail and gate-line drop.** CI extracts capacitance only, so these runs used a copy of `signoff/miyodac.toml` with `parasitics = "rc"` on the array cell, and `signoff sim COPY linearity --corner tt --samples 0`, which runs the sweep once without mismatch, so that what it prints is systematic. The same run with capacitance only gives an INL of 0.00008 LSB and a DNL of 0.000004 LSB on the present layout.
+
+| Layout | DNL | INL | CPU of the run |
+|---|---|---|---|
+| first placement, one `vss` label on the left side of the tie ring | 0.063 LSB | 0.092 LSB | 9 min (1 min extraction) |
+| `vss` strapped on both sides, 0.3 um `vbn` trunk fed at its top | 0.0093 LSB | 0.0154 LSB | 24 min (17 min extraction) |
+| the same with a 3 um `vbn` trunk fed at mid-height | 0.0075 LSB | 0.0149 LSB | 25 min |
+| the diode's drains on a Metal3 force line per row | 0.00085 LSB | 0.00078 LSB | 24 min |
+
+The first row bears out the hand calculation of design review R25, which gave about 0.12 LSB for the single label. With both straps, the INL still stood at 0.015 LSB, above the architecture's 0.01 LSB. An operating point of the extracted array alone (its own deck on the extracted netlist, 200 uA into the diode, outputs at 0.5 V, not committed) gave each unit's gate and source voltage. With both straps, the sources spread by only 27 uV, worth 0.0001 LSB. The gates spread by 2.8 mV, highest in the top row, because the diode's 200 uA ran down the 0.3 um `vbn` trunk from its label at the top (about 29 ohm). The wide trunk fed at mid-height removed that, but left 0.33 mV along the rows: the diode's drains hang on the gate lines, so each row's diode current runs along the 0.24 um Metal2 line that also sets the gates, and rows with fewer diode units (those that hold a binary cell) droop less. That pattern follows the rows, which the cells share unequally, so it was still 0.0136 LSB. The diode's drains now reach the trunk on a Metal3 line of their own in each row, and the gate lines carry no current. The gates then spread by 61 uV (the same operating point, worth 0.0007 LSB), and the sweep gave the last row of the table, below the 0.01 LSB that the architecture asks.
+
+Magic's resistance extraction of the strapped array takes about 17 minutes, against one minute for the first layout, and the sweep on its netlist takes about 7 minutes, against 35 s with capacitance only. Neither fits CI, which is why it is a recorded run.
+
+**The model under a bowl.** `spectrum` also prints `model_bowl_inl_lsb`, the model's worst INL at the seed after every cell current is scaled by the mean of a 1% bowl over its units, taken from the placement module. Over the 20 seeds at tt (`signoff sim signoff/miyodac.toml spectrum --corner tt`, array extracted) it moved each seed's worst INL by -0.010 to +0.009 LSB, to at most 0.450 LSB against 0.452 LSB without it. A stretch row prints it against the specification's 0.5 LSB and a goal records the worst.
+
+**Planted LVS fault.** `tests/faults/lsb_drain_on_tb1.patch` dropped the centre unit's drain via one track low onto `tb1`. The centre row now holds only the `tb0` track, so the patch now runs that track to the `tb1` trunk, one trunk short of its own, which again gives `tb1` three units and `tb0` none.
+
 ## CI time
 
 The first CI run with the model, spectrum, logic, flow and routed decoder took 43 minutes on 8 cores, and `wake` ran past its 15-minute time-out at every corner, because the command benches each start several ngspice runs and the machine ran at a load of about 13. `wake` may now take 30 minutes, and the next run on a clean clone took 39 minutes and passed both configurations. The third cut of the bias leaks more in power-down than the second, so `powerdown` gave 1.96 uA at `ff_hot` in that run, against 1.82 uA with the second-cut bias and the same decoder. The CI time stays in `signoff/pending` against its 30-minute aim.
+
+## Launch race between the decoder and the cell flip-flops
+
+The decoder launches on the falling edge of `clk`, and each driver's master latch opens on that same edge (`ckb` rises) one inverter before its slave closes (`ck` falls). A decoder output that changed inside that overlap could pass to the switch half a cycle early (design review R26). The `launch` bench runs the routed decoder on the kit's cell SPICE into the 19 drivers and switch pairs, with ideal tail currents in place of the array and bias, on ten codes that move every decoder output both ways. It reads the switch gates 0.5 ns before each falling and each rising edge against the expected code, and takes the margin as the time from a driver's slave closing to its decoder output crossing half of `vddd`.
+
+Runs: `signoff sim signoff/miyodac.toml launch --corner ff_hot` and `--corner ss_cold`, schematic drivers and switches, routed decoder.
+
+| Corner | Wrong codes | Margin | Decoder delay after the master opens | Overlap |
+|---|---|---|---|---|
+| ff_hot | 0 | 183 ps | 228 ps | 45 ps |
+| ss_cold | 0 | 443 ps | 539 ps | 97 ps |
+
+The margin is well above the 50 ps at which the cells or the register would need retiming, so neither was changed. A row of our own holds the margin at 50 ps or more at both corners.
+
+## Power-down figure once settled
+
+The first `powerdown` bench averaged 20 cycles from 200 ns after `pd` rose, while the `vdda` share was still falling (design review R27). The bench now stops the clock low at 61 ns for a sleep of 2 us, where the solver takes longer steps, then runs the clock and codes again and takes windows of four whole cycles. The figure is the larger of the first two consecutive windows that agree within 2% or within 50 nA, and the bench fails when no pair does. The 50 nA (2.5% of the power-down row) is the resolution of a clocked window: at tt the current is below 0.1 uA, and windows of the same code pattern read 0.093, 0.070 and 0.093 uA, because the solver's error on the charge of the code pins' switching is of that size.
+
+With the clock stopped, the current at `ff_hot` fell from 1.86 uA (0.3 to 0.5 us) to 1.79, 1.76 and 1.75 uA over the following half microseconds. The first clocked run used a code that moved pseudo-randomly, and its windows read 1.72, 1.78, 1.68, 2.01 and 1.72 uA, because the code pins' first gates draw current as they switch and each window saw other codes. The codes now alternate between 0 and 255, so every pin toggles every cycle and every window sees the same pattern. The windows then read 1.812, 1.809 and 1.800 uA (`signoff sim signoff/miyodac.toml powerdown --corner ff_hot`, array extracted, routed decoder, third-cut bias), which leaves 9% of margin where the old window gave 1.96 uA. The guard that checks that code 255 reached the outputs before power-down used `>` in a `let`, which ngspice takes as an output redirect, so it wrote a file named `0.08` and checked nothing. It now compares with `gt`.
+
+## Power-down at split supplies
+
+`powerdown_split` runs the macro with the decoder in d_cosim at code 0, so no decoder output is high while `vddd` moves away from the bridges' fixed level. With `pd` high and the clock stopped it holds four phases of 1 us: both supplies at 1.32 V, `vddd` down to 1.08 V, `vdda` down to 1.08 V, and `vddd` back to 1.32 V, and takes the last 200 ns of each. The bench reference's supply follows `vdda`. Before the level shifter, at `ff_hot` (`signoff sim signoff/miyodac.toml powerdown_split --corner ff_hot`), the pin sank 1.81 uA with `vdda` at 1.32 V and `vddd` at 1.08 V, against 0.018 uA with equal supplies, and the `vdda` current rose by 8.0%, from 0.923 to 0.997 uA. This is design review R24 as measured.
+
+At `ss_cold` every phase draws only 12 to 59 nA from `vdda`, and that current still falls after each supply step because floating nodes relax slowly in the cold, so the first run refused its own phases as unsettled, and the split phase read 80% below the equal one only because it came later. Halves of a phase within 50 nA, as for the windows of `powerdown`, now count as settled, the pin row holds at every corner, and the 5% row on the `vdda` current holds at `ff_hot`, where leakage sets the current. At tt the phases drew 24 to 102 nA and fell in the same way (`signoff sim ... powerdown_split --corner tt`), and phases of 500 ns did not settle even at `ff_hot` (1.00 and 0.97 uA in the two halves of the first phase), so the phases stay at 1 us. With the presets and the level shifter in the bias, the first phase of 1 us read 0.950 uA against 0.899 uA with `vddd` at 1.08 V, 5.3% apart, because the current was still falling from the entry into power-down, so the first phase now lasts 2 us. The run then gave 0.921 and 0.890 uA at `vdda` 1.32 V and 0.883 and 0.893 uA at 1.08 V, a worst shift of 3.4%, and the pin sank 0.018 uA in every phase (`signoff sim ... powerdown_split --corner ff_hot`, array extracted, 8 min of CPU).
+
+**Split supplies from an operating point.** One attempt ran each supply pair as its own operating point in one deck, with a `.control` loop that altered the supplies and ran a short transient for each. The second transient lost the d_cosim decoder ("mismatched co-simulator counts 11/0"), and the first started from an operating point where the driver latches sat with both switch gates high and drew 0.6 mA from `vddd`, because the `.nodeset` lines on the latch nodes were refused. The bench keeps the single transient with stepped supplies.
+
+**Bench slips of the new benches.** The first `launch` deck named the driver nodes as `xdrv_$cell.ck`, which ngspice does not expand, and its first measurement refused every sample time as an empty window. The deck now writes `xdrv_{$cell}.ck`, and a sample only has to lie inside the record.
+
+## Flow checks
+
+The `flow` bench ran the platform's minimal DRC deck from the flow's own result and judged staleness by file times (design review R30). `make flow` now writes a manifest with the SHA-256 of each flow source, taken before the run, and of each result that the benches read. The bench refuses a result whose sources or files differ from it. It then runs the kit's full KLayout deck (`run_drc.py`, main and maximal rule sets) on the routed GDS, without the density rules, which are windowed rules of the filled chip and say nothing of a 59 um block. The deck found no violation and took about 30 s (`signoff sim signoff/miyodac.toml flow --corner tt`).
+
+The logic bench now prints how many checks it made and the number that its stimulus plans, two for every clock cycle that the stimulus waits for, and fails when it made fewer. It made 11,857 checks against 11,770 planned, the difference being the extra check after each release with `clk` low.
+
+## Solver step
+
+ngspice caps the step at the print step when no maximum is given, so the whole-DAC decks that print at 100 ps took at least ten steps per nanosecond between clock edges. `codes` at tt took 399 s of CPU with that cap and 311 s with the step capped at 1 ns, and its worst error moved from 0.00438 to 0.00429 LSB (`signoff sim ... codes --corner tt`, both under load, array extracted). `codes`, `sine` and `wake_step` now cap the step at 1 ns.
+
+## The missing-via fault moves to the array's own configuration
+
+The planted fault `tm7_unit_without_via` was caught by `model_dnl`, which reruns `spectrum` over its 20 seeds. With the switching laws taken at every seed, a seed costs about 130 s of CPU in four ngspice runs, so the fault alone would have added some 44 CPU minutes to CI. The skew fault now stands for the circuit fault that moves a figure of the model, so the layout fault is caught by a row of our own on the drawn array instead: `array` prints the largest difference of a cell's current from its weight, in units of full scale over 255, without mismatch, and `array_cell_weights` holds it at 0.25 LSB. The extracted array gives 2e-14 LSB at tt, and the patched copy 0.94 LSB (`signoff sim signoff/miyodac_array.toml array --corner tt`, on a copy with the patch applied and `make layout`).
+
+## Crossings of the fourth-cut bias
+
+`make crossings` ran once more with the presets, the level shifter, the narrowed dummy pairs and the new placement (array extracted, other blocks schematic, 79 CPU minutes over 25 minutes). Every row held.
+
+| Crossing | fullscale | settling | other |
+|---|---|---|---|
+| ss, rsil high, 85 C, 1.08 V | 0.99236 mA | 1.69 ns | wake 197.8 ns (worst of the four cases), overshoot 0.32 LSB, unit margin 42 mV |
+| ff, rsil low, -20 C, 1.32 V | 1.0065 mA | 0.98 ns | unit margin 49 mV |
+| ff, rsil low, 85 C, 1.08 V | 1.0014 mA | 1.30 ns | powerdown 1.620 uA settled, pin 0.015 uA |
+| ss, -20 C, `vdda` and `vddd` each 1.08 to 1.20 V | 0.99356 to 0.99759 mA | | unit margin 40 mV at 1.08 V |
+
+The supply sweep now steps the two supplies apart as well, and full scale follows `vdda` by about 0.35% over 0.12 V and `vddd` by about 0.07%.
+
+## CI time by bench
+
+The CI run of this revision on a clean clone took 48.3 minutes on 8 cores: 2.3 minutes of pytest, about 1 minute for the array's configuration, 40 minutes for the benches of `signoff/miyodac.toml` and 5 minutes for its three faults. The table sums, for each bench, the time from the start of each ngspice run to its last file in the CI run's folders. The machine ran at a load of 12 to 20 for most of the run, so these sums are about twice the CPU time of the same runs alone, which the last column gives where a bench was run alone with `signoff sim` at one corner.
+
+| Bench | Runs | Sum of run times in CI | CPU of one run alone |
+|---|---|---|---|
+| `wake` | 3 corners x 4 cases | 145 min | 240 to 300 s a case |
+| `spectrum` | 20 seeds x 4 decks | 98 min | about 200 s a seed |
+| `powerdown` | 3 | 56 min | 9 min at ff_hot, 8.6 min at tt |
+| `sine` | 4 quarters | 45 min | not run alone |
+| `linearity` | 30 | 33 min | about 35 s |
+| `model` | 3 x 6 decks | 22 min | 4.4 min at tt |
+| `codes` | 3 | 24 min | 5.2 min at tt |
+| `powerdown_split` | 3 | 23 min | 8 min at ff_hot |
+| `settling` | 3 | 22 min | 2.4 min at tt |
+| `fullscale` | 3 | 10 min | about 1 min |
+| `launch` | 2 | 8.5 min | 3.3 min |
+| `skew`, `flow`, `logic`, `mirror` | | 4 min | |
+
+`wake`, `spectrum`, `powerdown` and `sine` take three quarters of the time. The new cases were aimed short (wake cases from the operating point in power-down at about half the CPU of the old cases, the split supplies with the decoder in d_cosim, `launch` without the array and bias at two corners), but four wake cases a corner, the switching block runs at every spectrum seed and the settled power-down still add about 100 CPU minutes, so CI stays over its 30-minute aim and `ci:time` stays listed.
+
+## Model agreement after the new placement and bias
+
+The model's runs in its own section were made before the array's new placement and the fourth-cut bias were merged. In the CI run with both, `model` gave 6.1% at tt and 4.0% at ss_cold, but 16.7% at ff_hot, on the difference: 0.471 ns for the model against 0.565 ns for the transistors, where it had been 0.585 against 0.594 ns, and 10.0% on `outn` (1.227 against 1.115 ns). The row still holds, with less margin at ff_hot. The new placement changes which tails run beside each other, and so the tail-to-tail coupling that the model reads from the extracted array, which is the likely cause, but this was not traced further here.
+
