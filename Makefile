@@ -21,11 +21,15 @@ $(BUILD)/rtl/miyodac_decoder_held.vvp: rtl/miyodac_decoder.sv benches/miyodac_de
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s miyodac_decoder_held -o $@ $^
 
-# Current-source array, drawn by script
-layout: $(BUILD)/gds/miyodac_array.gds
+# Current-source array and the switch pair of each cell weight, drawn by script
+SWITCH_GDS := $(foreach weight,16 8 4 2 1,$(BUILD)/gds/miyodac_switch$(weight).gds)
+layout: $(BUILD)/gds/miyodac_array.gds $(SWITCH_GDS)
 
 $(BUILD)/gds/miyodac_array.gds: layout/miyodac_array.py layout/miyodac_placement.py
 	ARRAY_GDS=$@ $(KLAYOUT) -r $<
+
+$(SWITCH_GDS) &: layout/miyodac_switch.py
+	SWITCH_GDS_DIR=$(BUILD)/gds $(KLAYOUT) -r $<
 
 # Decoder through the stock flow, checked, and its routed netlist on the kit's cell SPICE
 FLOW_HOME ?= /opt/orfs/flow
@@ -53,15 +57,18 @@ generate:
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/miyodac_array.toml
+	signoff run signoff/miyodac_switch.toml
 	signoff run signoff/miyodac.toml
 
 # Main job: the whole DAC on a 1 MHz sine at the typical corner
 sine: all
 	signoff sim signoff/miyodac.toml sine --corner tt
 
-# Picture of the drawn array for the documents
+# Pictures of the drawn blocks for the documents
 plot: layout
 	ARRAY_GDS=$(BUILD)/gds/miyodac_array.gds $(KLAYOUT) -r layout/plot_array.py
+	ARRAY_GDS=$(BUILD)/gds/miyodac_switch16.gds ARRAY_PNG=doc/miyodac_switch16.png $(KLAYOUT) -r layout/plot_array.py
+	ARRAY_GDS=$(BUILD)/gds/miyodac_switch4.gds ARRAY_PNG=doc/miyodac_switch4.png $(KLAYOUT) -r layout/plot_array.py
 
 # Curves of the datasheet: one spectrum seed, the model bench and the wake at tt
 PLOTS := build/plots

@@ -23,39 +23,39 @@ vdon don 0 pulse(0 {vddd} 10.2n 100p 100p 9.9n 20n)
 vdoff doff 0 pulse({vddd} 0 10.2n 100p 100p 9.9n 20n)
 
 * idle thermometer cells
-xsw_t0 tm0 vddd 0 idle_p idle_n 0 miyodac_switch weight=16
-xsw_t1 tm1 vddd 0 idle_p idle_n 0 miyodac_switch weight=16
-xsw_t2 tm2 vddd 0 idle_p idle_n 0 miyodac_switch weight=16
-xsw_t3 tm3 vddd 0 idle_p idle_n 0 miyodac_switch weight=16
-xsw_t4 tm4 vddd 0 idle_p idle_n 0 miyodac_switch weight=16
-xsw_t5 tm5 vddd 0 idle_p idle_n 0 miyodac_switch weight=16
-xsw_t6 tm6 vddd 0 idle_p idle_n 0 miyodac_switch weight=16
-xsw_t8 tm8 0 vddd idle_p idle_n 0 miyodac_switch weight=16
-xsw_t9 tm9 0 vddd idle_p idle_n 0 miyodac_switch weight=16
-xsw_t10 tm10 0 vddd idle_p idle_n 0 miyodac_switch weight=16
-xsw_t11 tm11 0 vddd idle_p idle_n 0 miyodac_switch weight=16
-xsw_t12 tm12 0 vddd idle_p idle_n 0 miyodac_switch weight=16
-xsw_t13 tm13 0 vddd idle_p idle_n 0 miyodac_switch weight=16
-xsw_t14 tm14 0 vddd idle_p idle_n 0 miyodac_switch weight=16
+xsw_t0 tm0 vddd 0 idle_p idle_n 0 miyodac_switch16
+xsw_t1 tm1 vddd 0 idle_p idle_n 0 miyodac_switch16
+xsw_t2 tm2 vddd 0 idle_p idle_n 0 miyodac_switch16
+xsw_t3 tm3 vddd 0 idle_p idle_n 0 miyodac_switch16
+xsw_t4 tm4 vddd 0 idle_p idle_n 0 miyodac_switch16
+xsw_t5 tm5 vddd 0 idle_p idle_n 0 miyodac_switch16
+xsw_t6 tm6 vddd 0 idle_p idle_n 0 miyodac_switch16
+xsw_t8 tm8 0 vddd idle_p idle_n 0 miyodac_switch16
+xsw_t9 tm9 0 vddd idle_p idle_n 0 miyodac_switch16
+xsw_t10 tm10 0 vddd idle_p idle_n 0 miyodac_switch16
+xsw_t11 tm11 0 vddd idle_p idle_n 0 miyodac_switch16
+xsw_t12 tm12 0 vddd idle_p idle_n 0 miyodac_switch16
+xsw_t13 tm13 0 vddd idle_p idle_n 0 miyodac_switch16
+xsw_t14 tm14 0 vddd idle_p idle_n 0 miyodac_switch16
 
 * switching cells, each drain on its own probe
 xdrv_t7 don clk pd gp_t7 gn_t7 vddd 0 miyodac_driver
-xsw_t7 tm7 gp_t7 gn_t7 op_t7 on_t7 0 miyodac_switch weight=16
+xsw_t7 tm7 gp_t7 gn_t7 op_t7 on_t7 0 miyodac_switch16
 vp_t7 vo op_t7 0
 vn_t7 vo on_t7 0
 xdrv_b3 doff clk pd gp_b3 gn_b3 vddd 0 miyodac_driver
-xsw_b3 tb3 gp_b3 gn_b3 op_b3 on_b3 0 miyodac_switch_binary weight=8
+xsw_b3 tb3 gp_b3 gn_b3 op_b3 on_b3 0 miyodac_switch8
 vp_b3 vo op_b3 0
 vn_b3 vo on_b3 0
 xdrv_b2 doff clk pd gp_b2 gn_b2 vddd 0 miyodac_driver
-xsw_b2 tb2 gp_b2 gn_b2 op_b2 on_b2 0 miyodac_switch_binary weight=4
+xsw_b2 tb2 gp_b2 gn_b2 op_b2 on_b2 0 miyodac_switch4
 vp_b2 vo op_b2 0
 vn_b2 vo on_b2 0
 xdrv_b1 doff clk pd gp_b1 gn_b1 vddd 0 miyodac_driver
-xsw_b1 tb1 gp_b1 gn_b1 op_b1 on_b1 0 miyodac_switch_binary weight=2
+xsw_b1 tb1 gp_b1 gn_b1 op_b1 on_b1 0 miyodac_switch2
 vp_b1 vo op_b1 0
 vn_b1 vo on_b1 0
 xdrv_b0 doff clk pd gp_b0 gn_b0 vddd 0 miyodac_driver
-xsw_b0 tb0 gp_b0 gn_b0 op_b0 on_b0 0 miyodac_switch_binary weight=1
+xsw_b0 tb0 gp_b0 gn_b0 op_b0 on_b0 0 miyodac_switch1
 vp_b0 vo op_b0 0
 vn_b0 vo on_b0 0

@@ -8,22 +8,25 @@
 .include $ROOT/benches/whole_dac.spice
 vpd pdsrc 0 0
 
-* replicas of unit source and cascode of cell t0, for their Vdsat
-* The array may be an extracted netlist, whose devices cannot be probed by name,
-* so copies of the unit's terminal voltages bias two kit devices of its size.
+* replicas of unit source, cascode and switch of cell t0, for their Vdsat
+* The array and the switch may be extracted netlists, whose devices cannot be probed by
+* name, so copies of their terminal voltages bias kit devices of their size.
 erep_gate rep_gate 0 xcore.vbn 0 1
 erep_cgate rep_cgate 0 xcore.vcas 0 1
 erep_unit rep_unit 0 xcore.xarray.sm0_0 0 1
 erep_tail rep_tail 0 xcore.tm0 0 1
 xrep_unit rep_unit rep_gate 0 0 sg13_lv_nmos w=1.2u l=3.4u
 xrep_cascode rep_tail rep_cgate rep_unit 0 sg13_lv_nmos w=1.2u l=0.5u
+erep_sgate rep_sgate 0 xcore.gp_t0 0 1
+erep_out rep_out 0 outp 0 1
+xrep_switch rep_out rep_sgate rep_tail 0 sg13_lv_nmos w=32u l=0.13u ng=16
 
 .control
 set num_threads=1
 save i(vprobe_p) i(vprobe_n) v(clk) v(vdda) v(xcore.vbn) v(xcore.vcas) v(xcore.xbias.pg) v(xcore.xbias.pcas)
 + v(xcore.xbias.xp1) v(xcore.xbias.xp3) v(xcore.gp_t0) v(xcore.tm0) v(outp) v(xcore.xarray.sm0_0)
 + @n.xcore.xbias.xmp1.nsg13_lv_pmos[vdss] @n.xcore.xbias.xmp3.nsg13_lv_pmos[vdss] @n.xcore.xbias.xmp4.nsg13_lv_pmos[vdss]
-+ @n.xrep_unit.nsg13_lv_nmos[vdss] @n.xrep_cascode.nsg13_lv_nmos[vdss] @n.xcore.xsw_t0.xmp.nsg13_lv_nmos[vdss]
++ @n.xrep_unit.nsg13_lv_nmos[vdss] @n.xrep_cascode.nsg13_lv_nmos[vdss] @n.xrep_switch.nsg13_lv_nmos[vdss]
 tran 100p 126n
 
 * code 255 is held from 45 ns to 85 ns and code 0 from 85 ns to 125 ns
@@ -50,7 +53,7 @@ meas tran mp3_vdsat find @n.xcore.xbias.xmp3.nsg13_lv_pmos[vdss] at=84n
 meas tran mp4_vdsat find @n.xcore.xbias.xmp4.nsg13_lv_pmos[vdss] at=84n
 meas tran unit_vdsat find @n.xrep_unit.nsg13_lv_nmos[vdss] at=84n
 meas tran cascode_vdsat find @n.xrep_cascode.nsg13_lv_nmos[vdss] at=84n
-meas tran switch_vdsat find @n.xcore.xsw_t0.xmp.nsg13_lv_nmos[vdss] at=84n
+meas tran switch_vdsat find @n.xrep_switch.nsg13_lv_nmos[vdss] at=84n
 let headroom_v = supply - vbn
 let pmos_diode_vds_v = supply - xp1
 let pmos_out_vds_v = supply - xp3

@@ -13,61 +13,61 @@ xdecoder clk pd rst_n code0 code1 code2 code3 code4 code5 code6 code7
 
 * The array and bias are left out, so each tail is an ideal source of its cell's current.
 xdrv_t0 t0 clk pd gp_t0 gn_t0 vddd 0 miyodac_driver
-xsw_t0 tail_t0 gp_t0 gn_t0 outp outn 0 miyodac_switch weight=16
+xsw_t0 tail_t0 gp_t0 gn_t0 outp outn 0 miyodac_switch16
 itail_t0 tail_t0 0 {16*unit}
 xdrv_t1 t1 clk pd gp_t1 gn_t1 vddd 0 miyodac_driver
-xsw_t1 tail_t1 gp_t1 gn_t1 outp outn 0 miyodac_switch weight=16
+xsw_t1 tail_t1 gp_t1 gn_t1 outp outn 0 miyodac_switch16
 itail_t1 tail_t1 0 {16*unit}
 xdrv_t2 t2 clk pd gp_t2 gn_t2 vddd 0 miyodac_driver
-xsw_t2 tail_t2 gp_t2 gn_t2 outp outn 0 miyodac_switch weight=16
+xsw_t2 tail_t2 gp_t2 gn_t2 outp outn 0 miyodac_switch16
 itail_t2 tail_t2 0 {16*unit}
 xdrv_t3 t3 clk pd gp_t3 gn_t3 vddd 0 miyodac_driver
-xsw_t3 tail_t3 gp_t3 gn_t3 outp outn 0 miyodac_switch weight=16
+xsw_t3 tail_t3 gp_t3 gn_t3 outp outn 0 miyodac_switch16
 itail_t3 tail_t3 0 {16*unit}
 xdrv_t4 t4 clk pd gp_t4 gn_t4 vddd 0 miyodac_driver
-xsw_t4 tail_t4 gp_t4 gn_t4 outp outn 0 miyodac_switch weight=16
+xsw_t4 tail_t4 gp_t4 gn_t4 outp outn 0 miyodac_switch16
 itail_t4 tail_t4 0 {16*unit}
 xdrv_t5 t5 clk pd gp_t5 gn_t5 vddd 0 miyodac_driver
-xsw_t5 tail_t5 gp_t5 gn_t5 outp outn 0 miyodac_switch weight=16
+xsw_t5 tail_t5 gp_t5 gn_t5 outp outn 0 miyodac_switch16
 itail_t5 tail_t5 0 {16*unit}
 xdrv_t6 t6 clk pd gp_t6 gn_t6 vddd 0 miyodac_driver
-xsw_t6 tail_t6 gp_t6 gn_t6 outp outn 0 miyodac_switch weight=16
+xsw_t6 tail_t6 gp_t6 gn_t6 outp outn 0 miyodac_switch16
 itail_t6 tail_t6 0 {16*unit}
 xdrv_t7 t7 clk pd gp_t7 gn_t7 vddd 0 miyodac_driver
-xsw_t7 tail_t7 gp_t7 gn_t7 outp outn 0 miyodac_switch weight=16
+xsw_t7 tail_t7 gp_t7 gn_t7 outp outn 0 miyodac_switch16
 itail_t7 tail_t7 0 {16*unit}
 xdrv_t8 t8 clk pd gp_t8 gn_t8 vddd 0 miyodac_driver
-xsw_t8 tail_t8 gp_t8 gn_t8 outp outn 0 miyodac_switch weight=16
+xsw_t8 tail_t8 gp_t8 gn_t8 outp outn 0 miyodac_switch16
 itail_t8 tail_t8 0 {16*unit}
 xdrv_t9 t9 clk pd gp_t9 gn_t9 vddd 0 miyodac_driver
-xsw_t9 tail_t9 gp_t9 gn_t9 outp outn 0 miyodac_switch weight=16
+xsw_t9 tail_t9 gp_t9 gn_t9 outp outn 0 miyodac_switch16
 itail_t9 tail_t9 0 {16*unit}
 xdrv_t10 t10 clk pd gp_t10 gn_t10 vddd 0 miyodac_driver
-xsw_t10 tail_t10 gp_t10 gn_t10 outp outn 0 miyodac_switch weight=16
+xsw_t10 tail_t10 gp_t10 gn_t10 outp outn 0 miyodac_switch16
 itail_t10 tail_t10 0 {16*unit}
 xdrv_t11 t11 clk pd gp_t11 gn_t11 vddd 0 miyodac_driver
-xsw_t11 tail_t11 gp_t11 gn_t11 outp outn 0 miyodac_switch weight=16
+xsw_t11 tail_t11 gp_t11 gn_t11 outp outn 0 miyodac_switch16
 itail_t11 tail_t11 0 {16*unit}
 xdrv_t12 t12 clk pd gp_t12 gn_t12 vddd 0 miyodac_driver
-xsw_t12 tail_t12 gp_t12 gn_t12 outp outn 0 miyodac_switch weight=16
+xsw_t12 tail_t12 gp_t12 gn_t12 outp outn 0 miyodac_switch16
 itail_t12 tail_t12 0 {16*unit}
 xdrv_t13 t13 clk pd gp_t13 gn_t13 vddd 0 miyodac_driver
-xsw_t13 tail_t13 gp_t13 gn_t13 outp outn 0 miyodac_switch weight=16
+xsw_t13 tail_t13 gp_t13 gn_t13 outp outn 0 miyodac_switch16
 itail_t13 tail_t13 0 {16*unit}
 xdrv_t14 t14 clk pd gp_t14 gn_t14 vddd 0 miyodac_driver
-xsw_t14 tail_t14 gp_t14 gn_t14 outp outn 0 miyodac_switch weight=16
+xsw_t14 tail_t14 gp_t14 gn_t14 outp outn 0 miyodac_switch16
 itail_t14 tail_t14 0 {16*unit}
 xdrv_b0 b0 clk pd gp_b0 gn_b0 vddd 0 miyodac_driver
-xsw_b0 tail_b0 gp_b0 gn_b0 outp outn 0 miyodac_switch_binary weight=1
+xsw_b0 tail_b0 gp_b0 gn_b0 outp outn 0 miyodac_switch1
 itail_b0 tail_b0 0 {1*unit}
 xdrv_b1 b1 clk pd gp_b1 gn_b1 vddd 0 miyodac_driver
-xsw_b1 tail_b1 gp_b1 gn_b1 outp outn 0 miyodac_switch_binary weight=2
+xsw_b1 tail_b1 gp_b1 gn_b1 outp outn 0 miyodac_switch2
 itail_b1 tail_b1 0 {2*unit}
 xdrv_b2 b2 clk pd gp_b2 gn_b2 vddd 0 miyodac_driver
-xsw_b2 tail_b2 gp_b2 gn_b2 outp outn 0 miyodac_switch_binary weight=4
+xsw_b2 tail_b2 gp_b2 gn_b2 outp outn 0 miyodac_switch4
 itail_b2 tail_b2 0 {4*unit}
 xdrv_b3 b3 clk pd gp_b3 gn_b3 vddd 0 miyodac_driver
-xsw_b3 tail_b3 gp_b3 gn_b3 outp outn 0 miyodac_switch_binary weight=8
+xsw_b3 tail_b3 gp_b3 gn_b3 outp outn 0 miyodac_switch8
 itail_b3 tail_b3 0 {8*unit}
 
 * terminations, next-stage load and the core's estimated wiring

@@ -17,25 +17,25 @@ istepp outp 0 pulse(0 40u 1n 10p 10p 20n 40n)
 istepn outn 0 pulse(0 40u 5n 10p 10p 20n 40n)
 
 * switch pairs at code 128
-xsw_t0 tm0 vddd 0 outp outn 0 miyodac_switch weight=16
-xsw_t1 tm1 vddd 0 outp outn 0 miyodac_switch weight=16
-xsw_t2 tm2 vddd 0 outp outn 0 miyodac_switch weight=16
-xsw_t3 tm3 vddd 0 outp outn 0 miyodac_switch weight=16
-xsw_t4 tm4 vddd 0 outp outn 0 miyodac_switch weight=16
-xsw_t5 tm5 vddd 0 outp outn 0 miyodac_switch weight=16
-xsw_t6 tm6 vddd 0 outp outn 0 miyodac_switch weight=16
-xsw_t7 tm7 vddd 0 outp outn 0 miyodac_switch weight=16
-xsw_t8 tm8 0 vddd outp outn 0 miyodac_switch weight=16
-xsw_t9 tm9 0 vddd outp outn 0 miyodac_switch weight=16
-xsw_t10 tm10 0 vddd outp outn 0 miyodac_switch weight=16
-xsw_t11 tm11 0 vddd outp outn 0 miyodac_switch weight=16
-xsw_t12 tm12 0 vddd outp outn 0 miyodac_switch weight=16
-xsw_t13 tm13 0 vddd outp outn 0 miyodac_switch weight=16
-xsw_t14 tm14 0 vddd outp outn 0 miyodac_switch weight=16
-xsw_b0 tb0 0 vddd outp outn 0 miyodac_switch_binary weight=1
-xsw_b1 tb1 0 vddd outp outn 0 miyodac_switch_binary weight=2
-xsw_b2 tb2 0 vddd outp outn 0 miyodac_switch_binary weight=4
-xsw_b3 tb3 0 vddd outp outn 0 miyodac_switch_binary weight=8
+xsw_t0 tm0 vddd 0 outp outn 0 miyodac_switch16
+xsw_t1 tm1 vddd 0 outp outn 0 miyodac_switch16
+xsw_t2 tm2 vddd 0 outp outn 0 miyodac_switch16
+xsw_t3 tm3 vddd 0 outp outn 0 miyodac_switch16
+xsw_t4 tm4 vddd 0 outp outn 0 miyodac_switch16
+xsw_t5 tm5 vddd 0 outp outn 0 miyodac_switch16
+xsw_t6 tm6 vddd 0 outp outn 0 miyodac_switch16
+xsw_t7 tm7 vddd 0 outp outn 0 miyodac_switch16
+xsw_t8 tm8 0 vddd outp outn 0 miyodac_switch16
+xsw_t9 tm9 0 vddd outp outn 0 miyodac_switch16
+xsw_t10 tm10 0 vddd outp outn 0 miyodac_switch16
+xsw_t11 tm11 0 vddd outp outn 0 miyodac_switch16
+xsw_t12 tm12 0 vddd outp outn 0 miyodac_switch16
+xsw_t13 tm13 0 vddd outp outn 0 miyodac_switch16
+xsw_t14 tm14 0 vddd outp outn 0 miyodac_switch16
+xsw_b0 tb0 0 vddd outp outn 0 miyodac_switch1
+xsw_b1 tb1 0 vddd outp outn 0 miyodac_switch2
+xsw_b2 tb2 0 vddd outp outn 0 miyodac_switch4
+xsw_b3 tb3 0 vddd outp outn 0 miyodac_switch8
 
 .control
 set num_threads=1

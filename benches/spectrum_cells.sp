@@ -27,25 +27,25 @@ vgp gp 0 {vddd}
 vgn gn 0 0
 
 * switch pairs, each drain pair on its own probe
-xsw_t0 tm0 gp gn cp_t0 cn_t0 0 miyodac_switch weight=16
-xsw_t1 tm1 gp gn cp_t1 cn_t1 0 miyodac_switch weight=16
-xsw_t2 tm2 gp gn cp_t2 cn_t2 0 miyodac_switch weight=16
-xsw_t3 tm3 gp gn cp_t3 cn_t3 0 miyodac_switch weight=16
-xsw_t4 tm4 gp gn cp_t4 cn_t4 0 miyodac_switch weight=16
-xsw_t5 tm5 gp gn cp_t5 cn_t5 0 miyodac_switch weight=16
-xsw_t6 tm6 gp gn cp_t6 cn_t6 0 miyodac_switch weight=16
-xsw_t7 tm7 gp gn cp_t7 cn_t7 0 miyodac_switch weight=16
-xsw_t8 tm8 gp gn cp_t8 cn_t8 0 miyodac_switch weight=16
-xsw_t9 tm9 gp gn cp_t9 cn_t9 0 miyodac_switch weight=16
-xsw_t10 tm10 gp gn cp_t10 cn_t10 0 miyodac_switch weight=16
-xsw_t11 tm11 gp gn cp_t11 cn_t11 0 miyodac_switch weight=16
-xsw_t12 tm12 gp gn cp_t12 cn_t12 0 miyodac_switch weight=16
-xsw_t13 tm13 gp gn cp_t13 cn_t13 0 miyodac_switch weight=16
-xsw_t14 tm14 gp gn cp_t14 cn_t14 0 miyodac_switch weight=16
-xsw_b0 tb0 gp gn cp_b0 cn_b0 0 miyodac_switch weight=1
-xsw_b1 tb1 gp gn cp_b1 cn_b1 0 miyodac_switch weight=2
-xsw_b2 tb2 gp gn cp_b2 cn_b2 0 miyodac_switch weight=4
-xsw_b3 tb3 gp gn cp_b3 cn_b3 0 miyodac_switch weight=8
+xsw_t0 tm0 gp gn cp_t0 cn_t0 0 miyodac_switch16
+xsw_t1 tm1 gp gn cp_t1 cn_t1 0 miyodac_switch16
+xsw_t2 tm2 gp gn cp_t2 cn_t2 0 miyodac_switch16
+xsw_t3 tm3 gp gn cp_t3 cn_t3 0 miyodac_switch16
+xsw_t4 tm4 gp gn cp_t4 cn_t4 0 miyodac_switch16
+xsw_t5 tm5 gp gn cp_t5 cn_t5 0 miyodac_switch16
+xsw_t6 tm6 gp gn cp_t6 cn_t6 0 miyodac_switch16
+xsw_t7 tm7 gp gn cp_t7 cn_t7 0 miyodac_switch16
+xsw_t8 tm8 gp gn cp_t8 cn_t8 0 miyodac_switch16
+xsw_t9 tm9 gp gn cp_t9 cn_t9 0 miyodac_switch16
+xsw_t10 tm10 gp gn cp_t10 cn_t10 0 miyodac_switch16
+xsw_t11 tm11 gp gn cp_t11 cn_t11 0 miyodac_switch16
+xsw_t12 tm12 gp gn cp_t12 cn_t12 0 miyodac_switch16
+xsw_t13 tm13 gp gn cp_t13 cn_t13 0 miyodac_switch16
+xsw_t14 tm14 gp gn cp_t14 cn_t14 0 miyodac_switch16
+xsw_b0 tb0 gp gn cp_b0 cn_b0 0 miyodac_switch1
+xsw_b1 tb1 gp gn cp_b1 cn_b1 0 miyodac_switch2
+xsw_b2 tb2 gp gn cp_b2 cn_b2 0 miyodac_switch4
+xsw_b3 tb3 gp gn cp_b3 cn_b3 0 miyodac_switch8
 vcp_t0 outp cp_t0 0
 vcn_t0 outn cn_t0 0
 vcp_t1 outp cp_t1 0

@@ -25,13 +25,11 @@ def netlist():
         f"xarray vbn vcas {' '.join(tails)} vss miyodac_array",
     ]
     for bit, tail, weight in zip(bits, tails, weights):
-        # a binary cell's switch carries its own dummy pair, so that every driver sees the load of a 16-unit cell
-        switch = "miyodac_switch" if weight == 16 else "miyodac_switch_binary"
         out += [
             "",
             f"* cell {bit}, weight {weight}",
             f"xdrv_{bit} {bit} clk pd gp_{bit} gn_{bit} vddd vss miyodac_driver",
-            f"xsw_{bit} {tail} gp_{bit} gn_{bit} outp outn vss {switch} weight={weight}",
+            f"xsw_{bit} {tail} gp_{bit} gn_{bit} outp outn vss miyodac_switch{weight}",
         ]
     out += [
         "",

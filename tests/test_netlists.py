@@ -113,12 +113,24 @@ def test_the_bias_probes_exist():
     assert wake_bench().missing_bias_nodes((ROOT / "ip/miyodac_bias.spice").read_text()) == []
 
 
-def test_array_bench_copies_the_vcas_stack():
+@pytest.mark.parametrize("deck", ["array.sp", "switch.sp"])
+def test_block_benches_copy_the_vcas_stack(deck):
     bias = (ROOT / "ip/miyodac_bias.spice").read_text()
-    bench = (ROOT / "benches/array.sp").read_text()
+    bench = (ROOT / "benches" / deck).read_text()
     for device in ("xmvt", "xmvb"):
         sizes = re.search(rf"^{device} .* sg13_lv_nmos (w=\S+ l=\S+(?: ng=\d+)?)", bias, re.M).group(1)
         assert re.search(rf"^{device} .* sg13_lv_nmos {re.escape(sizes)}$", bench, re.M), device
+
+
+def test_switch_bench_units_are_the_array_units():
+    array = (ROOT / "ip/miyodac_array.spice").read_text()
+    bench = (ROOT / "benches/switch.sp").read_text()
+    source = re.search(r"^xsref_0 .* sg13_lv_nmos (w=\S+ l=\S+)", array, re.M).group(1)
+    cascode = re.search(r"^xcref_0 .* sg13_lv_nmos (w=\S+ l=\S+)", array, re.M).group(1)
+    sources = re.findall(r"^xs\w+ .* sg13_lv_nmos (w=\S+ l=\S+)$", bench, re.M)
+    cascodes = re.findall(r"^xc\w+ .* sg13_lv_nmos (w=\S+ l=\S+)$", bench, re.M)
+    assert len(sources) == len(cascodes) == 6
+    assert set(sources) == {source} and set(cascodes) == {cascode}
 
 
 def test_command_runs_get_a_decoder_link_of_their_own(tmp_path):
@@ -142,12 +154,38 @@ def test_command_runs_get_a_decoder_link_of_their_own(tmp_path):
     assert private_decoder("* no decoder\n", tmp_path, tmp_path / "one") == "* no decoder\n"
 
 
-def test_binary_cells_carry_a_dummy_pair_to_sixteen_fingers():
+def switch_cells():
+    text = (ROOT / "ip/miyodac_switch.spice").read_text()
+    cells = {}
+    for name, body in re.findall(r"^\.subckt (miyodac_switch\d+) .*?\n(.*?)^\.ends", text, re.M | re.S):
+        cells[name] = re.findall(r"^x(\w+) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos w=(\S+)u l=(\S+)u ng=(\d+)", body, re.M)
+    return cells
+
+
+def test_each_core_cell_has_the_switch_of_its_weight():
     core = (ROOT / "ip/miyodac_core.spice").read_text()
-    switches = dict(re.findall(r"^xsw_(\w+) \S+ \S+ \S+ outp outn vss (\S+) weight=\d+$", core, re.M))
-    assert len(switches) == 19
-    assert {bit for bit, cell in switches.items() if cell == "miyodac_switch_binary"} == {"b0", "b1", "b2", "b3"}
-    switch = (ROOT / "ip/miyodac_switch.spice").read_text()
-    binary = re.search(r"^\.subckt miyodac_switch_binary .*?^\.ends", switch, re.M | re.S).group(0)
-    fingers = re.findall(r"ng=\{(16-weight|weight)\}", binary)
-    assert sorted(fingers) == ["16-weight", "16-weight", "weight", "weight"]
+    switches = dict(re.findall(r"^xsw_(\w+) \S+ \S+ \S+ outp outn vss (\S+)$", core, re.M))
+    weights = {f"t{k}": 16 for k in range(15)} | {f"b{k}": 2**k for k in range(4)}
+    assert switches == {bit: f"miyodac_switch{weight}" for bit, weight in weights.items()}
+
+
+def test_binary_cells_carry_a_dummy_pair_to_sixteen_fingers():
+    cells = switch_cells()
+    assert sorted(cells) == sorted(f"miyodac_switch{w}" for w in (16, 8, 4, 2, 1))
+    dummy_widths = set()
+    for name, devices in cells.items():
+        weight = int(name[len("miyodac_switch"):])
+        gates = {"gp": 0, "gn": 0}
+        for device, drain, gate, source, body, width, length, fingers in devices:
+            fingers = int(fingers)
+            assert length == "0.13" and body == "vss" and gate in gates, f"{name}: x{device}"
+            if drain == source == "vss":
+                dummy_widths.add(round(float(width) / fingers, 3))
+            else:
+                assert source == "tail" and drain == {"gp": "outp", "gn": "outn"}[gate], f"{name}: x{device}"
+                assert fingers == weight and float(width) == 2 * fingers, f"{name}: x{device}"
+            gates[gate] += fingers
+        assert gates == {"gp": 16, "gn": 16}, name
+
+    # one finger width for every dummy, narrower than a switch finger
+    assert len(dummy_widths) == 1 and 0.3 <= min(dummy_widths) < 2
