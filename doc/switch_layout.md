@@ -25,7 +25,7 @@ The `outp` half sits above the tail bar and the `outn` half below it, the same P
 
 ## Dummy width
 
-The dummy fingers were 1 um wide while the cells were simulated from the schematic, where `skew` gave 6.2 ps at tt with the array extracted. With the five cells extracted the binary cells turned up to 23.9 ps before the 16-unit cell, against the 20 ps of `cell_skew`. Magic makes every finger a device of its own, and the kit's model switches one device of `ng` fingers faster than `ng` single fingers with the same junction areas: splitting the schematic's devices into single fingers alone moved the skew from 6.2 to 35.4 ps. The dummy fingers are now 1.3 um wide, set on the extracted cells. The schematic therefore reads 28.8 ps at tt, and the rows are held on the extracted cells.
+The dummy fingers were 1 um wide while the cells were simulated from the schematic, where `skew` gave 6.2 ps at tt with the array extracted. With the five cells extracted the binary cells turned up to 23.9 ps before the 16-unit cell, against the 20 ps of `cell_skew`. Magic makes every finger a device of its own, and the kit's model switches one device of `ng` fingers faster than `ng` single fingers with the same junction areas: splitting the schematic's devices into single fingers alone moved the skew from 6.2 to 35.4 ps (ngspice on a copy of the `skew` run's deck). The dummy fingers are now 1.3 um wide, set on the extracted cells. The schematic therefore reads 28.8 ps at tt, and the rows are held on the extracted cells.
 
 ## Results
 
@@ -41,8 +41,8 @@ Macro benches at tt, `signoff sim signoff/miyodac.toml BENCH --corner tt`, with 
 
 | Bench | Schematic | Array extracted | Array and switch pairs extracted |
 |---|---|---|---|
-| `skew` | 28.8 ps | | 4.5 ps (14.6 ps at ss_cold, 5.1 ps at ff_hot) |
-| `settling` | 1.228 ns | 1.290 ns | 1.401 ns |
-| `codes` | 0.0023 LSB | | |
+| `skew` | 28.8 ps | 25.4 ps | 4.5 ps (14.6 ps at ss_cold, 5.1 ps at ff_hot) |
+| `settling` | 1.241 ns | 1.290 ns | 1.401 ns |
+| `codes` | 0.0023 LSB | | 0.0042 LSB |
 
-With the switch pairs extracted the `outp` glitch of the step is deeper, -15.1 LSB against -13.9 LSB, and its recovery comes about 0.1 ns later, because the extracted cells turn about 40 ps later and load their gates more. The settling time moves by the same 0.1 ns.
+With the switch pairs extracted, the `outp` glitch of the step is deeper, -15.1 LSB against -13.9 LSB, and its recovery comes about 0.1 ns later, which moves the settling time by the same 0.1 ns. The extracted 16-unit cell turns 38 ps later in `skew` (469 ps against 431 ps from the clock edge). The `codes` figure stays below 1% of its 0.5 LSB row, and its move was not traced.
