@@ -37,7 +37,7 @@ Runs of `signoff run signoff/miyodac_switch.toml`, cells extracted (capacitance 
 | tt | 0.685 V | 0.432 V | 0.253 V |
 | ff_hot | 0.877 V | 0.501 V | 0.377 V |
 
-Macro benches at tt, `signoff sim signoff/miyodac.toml BENCH --corner tt`, with `--schematic` and then with the array and the five cells extracted; the middle column has only the array extracted:
+Macro benches at tt, `signoff sim signoff/miyodac.toml BENCH --corner tt`, with `--schematic` and then with the array and the five cells extracted. The middle column comes from a copy of that configuration without the switch cells' layout keys, so only the array is extracted:
 
 | Bench | Schematic | Array extracted | Array and switch pairs extracted |
 |---|---|---|---|
