@@ -58,8 +58,4 @@ xgpn gp ni vss vss sg13_lv_nmos w=0.7u l=0.13u ; slow fall, sets the crossing
 xgnp gn pi vddd vddd sg13_lv_pmos w=3u l=0.15u ; mirror of xgpp
 xgnn gn pi vss vss sg13_lv_nmos w=0.7u l=0.13u ; mirror of xgpn
 
-* estimated wiring
-cwgp gp vss 10f
-cwgn gn vss 10f
-
 .ends

@@ -1,4 +1,4 @@
-# miyodac_array: PNG of the drawn array for the documents
+# PNG of a drawn block for the documents
 import os
 
 import pya
@@ -8,7 +8,9 @@ PNG = os.environ.get("ARRAY_PNG", "doc/miyodac_array.png")
 
 # layer, colour, dither pattern (0 solid, 1 hollow, 2 and up stipples)
 STYLE = [
+    ((31, 0), 0xfff4c0, 0),  # NWell
     ((14, 0), 0xffd0e0, 0),  # pSD
+    ((128, 0), 0xe09090, 3),  # PolyRes
     ((1, 0), 0x30a030, 0),   # Activ
     ((5, 0), 0xd03030, 0),   # GatPoly
     ((8, 0), 0x3050d0, 5),   # Metal1
