@@ -33,10 +33,10 @@ FLIPPED = {"xkpp", "xkpn"}
 TRACKS = [
     ["ckb"],
     ["pd", "mfp", "piu", "gn", "gp", "niu"],
+    ["ma"],
     ["pdb", "d", "pi~"],
     ["clk", "mb", "pi", "ni"],
     ["ckgs", "mfn", "pis", "ni~", "nis"],
-    ["ma"],
     ["ck"],
 ]
 

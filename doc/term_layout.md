@@ -26,4 +26,4 @@ The cell is 5.96 x 57.21 um, 341 um2, with no error in the kit's DRC deck and an
 
 The upper bound is the architecture's output range, `vdda` - 0.135 V at 1 mA. The specification names 100 ohm without a tolerance, so the lower bound keeps the full-scale swing at 70 mV or more. The resistor's temperature coefficient (+3100 ppm/K) works against its corner at both ends, so the widest values come at the crossings: `signoff sim signoff/miyodac_term.toml resistance` gave 134.27 ohm at ss_cold and 85 C and 73.81 ohm at ff_hot and -20 C, both inside the bounds.
 
-`fullscale` at tt (`signoff sim signoff/miyodac.toml fullscale --corner tt`) gave 1.000979 mA on each output with both terminations extracted, against 1.000978 mA from the schematic, and `settling` moved from 1.2047 to 1.2048 ns when the terminations were extracted beside the array (a copy of the configuration that was not kept). The extracted bar carries 25 fF from its body to `vss`, coupled to its heads by 0.17 fF each.
+`fullscale` at tt (`signoff sim signoff/miyodac.toml fullscale --corner tt`) gave 1.000984 mA on `outp` and 1.000978 mA on `outn` with the array, driver and terminations extracted, against 1.000978 and 1.000979 mA from the schematic, and `settling` moved from 1.2047 to 1.2048 ns when the terminations were extracted beside the array (a copy of the configuration that was not kept). The extracted bar carries 25 fF from its body to `vss`, coupled to its heads by 0.17 fF each.
