@@ -51,4 +51,4 @@ Runs of `signoff sim signoff/miyodac.toml BENCH --corner tt` with `--schematic`,
 | `settling` | `settle_diff_ns` | 0.399 ns | 0.695 ns | 0.935 ns |
 | `settling` | `peak_lsb` | 1.024 | 1.004 | 1.343 |
 
-The drawn driver adds 173 ps of delay and 0.24 ns of settling, which still leaves 3.5 ns to the 5 ns row, while the drawn termination moves nothing (1.2048 ns with the array and termination extracted). Each output dips by about 14 LSB and then overshoots by 8 LSB as the switching cells' tails move, nearly alike on both pins, so `peak_lsb` shows how well that common-mode glitch cancels in the difference. It was 1.023 on the layout before the last change of the track table, which settled in 1.482 ns. The settling budget of the architecture gives the flip-flop and driver 0.4 ns at tt and 0.7 ns at `ss_cold`. The extracted crossing bench takes 0.44 ns at tt, over the budget, and 0.68 to 0.69 ns at `ss_cold`. Only these benches and only tt were run with the drawn driver; `wake`, `wake_step`, `codes`, `launch`, `powerdown`, `sine`, `model` and the other corners were not.
+The drawn driver adds 173 ps of delay and 0.24 ns of settling, which still leaves 3.5 ns to the 5 ns row, while the drawn termination moves nothing (1.2048 ns with the array and termination extracted). Each output dips by about 14 LSB and then overshoots by 8 LSB as the switching cells' tails move, nearly alike on both pins, so `peak_lsb` shows how well that common-mode glitch cancels in the difference. It was 1.023 on the layout before the last change of the track table, which settled in 1.482 ns. The settling budget of the architecture gives the flip-flop and driver 0.4 ns at tt and 0.7 ns at `ss_cold`. The extracted crossing bench takes 0.44 ns at tt, over the budget, and 0.68 to 0.69 ns at `ss_cold`. At the falling edge of `clk` at ff_hot, `ck` now falls 170 ps after `clk` against 102 ps in the schematic, and the master's opening overlaps the slave's closing by 89 ps against 44 ps (one-off runs of the crossing deck). The decoder's launch margin, 183 ps at ff_hot with schematic drivers, should therefore shrink by about 68 ps; `launch` was not run, because it needs the routed decoder that `make flow` writes. Only these benches and only tt were run with the drawn driver; `wake`, `wake_step`, `codes`, `launch`, `powerdown`, `sine`, `model` and the other corners were not.
