@@ -21,11 +21,14 @@ $(BUILD)/rtl/miyodac_decoder_held.vvp: rtl/miyodac_decoder.sv benches/miyodac_de
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s miyodac_decoder_held -o $@ $^
 
-# Current-source array, drawn by script
-layout: $(BUILD)/gds/miyodac_array.gds
+# Drawn blocks, each by its own script
+layout: $(BUILD)/gds/miyodac_array.gds $(BUILD)/gds/miyodac_bias.gds
 
 $(BUILD)/gds/miyodac_array.gds: layout/miyodac_array.py layout/miyodac_placement.py
 	ARRAY_GDS=$@ $(KLAYOUT) -r $<
+
+$(BUILD)/gds/miyodac_bias.gds: layout/miyodac_bias.py
+	BIAS_GDS=$@ $(KLAYOUT) -r $<
 
 # Decoder through the stock flow, checked, and its routed netlist on the kit's cell SPICE
 FLOW_HOME ?= /opt/orfs/flow
@@ -53,15 +56,17 @@ generate:
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/miyodac_array.toml
+	signoff run signoff/miyodac_bias.toml
 	signoff run signoff/miyodac.toml
 
 # Main job: the whole DAC on a 1 MHz sine at the typical corner
 sine: all
 	signoff sim signoff/miyodac.toml sine --corner tt
 
-# Picture of the drawn array for the documents
+# Pictures of the drawn blocks for the documents
 plot: layout
 	ARRAY_GDS=$(BUILD)/gds/miyodac_array.gds $(KLAYOUT) -r layout/plot_array.py
+	ARRAY_GDS=$(BUILD)/gds/miyodac_bias.gds ARRAY_PNG=doc/miyodac_bias.png $(KLAYOUT) -r layout/plot_array.py
 
 # Curves of the datasheet: one spectrum seed, the model bench and the wake at tt
 PLOTS := build/plots

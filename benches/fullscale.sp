@@ -18,11 +18,22 @@ erep_tail rep_tail 0 xcore.tm0 0 1
 xrep_unit rep_unit rep_gate 0 0 sg13_lv_nmos w=1.2u l=3.4u
 xrep_cascode rep_tail rep_cgate rep_unit 0 sg13_lv_nmos w=1.2u l=0.5u
 
+* replicas of the bias block's PMOS diode, first output and its cascode, for their Vdsat,
+* biased the same way, because the bias too may be an extracted netlist
+erep_pg rep_pg 0 xcore.xbias.pg 0 1
+erep_pcas rep_pcas 0 xcore.xbias.pcas 0 1
+erep_xp1 rep_xp1 0 xcore.xbias.xp1 0 1
+erep_xp3 rep_xp3 0 xcore.xbias.xp3 0 1
+erep_vbn rep_vbn 0 xcore.vbn 0 1
+xrep_mp1 rep_xp1 rep_pg vdda vdda sg13_lv_pmos w=50.175u l=1.25u ng=5
+xrep_mp3 rep_xp3 rep_pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
+xrep_mp4 rep_vbn rep_pcas rep_xp3 rep_xp3 sg13_lv_pmos w=200u l=0.3u ng=16
+
 .control
 set num_threads=1
 save i(vprobe_p) i(vprobe_n) v(clk) v(vdda) v(xcore.vbn) v(xcore.vcas) v(xcore.xbias.pg) v(xcore.xbias.pcas)
 + v(xcore.xbias.xp1) v(xcore.xbias.xp3) v(xcore.gp_t0) v(xcore.tm0) v(outp) v(xcore.xarray.sm0_0)
-+ @n.xcore.xbias.xmp1.nsg13_lv_pmos[vdss] @n.xcore.xbias.xmp3.nsg13_lv_pmos[vdss] @n.xcore.xbias.xmp4.nsg13_lv_pmos[vdss]
++ @n.xrep_mp1.nsg13_lv_pmos[vdss] @n.xrep_mp3.nsg13_lv_pmos[vdss] @n.xrep_mp4.nsg13_lv_pmos[vdss]
 + @n.xrep_unit.nsg13_lv_nmos[vdss] @n.xrep_cascode.nsg13_lv_nmos[vdss] @n.xcore.xsw_t0.xmp.nsg13_lv_nmos[vdss]
 tran 100p 126n
 
@@ -45,9 +56,9 @@ meas tran tail find v(xcore.tm0) at=84n
 meas tran outp_v find v(outp) at=84n
 meas tran unit find v(xcore.xarray.sm0_0) at=84n
 meas tran vcas find v(xcore.vcas) at=84n
-meas tran mp1_vdsat find @n.xcore.xbias.xmp1.nsg13_lv_pmos[vdss] at=84n
-meas tran mp3_vdsat find @n.xcore.xbias.xmp3.nsg13_lv_pmos[vdss] at=84n
-meas tran mp4_vdsat find @n.xcore.xbias.xmp4.nsg13_lv_pmos[vdss] at=84n
+meas tran mp1_vdsat find @n.xrep_mp1.nsg13_lv_pmos[vdss] at=84n
+meas tran mp3_vdsat find @n.xrep_mp3.nsg13_lv_pmos[vdss] at=84n
+meas tran mp4_vdsat find @n.xrep_mp4.nsg13_lv_pmos[vdss] at=84n
 meas tran unit_vdsat find @n.xrep_unit.nsg13_lv_nmos[vdss] at=84n
 meas tran cascode_vdsat find @n.xrep_cascode.nsg13_lv_nmos[vdss] at=84n
 meas tran switch_vdsat find @n.xcore.xsw_t0.xmp.nsg13_lv_nmos[vdss] at=84n

@@ -52,7 +52,7 @@ xmp2 pg pcas xp1 xp1 sg13_lv_pmos w=200u l=0.3u ng=16
 xrp pg pcas vss rppd w=0.5u l=4.5u ; about 2.4 kohm
 
 * PMOS 1:5 into vbn, 200 uA
-xmp3 xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5 ; the first of five, its name read by the fullscale bench
+xmp3 xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5 ; five copies of xmp1 without its trim
 xmp3b xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
 xmp3c xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
 xmp3d xp3 pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5

@@ -24,7 +24,6 @@ TRUNK_SPACE = 0.4
 VIA_PITCH = 0.5
 GATE_BAR = (-0.70, -0.40)
 ROW_CLEARANCE = 1.2
-RESISTOR_SEGMENT = 16.0
 
 # wide wires on the supplies, the large gate nodes and the 200 uA output path
 WIDE = {"vss": (1.0, 2.0), "vdda": (1.0, 2.0), "pg": (0.8, 1.5), "pcas": (0.8, 1.5), "ng": (0.6, 1.0),
@@ -66,9 +65,9 @@ def pmos(w, l, d, g, s, b="vdda", ng=1):
     return mos("pmos", w, l, ng, d, g, s, b)
 
 
-def rppd(w, l, a, b):
-    """A resistor, drawn as straight segments in series when it is longer than the row is tall."""
-    segments = math.ceil(l / RESISTOR_SEGMENT)
+def rppd(w, l, a, b, longest):
+    """A resistor, drawn as straight segments in series when it is longer than its row is tall."""
+    segments = math.ceil(l / longest)
     lengths = [round(l / segments, 2)] * (segments - 1)
     lengths.append(round(l - sum(lengths), 2))
     return {"type": "rppd", "w": w, "lengths": lengths, "a": a, "b": b}
@@ -92,7 +91,7 @@ def nmos_mirror_row():
     row = [{"type": "tap", "net": "vss"}]
     for piece in pieces:
         row += [piece, {"type": "tap", "net": "vss"}]
-    return [("vss", row, False)]
+    return [("vss", row, False, "centre")]
 
 
 
@@ -176,20 +175,27 @@ def nmos_window_row():
     ], True)]
 
 
-def resistor_row():
+def window_resistors():
+    # in segments of at most 16 um, beside the 16 um cascodes
     return [("vss", [
-        rppd(0.5, 20, "gt", "ng"),
-        rppd(0.5, 4.5, "pg", "pcas"),
-        rppd(1, 4.1, "gtq", "ngq"),
-        rppd(0.5, 17.5, "nib", "gtq"),
-        rppd(4, 2.6, "pgq", "pcq"),
-        rppd(1, 6.13, "pcq", "psa"),
-        rppd(1, 14.7, "vib", "vbq"),
-        rppd(0.5, 22.7, "cib", "vcq"),
-        rppd(0.5, 77, "pdab", "dly"),
-        rppd(0.5, 38, "d2", "he"),
-        rppd(0.5, 58, "d2", "dly2"),
-        rppd(0.5, 38, "e2", "he2"),
+        rppd(0.5, 77, "pdab", "dly", 16),
+        rppd(0.5, 38, "d2", "he", 16),
+        rppd(0.5, 58, "d2", "dly2", 16),
+        rppd(0.5, 38, "e2", "he2", 16),
+    ], True)]
+
+
+def bias_resistors():
+    # in segments of at most 6 um, beside the MOS capacitors of the windows
+    return [("vss", [
+        rppd(0.5, 20, "gt", "ng", 6),
+        rppd(0.5, 4.5, "pg", "pcas", 6),
+        rppd(1, 4.1, "gtq", "ngq", 6),
+        rppd(0.5, 17.5, "nib", "gtq", 6),
+        rppd(4, 2.6, "pgq", "pcq", 6),
+        rppd(1, 6.13, "pcq", "psa", 6.2),
+        rppd(1, 14.7, "vib", "vbq", 6),
+        rppd(0.5, 22.7, "cib", "vcq", 6),
     ], True)]
 
 
@@ -265,7 +271,7 @@ def pmos_mirror_row():
             pieces.append(pmos(XMP_FINGER, PMOS_L, "xp3", "pg", "vdda"))
         if -slot in PMOS_TIES:
             pieces.append({"type": "tap", "net": "vdda"})
-    return [("vdda", pieces, False)]
+    return [("vdda", pieces, False, "centre")]
 
 
 def pmos_cascode_row():
@@ -277,10 +283,11 @@ def pmos_cascode_row():
     ]
 
 
-# rows from the bottom, each a list of runs: tie net, pieces, ties spread along the run
+# rows from the bottom, each a list of runs: tie net, pieces, ties spread along the run, and
+# for the matched runs a supply column at their centre
 ROWS = [("nmos", nmos_mirror_row() + nmos_window_row()),
-        ("nmos", nmos_cascode_row() + resistor_row()),
-        ("nmos", nmos_logic_row()),
+        ("nmos", nmos_cascode_row() + window_resistors()),
+        ("nmos", nmos_logic_row() + bias_resistors()),
         ("pmos", pmos_logic_row()),
         ("pmos", pmos_preset_row()),
         ("pmos", pmos_mirror_row()),
@@ -460,13 +467,14 @@ def draw():
 
     # each row into a cell of its own at the origin, with its terminals relative to it
     rows = []
+    columns = {}
     for index, (kind, row) in enumerate(ROWS):
-        runs = [(body, with_ties(bias, pieces, body, spread)) for body, pieces, spread in row]
-        height = max(piece_height(p) for _, pieces in runs for p in pieces)
+        runs = [(run[0], with_ties(bias, run[1], run[0], run[2]), run[3:]) for run in row]
+        height = max(piece_height(p) for _, pieces, _ in runs for p in pieces)
         bias.cell = bias.layout.create_cell(f"row{index}")
         bias.terminals = []
         x = 0.0
-        for body, pieces in runs:
+        for body, pieces, centred in runs:
             start = x
             for k, piece in enumerate(pieces):
                 if k:
@@ -480,36 +488,45 @@ def draw():
                 x += bias.width(piece)
             if kind == "pmos":
                 bias.box("nwell", start - 0.31, -0.31, x + 0.31, height + 0.31)
+            if centred:
+                columns.setdefault(body, []).append(round((start + x) / 2, 2))
             x += WELL_GAP
-        rows.append((bias.cell, height, bias.terminals))
+        rows.append((bias.cell, height, bias.terminals, x - WELL_GAP))
     bias.cell = bias.top
 
     # channel parts: 2r holds row r's gates and resistor bottoms, 2r + 1 its drains, sources and ties
     parts = {}
-    for index, (cell, height, terminals) in enumerate(rows):
+    for index, (cell, height, terminals, width) in enumerate(rows):
         for net, x, y, direction in terminals:
             parts.setdefault((2 * index + (direction > 0), net), []).append(x)
     top_part = 2 * len(rows)
+    right = max(width for *_, width in rows)
 
     # trunks on Metal3 for nets in more than one part, and for the ports
     reach = {}
     for part, net in parts:
         reach.setdefault(net, []).append(part)
+    # The supplies have a column at each side of the block, and one at the centre of each
+    # matched row, so that no mirror finger sits at the end of a long source track.
     trunks = {}
+    for k, net in enumerate(("vss", "vdda")):
+        low, high, width = min(reach[net]), top_part, trunk_width(net)
+        edges = [-2.0 - k * 2.5 - width / 2, right + 2.0 + k * 2.5 + width / 2]
+        trunks[net] = [(x, width, low, high) for x in edges + columns.get(net, [])]
     for net in sorted(reach, key=lambda n: (-trunk_width(n), n)):
-        if len(reach[net]) < 2 and net not in PORTS:
+        if net in trunks or (len(reach[net]) < 2 and net not in PORTS):
             continue
         low, high = min(reach[net]), top_part if net in PORTS else max(reach[net])
         xs = sorted(x for part in reach[net] for x in parts[(part, net)])
-        trunks[net] = (free_column(trunks.values(), xs[len(xs) // 2], trunk_width(net), low, high),
-                       trunk_width(net), low, high)
+        taken = [column for placed in trunks.values() for column in placed]
+        trunks[net] = [(free_column(taken, xs[len(xs) // 2], trunk_width(net), low, high),
+                        trunk_width(net), low, high)]
 
     # tracks on Metal2, packed into lanes where their spans leave room
     lanes = {}
     for (part, net), xs in parts.items():
         span = [min(xs) - 0.3, max(xs) + 0.3]
-        if net in trunks:
-            x, width = trunks[net][:2]
+        for x, width, *_ in trunks.get(net, []):
             span = [min(span[0], x - width / 2 - 0.1), max(span[1], x + width / 2 + 0.1)]
         lanes.setdefault(part, []).append((span, net))
     packed = {}
@@ -530,7 +547,7 @@ def draw():
     level = {}
     y = 0.0
     origins = []
-    for index, (cell, height, terminals) in enumerate(rows):
+    for index, (cell, height, terminals, width) in enumerate(rows):
         for part in (2 * index, 2 * index + 1):
             if part == 2 * index + 1:
                 y = origins[-1] + height + ROW_CLEARANCE
@@ -544,11 +561,9 @@ def draw():
         y += ROW_CLEARANCE
         bias.place(cell, 0.0, origins[-1])
     block_top = y + 1.0
-    for part in sorted(packed):
-        print(part, len(packed[part]), [(n, round(s[0]), round(s[1])) for lane in packed[part] for n, s in lane["nets"]][:60])
 
     # drops from every terminal to its track
-    for index, (cell, height, terminals) in enumerate(rows):
+    for index, (cell, height, terminals, width) in enumerate(rows):
         for net, x, ty, direction in terminals:
             ty += origins[index]
             at, span = level[(2 * index + (direction > 0), net)]
@@ -560,14 +575,16 @@ def draw():
         bias.box("metal2", span[0], at - half, span[1], at + half)
         bias.top.shapes(bias.index["metal2_text"]).insert(pya.DText(net, span[0] + 0.15, at))
 
-    for net, (x, width, low, high) in trunks.items():
+    for net, placed in trunks.items():
         ats = [level[(part, net)][0] for part in reach[net]]
         bottom = min(ats) - track_width(net) / 2
         top = block_top if net in PORTS else max(ats) + track_width(net) / 2
-        bias.box("metal3", x - width / 2, bottom, x + width / 2, top)
-        for at in ats:
-            tw = track_width(net)
-            bias.via_array("via2", x - width / 2, at - tw / 2, x + width / 2, at + tw / 2)
+        for x, width, low, high in placed:
+            bias.box("metal3", x - width / 2, bottom, x + width / 2, top)
+            for at in ats:
+                tw = track_width(net)
+                bias.via_array("via2", x - width / 2, at - tw / 2, x + width / 2, at + tw / 2)
+        x, width = placed[0][:2]
         if net in PORTS:
             bias.box("metal3_pin", x - width / 2, top - 1.0, x + width / 2, top)
             bias.top.shapes(bias.index["metal3_pin"]).insert(pya.DText(net, x, top - 0.5))

@@ -151,3 +151,11 @@ def test_binary_cells_carry_a_dummy_pair_to_sixteen_fingers():
     binary = re.search(r"^\.subckt miyodac_switch_binary .*?^\.ends", switch, re.M | re.S).group(0)
     fingers = re.findall(r"ng=\{(16-weight|weight)\}", binary)
     assert sorted(fingers) == ["16-weight", "16-weight", "weight", "weight"]
+
+
+def test_fullscale_bench_copies_the_pmos_mirror():
+    bias = (ROOT / "ip/miyodac_bias.spice").read_text()
+    bench = (ROOT / "benches/fullscale.sp").read_text()
+    for device, replica in (("xmp1", "xrep_mp1"), ("xmp3", "xrep_mp3"), ("xmp4", "xrep_mp4")):
+        sizes = re.search(rf"^{device} .* sg13_lv_pmos (w=\S+ l=\S+ ng=\d+)", bias, re.M).group(1)
+        assert re.search(rf"^{replica} .* sg13_lv_pmos {re.escape(sizes)}$", bench, re.M), device
