@@ -23,7 +23,7 @@ TRUNK_WIDTH = 0.3
 TRUNK_SPACE = 0.4
 VIA_PITCH = 0.5
 GATE_BAR = (-0.70, -0.40)
-ROW_CLEARANCE = 1.2
+ROW_CLEARANCE = 0.4
 
 # wide wires on the supplies, the large gate nodes and the 200 uA output path
 WIDE = {"vss": (1.0, 2.0), "vdda": (1.0, 2.0), "pg": (0.8, 1.5), "pcas": (0.8, 1.5), "ng": (0.6, 1.0),
@@ -52,17 +52,17 @@ PMOS_DUMMIES = 2
 PMOS_TIES = (-13, -4)
 
 
-# pieces: PCell instances with the net of each strip and of the gate
-def mos(kind, w, l, ng, d, g, s, b=None):
-    return {"type": kind, "w": w, "l": l, "ng": ng, "d": d, "g": g, "s": s, "body": b}
+# pieces: PCell instances with the nets of their strips and gates; the body is the run's tie
+def mos(kind, w, l, ng, d, g, s):
+    return {"type": kind, "w": w, "l": l, "ng": ng, "d": d, "g": g, "s": s}
 
 
 def nmos(w, l, d, g, s, ng=1):
-    return mos("nmos", w, l, ng, d, g, s, "vss")
+    return mos("nmos", w, l, ng, d, g, s)
 
 
-def pmos(w, l, d, g, s, b="vdda", ng=1):
-    return mos("pmos", w, l, ng, d, g, s, b)
+def pmos(w, l, d, g, s, ng=1):
+    return mos("pmos", w, l, ng, d, g, s)
 
 
 def rppd(w, l, a, b, longest):
@@ -94,7 +94,6 @@ def nmos_mirror_row():
     return [("vss", row, False, "centre")]
 
 
-
 def nmos_cascode_row():
     pieces = []
     for key in NMOS_ORDER:
@@ -104,7 +103,16 @@ def nmos_cascode_row():
             pieces.append(nmos(XMI2[0] / XMI2[1], CASCODE_L, "ng", "gt", "ni"))
         else:
             pieces.append(nmos(XMN2[0] / XMN2[1], CASCODE_L, "pcas", "gt", "nn"))
-    return [("vss", pieces, False), ("vss", [
+    return [("vss", pieces, False)]
+
+
+def nmos_output_presets():
+    return [("vss", [
+        # pg and pcas
+        nmos(8, 0.13, "psa", "feed2", "psb"),
+        nmos(8, 0.13, "psb", "feed2", "vss"),
+        nmos(4, 0.13, "pg", "link2", "pgq"),
+        nmos(4, 0.13, "pcas", "link2", "pcq"),
         # vbn and vcas: parking, presets and the vcas stack
         nmos(24, 1, "vbq", "vbq", "vss", ng=2),
         nmos(8, 0.13, "vbn", "link2", "vbq", ng=2),
@@ -115,15 +123,10 @@ def nmos_cascode_row():
         nmos(2, 0.13, "vcas", "link2", "vcq"),
         nmos(24, 0.5, "vcq", "vcq", "vcy", ng=20),
         nmos(2, 0.6, "vcy", "vcq", "vss", ng=2),
-        # pg and pcas presets
-        nmos(8, 0.13, "psa", "feed2", "psb"),
-        nmos(8, 0.13, "psb", "feed2", "vss"),
-        nmos(4, 0.13, "pg", "link2", "pgq"),
-        nmos(4, 0.13, "pcas", "link2", "pcq"),
     ], True)]
 
 
-def nmos_logic_row():
+def nmos_input():
     return [("vss", [
         # level shifter and pd buffers
         nmos(0.15, 0.13, "pdd", "pd", "vss"),
@@ -138,15 +141,22 @@ def nmos_logic_row():
         nmos(10, 2, "ngq", "ngq", "vss", ng=2),
         nmos(1, 0.13, "ng", "link", "ngq"),
         nmos(3, 0.13, "gt", "link", "gtq"),
-        # first window
-        nmos(6, 10, "vss", "dly", "vss"),
+    ], True)]
+
+
+def window_capacitors():
+    return [("vss", [nmos(6, 10, "vss", "dly", "vss"), nmos(1, 6, "vss", "he", "vss")], True),
+            ("vss", [nmos(6, 10, "vss", "dly2", "vss"), nmos(1, 6, "vss", "he2", "vss")], True)]
+
+
+def nmos_first_window():
+    return [("vss", [
         nmos(0.15, 0.13, "d1", "dly", "vss"),
         nmos(0.15, 0.13, "d2", "d1", "vss"),
         nmos(0.15, 0.13, "linkn", "pda", "vss"),
         nmos(0.15, 0.13, "linkn", "d2", "vss"),
         nmos(0.3, 0.13, "linkb", "linkn", "vss"),
         nmos(0.6, 0.13, "link", "linkb", "vss"),
-        nmos(1, 6, "vss", "he", "vss"),
         nmos(0.15, 0.13, "h1", "he", "vss"),
         nmos(0.15, 0.13, "h2", "h1", "vss"),
         nmos(0.15, 0.13, "feedn", "pda", "vss"),
@@ -156,16 +166,14 @@ def nmos_logic_row():
     ], True)]
 
 
-def nmos_window_row():
+def nmos_second_window():
     return [("vss", [
-        nmos(6, 10, "vss", "dly2", "vss"),
         nmos(0.15, 0.13, "e1", "dly2", "vss"),
         nmos(0.15, 0.13, "e2", "e1", "vss"),
         nmos(0.15, 0.13, "link2n", "pda", "vss"),
         nmos(0.15, 0.13, "link2n", "e2", "vss"),
         nmos(0.3, 0.13, "linkb2", "link2n", "vss"),
         nmos(0.6, 0.13, "link2", "linkb2", "vss"),
-        nmos(1, 6, "vss", "he2", "vss"),
         nmos(0.15, 0.13, "k1", "he2", "vss"),
         nmos(0.15, 0.13, "k2", "k1", "vss"),
         nmos(0.15, 0.13, "feed2n", "pda", "vss"),
@@ -176,22 +184,22 @@ def nmos_window_row():
 
 
 def window_resistors():
-    # in segments of at most 16 um, beside the 16 um cascodes
+    # in segments of at most 10 um, beside the PMOS presets
     return [("vss", [
-        rppd(0.5, 77, "pdab", "dly", 16),
-        rppd(0.5, 38, "d2", "he", 16),
-        rppd(0.5, 58, "d2", "dly2", 16),
-        rppd(0.5, 38, "e2", "he2", 16),
+        rppd(0.5, 77, "pdab", "dly", 10),
+        rppd(0.5, 38, "d2", "he", 10),
+        rppd(0.5, 58, "d2", "dly2", 10),
+        rppd(0.5, 38, "e2", "he2", 10),
     ], True)]
 
 
 def bias_resistors():
-    # in segments of at most 6 um, beside the MOS capacitors of the windows
+    # in segments of at most 6 um, beside the NMOS mirror
     return [("vss", [
         rppd(0.5, 20, "gt", "ng", 6),
-        rppd(0.5, 4.5, "pg", "pcas", 6),
         rppd(1, 4.1, "gtq", "ngq", 6),
         rppd(0.5, 17.5, "nib", "gtq", 6),
+        rppd(0.5, 4.5, "pg", "pcas", 6),
         rppd(4, 2.6, "pgq", "pcq", 6),
         rppd(1, 6.13, "pcq", "psa", 6.2),
         rppd(1, 14.7, "vib", "vbq", 6),
@@ -201,7 +209,7 @@ def bias_resistors():
 
 def pmos_logic_row():
     return [
-        ("vddd", [pmos(0.3, 0.3, "pdd", "pd", "vddd", b="vddd")], True),
+        ("vddd", [pmos(0.3, 0.3, "pdd", "pd", "vddd")], True),
         ("vdda", [
             pmos(0.3, 0.3, "lsx", "lsy", "vdda"),
             pmos(0.3, 0.3, "lsy", "lsx", "vdda"),
@@ -211,6 +219,11 @@ def pmos_logic_row():
             pmos(4, 0.13, "iref", "pda", "gt"),
             pmos(1, 0.13, "pg", "pdab", "vdda"),
             pmos(1, 0.13, "pcas", "pdab", "vdda"),
+            # ng and gt presets, next to the NMOS rows so that ng and gt stay short
+            pmos(12, 0.3, "nia", "feedb", "vdda", ng=2),
+            pmos(12, 0.3, "nib", "feedb", "nia", ng=2),
+            pmos(4, 0.3, "ng", "linkb", "ngq"),
+            pmos(8, 0.3, "gt", "linkb", "gtq"),
             pmos(0.3, 0.3, "d1", "dly", "vdda"),
             pmos(0.3, 0.3, "d2", "d1", "vdda"),
             pmos(0.6, 0.3, "lkm", "pda", "vdda"),
@@ -240,10 +253,6 @@ def pmos_logic_row():
 
 def pmos_preset_row():
     return [("vdda", [
-        pmos(12, 0.3, "nia", "feedb", "vdda", ng=2),
-        pmos(12, 0.3, "nib", "feedb", "nia", ng=2),
-        pmos(4, 0.3, "ng", "linkb", "ngq"),
-        pmos(8, 0.3, "gt", "linkb", "gtq"),
         pmos(320, 0.5, "pgq", "pgq", "vdda", ng=32),
         pmos(8, 0.3, "pg", "linkb2", "pgq"),
         pmos(8, 0.3, "pcas", "linkb2", "pcq"),
@@ -277,21 +286,21 @@ def pmos_mirror_row():
 def pmos_cascode_row():
     # each cascode in a well of its own with the body on its source
     return [
-        ("xp1", [pmos(200, 0.3, "pg", "pcas", "xp1", b="xp1", ng=16)], True),
-        ("xp3", [pmos(200, 0.3, "vbn", "pcas", "xp3", b="xp3", ng=16) for _ in range(5)], True),
-        ("xp5", [pmos(200, 0.3, "vcas", "pcas", "xp5", b="xp5", ng=16)], True),
+        ("xp1", [pmos(200, 0.3, "pg", "pcas", "xp1", ng=16)], True),
+        ("xp3", [pmos(200, 0.3, "vbn", "pcas", "xp3", ng=16) for _ in range(5)], True),
+        ("xp5", [pmos(200, 0.3, "vcas", "pcas", "xp5", ng=16)], True),
     ]
 
 
-# rows from the bottom, each a list of runs: tie net, pieces, ties spread along the run, and
-# for the matched runs a supply column at their centre
-ROWS = [("nmos", nmos_mirror_row() + nmos_window_row()),
-        ("nmos", nmos_cascode_row() + window_resistors()),
-        ("nmos", nmos_logic_row() + bias_resistors()),
-        ("pmos", pmos_logic_row()),
-        ("pmos", pmos_preset_row()),
-        ("pmos", pmos_mirror_row()),
-        ("pmos", pmos_cascode_row())]
+# rows from the bottom, each a list of runs: tie net (vss for a run on the substrate, else the
+# well's), pieces, ties spread along the run, and for the matched runs a supply column at their centre
+ROWS = [nmos_mirror_row() + bias_resistors(),
+        nmos_cascode_row() + nmos_output_presets() + window_capacitors()[1:],
+        nmos_input() + nmos_first_window() + window_capacitors()[:1] + nmos_second_window(),
+        pmos_logic_row(),
+        pmos_preset_row() + window_resistors(),
+        pmos_mirror_row(),
+        pmos_cascode_row()]
 
 
 # drawing
@@ -335,7 +344,6 @@ class Bias:
                 "fingers": sorted({(b[0], b[2]) for b in shapes["gatpoly"] if b[3] - b[1] > 0.3}),
                 "finger_bottom": min((b[1] for b in shapes["gatpoly"]), default=0),
                 "right": max((b[2] for b in activ), default=0),
-                "top": max((b[3] for b in activ), default=0),
             }
         return self.variants[key]
 
@@ -371,14 +379,13 @@ class Bias:
         w = piece["w"]
         lengths = piece["lengths"]
         pads = []
-        for k, length in enumerate(lengths):
+        for length in lengths:
             info = self.variant("rppd", {"w": f"{w:g}u", "l": f"{length:g}u", "b": "0"})
             self.place(info["cell"], x, y)
-            # Magic writes rppd without EXTBlock, so it is drawn over every segment here as well.
+            # EXTBlock once more over the segment, because Magic writes rppd without it
             self.box("extblock", x - 0.18, y - 0.61, x + w + 0.18, y + length + 0.61)
             pads.append((x, length))
             x += w + 1.2
-        ends = []
         for k in range(len(pads) - 1):
             # series link, alternately over the top and under the bottom
             (left, length), (nxt, next_length) = pads[k], pads[k + 1]
@@ -427,8 +434,6 @@ class Bias:
                 self.box(layer, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
 
-
-
 def with_ties(bias, pieces, net, spread):
     """A tie at both ends of a run of pieces and, where spread, one at least every 12 um."""
     out, width = [], 0.0
@@ -443,7 +448,6 @@ def with_ties(bias, pieces, net, spread):
     if out[-1]["type"] != "tap":
         out.append({"type": "tap", "net": net})
     return out
-
 
 
 def piece_height(piece):
@@ -468,7 +472,7 @@ def draw():
     # each row into a cell of its own at the origin, with its terminals relative to it
     rows = []
     columns = {}
-    for index, (kind, row) in enumerate(ROWS):
+    for index, row in enumerate(ROWS):
         runs = [(run[0], with_ties(bias, run[1], run[0], run[2]), run[3:]) for run in row]
         height = max(piece_height(p) for _, pieces, _ in runs for p in pieces)
         bias.cell = bias.layout.create_cell(f"row{index}")
@@ -480,13 +484,13 @@ def draw():
                 if k:
                     x += gap_between(pieces[k - 1], piece)
                 if piece["type"] == "tap":
-                    bias.tap_piece(piece, x, 0.0, min(height, 1.0), well=kind == "pmos")
+                    bias.tap_piece(piece, x, 0.0, min(height, 1.0), well=body != "vss")
                 elif piece["type"] == "rppd":
                     bias.resistor_piece(piece, x, 0.0)
                 else:
                     bias.mos_piece(piece, x, 0.0)
                 x += bias.width(piece)
-            if kind == "pmos":
+            if body != "vss":
                 bias.box("nwell", start - 0.31, -0.31, x + 0.31, height + 0.31)
             if centred:
                 columns.setdefault(body, []).append(round((start + x) / 2, 2))
@@ -558,7 +562,6 @@ def draw():
                 y += lane["width"] / 2
             if part == 2 * index:
                 origins.append(y + ROW_CLEARANCE + 0.7)
-        y += ROW_CLEARANCE
         bias.place(cell, 0.0, origins[-1])
     block_top = y + 1.0
 
@@ -589,14 +592,6 @@ def draw():
             bias.box("metal3_pin", x - width / 2, top - 1.0, x + width / 2, top)
             bias.top.shapes(bias.index["metal3_pin"]).insert(pya.DText(net, x, top - 0.5))
     return bias
-
-
-def piece_down_nets(piece):
-    if piece["type"] == "tap":
-        return []
-    if piece["type"] == "rppd":
-        return [piece["a"]] + ([] if len(piece["lengths"]) % 2 else [piece["b"]])
-    return [piece["g"]]
 
 
 def track_width(net):
