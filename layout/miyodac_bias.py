@@ -504,19 +504,14 @@ def draw():
         for net, x, y, direction in terminals:
             parts.setdefault((2 * index + (direction > 0), net), []).append(x)
     top_part = 2 * len(rows)
-    right = max(width for *_, width in rows)
 
     # trunks on Metal3 for nets in more than one part, and for the ports
     reach = {}
     for part, net in parts:
         reach.setdefault(net, []).append(part)
-    # The supplies have a column at each side of the block, and one at the centre of each
-    # matched row, so that no mirror finger sits at the end of a long source track.
-    trunks = {}
-    for k, net in enumerate(("vss", "vdda")):
-        low, high, width = min(reach[net]), top_part, trunk_width(net)
-        edges = [-2.0 - k * 2.5 - width / 2, right + 2.0 + k * 2.5 + width / 2]
-        trunks[net] = [(x, width, low, high) for x in edges + columns.get(net, [])]
+    # Each supply comes down a column at the centre of its mirror row, so that the source drop
+    # along the row's track is symmetric about the mirror's centroid.
+    trunks = {net: [(x, trunk_width(net), min(reach[net]), top_part)] for net, (x,) in columns.items()}
     for net in sorted(reach, key=lambda n: (-trunk_width(n), n)):
         if net in trunks or (len(reach[net]) < 2 and net not in PORTS):
             continue

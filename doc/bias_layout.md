@@ -24,23 +24,23 @@ Each row's gates and resistor ends drop on Metal1 to Metal2 tracks under the row
 
 | Net | Track width | Trunk width |
 |---|---|---|
-| `vss`, `vdda` | 1.0 um | 2.0 um, at both sides and at the centre of the NMOS or PMOS mirror |
+| `vss`, `vdda` | 1.0 um | 2.0 um, down the centre of the NMOS or the PMOS mirror |
 | `vbn` | 1.0 um | 2.0 um |
 | `pg`, `pcas` | 0.8 um | 1.5 um |
 | `ng`, `gt`, `vcas` | 0.6 um | 1.0 um |
 | `xp3` | 1.0 um | 1.0 um |
 | others | 0.3 um | 0.3 um (`iref` 0.6 um) |
 
-The supply columns at the mirror centres keep every mirror finger near a feed, so the source drop along a track is symmetric about the centroid. Long resistors are drawn as straight segments in series, which netgen merges: the window resistors in segments of up to 10 um (`xdlr` as eight, `xdlr2` as six, `xhr` and `xhr2` as four each), and `xrin`, `xnir`, `xvir` and `xcir` in segments of up to 6 um.
+Each supply comes down one column at the centre of its mirror, so the source drop along the mirror's track is symmetric about the centroid. Long resistors are drawn as straight segments in series, which netgen merges: the window resistors in segments of up to 10 um (`xdlr` as eight, `xdlr2` as six, `xhr` and `xhr2` as four each), and `xrin`, `xnir`, `xvir` and `xcir` in segments of up to 6 um.
 
 ## Results
 
 | Figure | Result |
 |---|---|
-| Area | 18,829 um2 (122.27 x 154.00 um) |
+| Area | 16,892 um2 (109.69 x 154.00 um) |
 | DRC, kit deck | 0 errors |
 | LVS, netgen | match, 127 devices after merging |
 | Current into the 51-unit diode | 198.78 uA (ss_cold), 199.61 uA (tt), 200.14 uA (ff_hot) |
-| Wiring capacitance | 1.64 pF in all; `ng` 76 fF, `gt` 56 fF, `pg` 183 fF, `pcas` 172 fF, `vbn` 167 fF, `vcas` 86 fF |
+| Wiring capacitance | 1.57 pF in all; `ng` 76 fF, `gt` 56 fF, `pg` 183 fF, `pcas` 172 fF, `vbn` 167 fF, `vcas` 84 fF |
 
 The current and the area are from `signoff run signoff/miyodac_bias.toml`, on the netlist extracted from the layout (capacitance only), and match the schematic's to the printed digits. The wiring capacitance is that run's extraction. The row holds the current within 0.8% of 200 uA, the corner shift that the full-scale budget allows the whole chain.
