@@ -11,8 +11,8 @@ The bias block is drawn by `layout/miyodac_bias.py`, a KLayout script that place
 | 1 | NMOS 1:4, seven 3u/6u fingers in the order D M M I M M D (`xmi1` in the middle, `xmn1` as four fingers, dummies on `vss`), a substrate tie between every two fingers; the resistors of the bias and presets in segments of at most 6 um |
 | 2 | the cascodes `xmi2` and `xmn2` as seven 16u/0.4u fingers in the same order; the `pg`, `pcas`, `vbn` and `vcas` presets and parking devices, the `vcas` stack; the second window's MOS capacitors |
 | 3 | level shifter, `pd` buffers, reference switch, `ng` and `gt` parking and presets, the logic of both windows, the first window's capacitors |
-| 4 | PMOS of the level shifter input in a well at `vddd`; all other small PMOS in one well at `vdda` |
-| 5 | the `pg` replica and the other PMOS of the presets; the window resistors in segments of at most 10 um |
+| 4 | the level shifter's input PMOS in a well at `vddd`; the PMOS of the latch, the `pd` buffers, the reference switch, the parking devices, the `ng` and `gt` presets and both windows in one well at `vdda` |
+| 5 | the PMOS of the `pg`, `pcas`, `vbn` and `vcas` presets, with the 320 um `pg` replica; the window resistors in segments of at most 10 um |
 | 6 | PMOS 1:5 and its copy, 39 fingers of 10u/1.25u in one well |
 | 7 | the PMOS cascodes, `xmp2` in a well on `xp1`, `xmp4` to `xmp4e` in a well on `xp3`, `xmp6` in a well on `xp5` |
 
@@ -43,4 +43,4 @@ Each supply comes down one column at the centre of its mirror, so the source dro
 | Current into the 51-unit diode | 198.78 uA (ss_cold), 199.61 uA (tt), 200.14 uA (ff_hot) |
 | Wiring capacitance | 1.57 pF in all; `ng` 76 fF, `gt` 56 fF, `pg` 183 fF, `pcas` 172 fF, `vbn` 167 fF, `vcas` 84 fF |
 
-The current and the area are from `signoff run signoff/miyodac_bias.toml`, on the netlist extracted from the layout (capacitance only), and match the schematic's to the printed digits. The wiring capacitance is that run's extraction. The row holds the current within 0.8% of 200 uA, the corner shift that the full-scale budget allows the whole chain.
+The current and the area are from `signoff run signoff/miyodac_bias.toml`, on the netlist extracted from the layout (capacitance only), and match the schematic's to the printed digits. The wiring capacitance is that run's figure, split by net from the same extraction (`signoff extract`). The row holds the current within 0.8% of 200 uA, the corner shift that the full-scale budget allows the whole chain.
