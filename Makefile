@@ -23,10 +23,13 @@ $(BUILD)/rtl/miyodac_decoder_held.vvp: rtl/miyodac_decoder.sv benches/miyodac_de
 
 # Drawn blocks, one script each, the switch script with one cell per weight
 SWITCH_GDS := $(foreach weight,16 8 4 2 1,$(BUILD)/gds/miyodac_switch$(weight).gds)
-layout: $(BUILD)/gds/miyodac_array.gds $(SWITCH_GDS) $(BUILD)/gds/miyodac_driver.gds $(BUILD)/gds/miyodac_term.gds
+layout: $(BUILD)/gds/miyodac_array.gds $(BUILD)/gds/miyodac_bias.gds $(SWITCH_GDS) $(BUILD)/gds/miyodac_driver.gds $(BUILD)/gds/miyodac_term.gds
 
 $(BUILD)/gds/miyodac_array.gds: layout/miyodac_array.py layout/miyodac_placement.py
 	ARRAY_GDS=$@ $(KLAYOUT) -r $<
+
+$(BUILD)/gds/miyodac_bias.gds: layout/miyodac_bias.py
+	BIAS_GDS=$@ $(KLAYOUT) -r $<
 
 $(SWITCH_GDS) &: layout/miyodac_switch.py
 	SWITCH_GDS_DIR=$(BUILD)/gds $(KLAYOUT) -r $<
@@ -64,6 +67,7 @@ generate:
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/miyodac_array.toml
+	signoff run signoff/miyodac_bias.toml
 	signoff run signoff/miyodac_switch.toml
 	signoff run signoff/miyodac_driver.toml
 	signoff run signoff/miyodac_term.toml
@@ -76,6 +80,7 @@ sine: all
 # Pictures of the drawn blocks for the documents
 plot: layout
 	ARRAY_GDS=$(BUILD)/gds/miyodac_array.gds $(KLAYOUT) -r layout/plot_array.py
+	ARRAY_GDS=$(BUILD)/gds/miyodac_bias.gds ARRAY_PNG=doc/miyodac_bias.png $(KLAYOUT) -r layout/plot_array.py
 	ARRAY_GDS=$(BUILD)/gds/miyodac_switch16.gds ARRAY_PNG=doc/miyodac_switch16.png $(KLAYOUT) -r layout/plot_array.py
 	ARRAY_GDS=$(BUILD)/gds/miyodac_switch4.gds ARRAY_PNG=doc/miyodac_switch4.png $(KLAYOUT) -r layout/plot_array.py
 	ARRAY_GDS=$(BUILD)/gds/miyodac_driver.gds ARRAY_PNG=doc/miyodac_driver.png $(KLAYOUT) -r layout/plot_array.py
