@@ -40,7 +40,7 @@ if crossing_fall lt crossing_rise
 end
 print crossing_level
 
-* clock to crossing on each edge, and the lowest tail level, for the record
+* clock to crossing on each edge, the later one held, and the lowest tail level for the record
 let half = supply / 2
 meas tran clock_rise_t when v(clk)=$&half rise=6
 meas tran clock_fall_t when v(clk)=$&half rise=8
@@ -49,6 +49,11 @@ meas tran fall_t when v(gp)=v(gn) td=72n cross=1
 let delay_rise_ps = (rise_t - clock_rise_t) * 1e12
 let delay_fall_ps = (fall_t - clock_fall_t) * 1e12
 print delay_rise_ps delay_fall_ps
+let delay_ps = delay_rise_ps
+if delay_fall_ps gt delay_rise_ps
+  let delay_ps = delay_fall_ps
+end
+print delay_ps
 meas tran tail_min min v(tail) from=52n to=80n
 meas tran tail_settled find v(tail) at=70n
 .endc

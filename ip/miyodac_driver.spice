@@ -16,12 +16,12 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; static, minimum
 xckgp1 ckb clk vddd vddd sg13_lv_pmos w=1u l=0.15u ; ckb rise is not critical
 xckgp2 ckb pdb vddd vddd sg13_lv_pmos w=0.6u l=0.15u ; holds ckb against clk coupling
 xckgn1 ckb pdb ckgs vss sg13_lv_nmos w=2u l=0.13u ; ckb fall starts gp or gn rise
-xckgn2 ckgs clk vss vss sg13_lv_nmos w=2u l=0.13u ; same as xckgn1
+xckgn2 ckgs clk vss vss sg13_lv_nmos w=3u l=0.13u ; ckb fall, no leak: xckgh holds its drain at vss in power-down
 xckgh ckgs pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; holder, minimum
 
 * clock inverter
-xckp ck ckb vddd vddd sg13_lv_pmos w=0.6u l=0.15u ; sets the pull-down lag
-xckn ck ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ; ck fall is not critical
+xckp ck ckb vddd vddd sg13_lv_pmos w=1.2u l=0.15u ; ck rise into 8 fF of track, leaks 1.4 nA more than 0.6u at ff_hot
+xckn ck ckb vss vss sg13_lv_nmos w=0.6u l=0.13u ; ck fall closes the slave early, shorter launch overlap
 
 * master latch
 xmtn d ckb ma vss sg13_lv_nmos w=0.3u l=0.13u ; half a period to settle

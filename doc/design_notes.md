@@ -448,3 +448,9 @@ The CI run of this revision on a clean clone took 48.3 minutes on 8 cores: 2.3 m
 
 The model's runs in its own section were made before the array's new placement and the fourth-cut bias were merged. In the CI run with both, `model` gave 6.1% at tt and 4.0% at ss_cold, but 16.7% at ff_hot, on the difference: 0.471 ns for the model against 0.565 ns for the transistors, where it had been 0.585 against 0.594 ns, and 10.0% on `outn` (1.227 against 1.115 ns). The row still holds, with less margin at ff_hot. The new placement changes which tails run beside each other, and so the tail-to-tail coupling that the model reads from the extracted array, which is the likely cause, but this was not traced further here.
 
+
+## Delay of the drawn driver
+
+Drawn and extracted (capacitance only), the driver first took 435 to 445 ps from the clock edge to the crossing of `gp` and `gn` at tt, against the 0.4 ns that the settling budget gives the flip-flop and driver, and 676 to 690 ps at ss_cold against 0.7 ns (crossing bench of `signoff/miyodac_driver.toml`). One-off runs of the crossing deck on the extracted netlist, with the inner nodes probed, split the rising edge at tt. `ckb` fell 56 ps after `clk`, `ck` rose 98 ps after that, the fast inner node crossed mid-supply at 267 ps and the slow one at 373 ps, and the gates crossed at 445 ps. The slow node cannot rise before the fast one has fallen, because its keeper NMOS holds it low until then, so the whole edge runs in series through `ck`. With the widths edited in the same extracted netlist, the delay at tt became 402, 391 and 381 ps with `xckp` at 1.0, 1.2 and 1.5 um instead of 0.6 um, and 432 ps with both clock-gate NMOS at 3 um. Faster inner and output stages did little and cost crossing: 441 ps and a crossing of 0.933 with the output NMOS at 0.9 um, 432 ps and 0.925 with the slow inner PMOS at 0.6 um, 435 ps with the clocked inner NMOS at 1.5 um.
+
+**First attempt: a stronger clock stage.** `xckp` went from 0.6 to 1.2 um, `xckgn2` from 2 to 3 um and `xckn` from 0.3 to 0.6 um, and the layout was redrawn from the schematic, 1 um taller for `xckgn2`. The extracted delay is 375 to 384 ps at tt, 581 to 597 ps at ss_cold and 267 to 273 ps at ff_hot, with the crossing at 0.948, 0.960 and 0.929 of vddd (`signoff run signoff/miyodac_driver.toml`, SIGNOFF PASS), so the budget is met at both of its corners. `xckgn2` and `xckn` hold no voltage across their channels in power-down, but `xckp` holds all of `vddd`, and a single-driver transient at ff_hot with `pd` high, the clock running and `d` held low or high gave 17.7 and 20.5 nA against 16.4 and 19.1 nA before, about 26 nA more for the 19 drivers. `xckp` at 1.5 um with the same other two widths gave 373 ps but 1.9 nA more a driver (edited netlist), which is why it stayed at 1.2 um. The wider `xckn` also shortened the overlap of master and slave at the falling edge, so the `launch` margin rose from 119 to 136 ps at ff_hot and from 298 to 336 ps at ss_cold, with no wrong code. The figures of the macro benches are under Results in the cell driver layout note. No second attempt was needed.

@@ -20,7 +20,9 @@ Between the rows runs a channel of seven Metal2 tracks at 0.5 um pitch. PMOS ter
 
 The crossing of `gp` and `gn` is set by the slow rise of the inner stage against the slow fall of the output inverters, so the two halves must carry the same load. The ni side is the mirror image of the pi side about a vertical line, device by device and column by column. Each side holds one inner stage with the output inverter that its node drives (`pi` drives `xgnp`/`xgnn`), so `pi` and `ni` share one track, each within its own side. Only the keepers cross over: they sit next to the mirror line with their gates towards it, and their two cross connections (`pi~` and `ni~` in the script) take short tracks either side of the `pi`/`ni` track.
 
-The wiring of the inner nodes and of the clock adds to the clock-to-switch delay, since the schematic carried estimated wire loads on `gp` and `gn` only. The extracted wiring (`signoff extract`, capacitance only) is 7.2 fF on `pi`, 7.1 fF on `ni`, 7.7 fF on `ck`, 9.1 fF on `ckb`, and 2.3 fF on each of `gp` and `gn`, where the schematic estimated 10 fF. The first floorplan had each output inverter beside its own inner stage, so `pi` and `ni` ran the whole cell on neighbouring tracks with 3.4 fF between them, which counts twice because the two nodes move in opposite directions. That layout put the clock-to-switch delay of the `skew` bench at 784 ps against 396 ps for the schematic. On an intermediate layout, one-off runs of the crossing deck with wiring capacitors deleted from the extracted netlist took its delay at tt from 496 ps to 300 ps without those of `ck` and `ckb`, and to 386 ps without those of `pi` and `ni`, which set the present track table.
+The wiring of the inner nodes and of the clock adds to the clock-to-switch delay, since the schematic carried estimated wire loads on `gp` and `gn` only. The extracted wiring (`signoff extract`, capacitance only) is 7.2 fF on `pi`, 7.1 fF on `ni`, 7.8 fF on `ck`, 9.1 fF on `ckb`, and 2.3 fF on each of `gp` and `gn`, where the schematic estimated 10 fF. The first floorplan had each output inverter beside its own inner stage, so `pi` and `ni` ran the whole cell on neighbouring tracks with 3.4 fF between them, which counts twice because the two nodes move in opposite directions. That layout put the clock-to-switch delay of the `skew` bench at 784 ps against 396 ps for the schematic. On an intermediate layout, one-off runs of the crossing deck with wiring capacitors deleted from the extracted netlist took its delay at tt from 496 ps to 300 ps without those of `ck` and `ckb`, and to 386 ps without those of `pi` and `ni`, which set the present track table.
+
+With that wiring and the first clock stage, the delay from the clock edge to the crossing was 435 to 445 ps at tt, over the 0.4 ns that the settling budget of the architecture gives the flip-flop and driver. The slow inner node can only rise once the fast one has fallen, because its keeper NMOS holds it low until then, so the whole edge runs in series through `ck`, and the clock inverter's 0.6 um PMOS, driving the `ck` track, was its slowest step at 98 ps. The clock stage is therefore stronger than the schematic first had it: `xckp` is 1.2 um, `xckn` 0.6 um and `xckgn2` 3 um, which makes the NMOS row 1 um taller. Of the three, only `xckp` holds `vddd` across its channel in power-down, where `ck` is low. The section "Delay of the drawn driver" of the design notes records the runs behind these sizes.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -31,24 +33,30 @@ Every inner net carries its schematic name as a Metal2 text on its track, so tha
 
 ## Results
 
-The cell is 23.62 x 12.32 um, 291 um2, with no error in the kit's DRC deck and an LVS match in netgen. The row below comes from `signoff run signoff/miyodac_driver.toml` on the extracted netlist, and the schematic figures (without the removed wire estimates) from `signoff sim signoff/miyodac_driver.toml crossing --schematic`. The bench drives a 16-unit switch pair's gates, drawn as two kit devices with their tail fed by 62.75 uA, and the delay runs from the clock's mid-level to the crossing.
+The cell is 23.62 x 13.32 um, 315 um2, with no error in the kit's DRC deck and an LVS match in netgen. The extracted figures below come from `signoff run signoff/miyodac_driver.toml`, which ends in SIGNOFF PASS, and the schematic figures (without the removed wire estimates) from `signoff sim signoff/miyodac_driver.toml crossing --schematic`. The bench drives a 16-unit switch pair's gates, drawn as two kit devices with their tail fed by 62.75 uA, and the delay runs from the clock's mid-level to the crossing. Its figure `delay_ps` is the later of the two data edges, held by the rows `driver_delay` (400 ps at tt and ff_hot) and `driver_delay_slow` (700 ps at ss_cold).
 
 | Corner | Crossing, schematic | Crossing, extracted (row, at least 0.85) | Delay, schematic | Delay, extracted |
 |---|---|---|---|---|
-| tt | 0.919 | 0.942 (0.945 on the other edge) | 285 ps | 435 to 445 ps |
-| ss_cold | 0.929 | 0.956 (0.958) | 432 ps | 676 to 690 ps |
-| ff_hot | 0.902 | 0.921 (0.924) | 204 ps | 307 to 314 ps |
+| tt | 0.924 | 0.948 (0.950 on the other edge) | 268 ps | 375 to 384 ps |
+| ss_cold | 0.933 | 0.960 (0.962) | 407 ps | 581 to 597 ps |
+| ff_hot | 0.909 | 0.929 (0.932) | 191 ps | 267 to 273 ps |
 
 The crossing rises when extracted because the wiring on `pi` and `ni` slows the inner stage's rise, which holds the falling gate up for longer.
 
-Runs of `signoff sim signoff/miyodac.toml BENCH --corner tt` with `--schematic`, with the array alone extracted (a copy of the configuration that was not kept), and with the array, driver and termination extracted (capacitance only):
+A single-driver transient at ff_hot with `pd` high, the clock running and `d` held low or high (a one-off deck on the extracted netlist) draws 17.7 and 20.5 nA from `vddd`, against 16.4 and 19.1 nA with the first clock stage. The 1.4 nA more of each driver adds about 26 nA for the 19 drivers to the macro's power-down current at ff_hot, against the 2 uA row; `powerdown` was not run with the present driver.
 
-| Bench | Figure | Schematic | Array extracted | All three extracted |
+Runs of `signoff sim signoff/miyodac.toml BENCH --corner X` with the array, switch pairs, driver and termination all extracted (capacitance only), with the driver's first clock stage (on a copy of the project with the earlier schematic, not kept) and with the present one:
+
+| Bench | Corner | Figure | First clock stage | Present |
 |---|---|---|---|---|
-| `skew` | 16-unit clock-to-switch delay | 395.7 ps | 399.7 ps | 572.9 ps |
-| `skew` | `skew_ps` | 6.4 ps | 10.7 ps | 9.6 ps |
-| `settling` | `settle_ns` | 1.163 ns | 1.205 ns | 1.447 ns |
-| `settling` | `settle_diff_ns` | 0.399 ns | 0.695 ns | 0.935 ns |
-| `settling` | `peak_lsb` | 1.024 | 1.004 | 1.343 |
+| `skew` | tt | 16-unit clock-to-switch delay | 611.6 ps | 553.9 ps |
+| `skew` | tt | `skew_ps` | 7.2 ps | 7.9 ps |
+| `settling` | tt | `settle_ns` | 1.567 ns | 1.517 ns |
+| `settling` | tt | `settle_diff_ns` | 0.957 ns | 0.896 ns |
+| `settling` | tt | `peak_lsb` | 1.190 | 1.143 |
+| `launch` | ff_hot | `margin_ps` (wrong codes) | 119.0 ps (0) | 136.1 ps (0) |
+| `launch` | ff_hot | `overlap_ps` | 89.9 ps | 65.5 ps |
+| `launch` | ss_cold | `margin_ps` (wrong codes) | 298.2 ps (0) | 336.0 ps (0) |
+| `launch` | ss_cold | `overlap_ps` | 204.0 ps | 152.5 ps |
 
-The drawn driver adds 173 ps of delay and 0.24 ns of settling, which still leaves 3.5 ns to the 5 ns row, while the drawn termination moves nothing (1.2048 ns with the array and termination extracted). Each output dips by about 14 LSB and then overshoots by 8 LSB as the switching cells' tails move, nearly alike on both pins, so `peak_lsb` shows how well that common-mode glitch cancels in the difference. It was 1.023 on the layout before the last change of the track table, which settled in 1.482 ns. The settling budget of the architecture gives the flip-flop and driver 0.4 ns at tt and 0.7 ns at `ss_cold`. The extracted crossing bench takes 0.44 ns at tt, over the budget, and 0.68 to 0.69 ns at `ss_cold`. At the falling edge of `clk` at ff_hot, `ck` now falls 170 ps after `clk` against 102 ps in the schematic, and the master's opening overlaps the slave's closing by 89 ps against 44 ps (one-off runs of the crossing deck). The decoder's launch margin, 183 ps at ff_hot with schematic drivers, should therefore shrink by about 68 ps; `launch` was not run, because it needs the routed decoder that `make flow` writes. Only these benches and only tt were run with the drawn driver; `wake`, `wake_step`, `codes`, `launch`, `powerdown`, `sine`, `model` and the other corners were not.
+`peak_lsb` shows how well the common-mode glitch of the switching cells' tails cancels in the difference. At the falling edge of `clk` the master opens as `ckb` rises and the slave closes as `ck` falls. The wider `xckn` pulls `ck` down sooner, so the overlap is shorter and the decoder's launch margin larger than with the first clock stage. With schematic drivers and switches the margin was 183 ps at ff_hot. `fullscale`, `wake`, `wake_step`, `codes`, `powerdown`, `powerdown_split`, `sine`, `model` and `spectrum` were not run with the present driver, nor `skew` and `settling` at the other corners.
