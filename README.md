@@ -19,7 +19,7 @@ miyodac is an 8-bit, 100 MS/s segmented current-steering DAC hard macro for IHP 
   +----------------+
 ```
 
-The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file: `miyodac_bias`, `miyodac_array`, `miyodac_switch`, `miyodac_driver` and `miyodac_term`. The switch file holds one subcircuit per cell weight, `miyodac_switch16` to `miyodac_switch1`, the binary ones with a dummy pair that gives every driver the load of a 16-unit cell. The array is drawn, as a common centroid with a ring of dummies, by the KLayout script `layout/miyodac_array.py` from the kit's `nmos` PCells (`doc/array_layout.md`), and the five switch pairs by `layout/miyodac_switch.py` (`doc/switch_layout.md`). Every bench simulates their extracted netlists. `miyodac_core` holds everything but the terminations and `miyodac` is the macro. The decoder is `rtl/miyodac_decoder.sv`, which the benches run in ngspice through d_cosim with Icarus, except `powerdown`, which runs its routed netlist on the kit's cells. The real-number model is `model/miyodac_model.sv`. `doc/design_notes.md` has the design decisions and failures, and `doc/design_review.rst` the review of the plan.
+The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file: `miyodac_bias`, `miyodac_array`, `miyodac_switch`, `miyodac_driver` and `miyodac_term`. The switch file holds one subcircuit per cell weight, `miyodac_switch16` to `miyodac_switch1`, the binary ones with a dummy pair that gives every driver the load of a 16-unit cell. Every block is also drawn, by one short KLayout script a block under `layout/` that places the kit's PCells and wires them on straight tracks: the array as a common centroid with a ring of dummies (`doc/array_layout.md`), the bias with its NMOS 1:4 and PMOS 1:5 mirrors as common centroids with dummies (`doc/bias_layout.md`), the five switch pairs on one pitch (`doc/switch_layout.md`), the driver with its two halves mirrored (`doc/driver_layout.md`) and the termination as one straight rsil bar (`doc/term_layout.md`). Every bench simulates the netlists extracted from those layouts. `miyodac_core` holds everything but the terminations and `miyodac` is the macro. The decoder is `rtl/miyodac_decoder.sv`, which the benches run in ngspice through d_cosim with Icarus, except `powerdown` and `launch`, which run its routed netlist on the kit's cells. The real-number model is `model/miyodac_model.sv`. `doc/design_notes.md` has the design decisions and failures, and `doc/design_review.rst` the review of the plan.
 
 ## Ports
 

@@ -74,13 +74,19 @@ One LSB is 3.92 uA on each output. The settling and wake times are those of the 
 
 ## Area
 
-| Part | Area | Source |
-|---|---|---|
-| Current-source array with its diode and dummy ring | 12,303 um2 (119.75 x 102.74 um) | drawn layout |
-| Decoder and retiming register | 3,502 um2 (59.2 x 59.2 um), 751 um2 of cells | stock flow, placed and routed |
-| Macro as planned | about 26,000 um2 (160 x 160 um) | estimate |
+Every analog block is drawn, and the decoder is placed and routed. The areas come from the LVS check of each block's own configuration (`signoff run signoff/miyodac_<block>.toml` in the CI run) and from the stock flow for the decoder. The macro itself is not assembled yet, so the sum is of the blocks as the macro instantiates them, without the wiring between them.
 
-Only the array and the decoder are laid out. The planned macro adds to them the bias (743 um2 of gate area, about 2,200 um2 drawn), nineteen drivers of about 120 um2, nineteen switch pairs of about 40 um2 along the array's output trunks and two rsil terminations of 4 x 56 um, with about 20% for wiring.
+| Part | One cell | In the macro | Source |
+|---|---|---|---|
+| Current-source array with its diode and dummy ring | 12,303 um2 (119.75 x 102.74 um) | 12,303 um2 | drawn layout |
+| Bias | 16,892 um2 (109.69 x 154.00 um) | 16,892 um2 | drawn layout |
+| Switch pair, one cell per weight, all on one pitch | 87.15 um2 (11.06 x 7.88 um) | 19 cells, 1,656 um2 | drawn layout |
+| Cell driver | 315 um2 (23.62 x 13.32 um) | 19 cells, 5,985 um2 | drawn layout |
+| Termination | 341 um2 (5.96 x 57.21 um) | 2 cells, 682 um2 | drawn layout |
+| Decoder and retiming register | 3,502 um2 (59.2 x 59.2 um), 751 um2 of cells | 3,502 um2 | stock flow, placed and routed |
+| Sum of the blocks | | 41,020 um2 | |
+
+The bias is the largest block. Its 127 devices sit in seven rows with a routing channel of Metal2 tracks between each pair, and the channels and the 39-finger PMOS mirror with its cascode wells take most of its height. The plan's estimate of about 2,200 um2 counted only its gate area and a wiring share.
 
 ## Curves
 
@@ -102,6 +108,22 @@ The output currents after `pd` falls with `clk` high, at code 255, with the refe
 
 The model's spectrum of a full-scale sine of 41 cycles in 4,096 samples for mismatch sample 1, from the output's mean over each period, normalized to the fundamental.
 
+## Layout
+
+The drawn blocks, each from its own KLayout script (`make plot` redraws the pictures). Each block's layout note describes its floorplan and matching.
+
 ![Array layout](miyodac_array.png)
 
-The drawn current-source array (`doc/array_layout.md`).
+The current-source array (`doc/array_layout.md`).
+
+![Bias layout](miyodac_bias.png)
+
+The bias (`doc/bias_layout.md`), the PMOS 1:5 mirror and its copy in the second row from the top, the NMOS 1:4 in the bottom row.
+
+![Switch pair layouts](miyodac_switch16.png) ![](miyodac_switch4.png)
+
+The 16-unit and the 4-unit switch pair, the latter with its dummy fingers on the right (`doc/switch_layout.md`).
+
+![Driver layout](miyodac_driver.png) ![Termination layout](miyodac_term.png)
+
+The cell driver (`doc/driver_layout.md`) and the termination (`doc/term_layout.md`).

@@ -454,3 +454,17 @@ The model's runs in its own section were made before the array's new placement a
 Drawn and extracted (capacitance only), the driver first took 435 to 445 ps from the clock edge to the crossing of `gp` and `gn` at tt, against the 0.4 ns that the settling budget gives the flip-flop and driver, and 676 to 690 ps at ss_cold against 0.7 ns (crossing bench of `signoff/miyodac_driver.toml`). One-off runs of the crossing deck on the extracted netlist, with the inner nodes probed, split the rising edge at tt. `ckb` fell 56 ps after `clk`, `ck` rose 98 ps after that, the fast inner node crossed mid-supply at 267 ps and the slow one at 373 ps, and the gates crossed at 445 ps. The slow node cannot rise before the fast one has fallen, because its keeper NMOS holds it low until then, so the whole edge runs in series through `ck`. With the widths edited in the same extracted netlist, the delay at tt became 402, 391 and 381 ps with `xckp` at 1.0, 1.2 and 1.5 um instead of 0.6 um, and 432 ps with both clock-gate NMOS at 3 um. Faster inner and output stages did little and cost crossing: 441 ps and a crossing of 0.933 with the output NMOS at 0.9 um, 432 ps and 0.925 with the slow inner PMOS at 0.6 um, 435 ps with the clocked inner NMOS at 1.5 um.
 
 **First attempt: a stronger clock stage.** `xckp` went from 0.6 to 1.2 um, `xckgn2` from 2 to 3 um and `xckn` from 0.3 to 0.6 um, and the layout was redrawn from the schematic, 1 um taller for `xckgn2`. The extracted delay is 375 to 384 ps at tt, 581 to 597 ps at ss_cold and 267 to 273 ps at ff_hot, with the crossing at 0.948, 0.960 and 0.929 of vddd (`signoff run signoff/miyodac_driver.toml`, SIGNOFF PASS), so the budget is met at both of its corners. `xckgn2` and `xckn` hold no voltage across their channels in power-down, but `xckp` holds all of `vddd`, and a single-driver transient at ff_hot with `pd` high, the clock running and `d` held low or high gave 17.7 and 20.5 nA against 16.4 and 19.1 nA before, about 26 nA more for the 19 drivers. `xckp` at 1.5 um with the same other two widths gave 373 ps but 1.9 nA more a driver (edited netlist), which is why it stayed at 1.2 um. The wider `xckn` also shortened the overlap of master and slave at the falling edge, so the `launch` margin rose from 119 to 136 ps at ff_hot and from 298 to 336 ps at ss_cold, with no wrong code. The figures of the macro benches are under Results in the cell driver layout note. No second attempt was needed.
+
+## Drawing the switch pairs, the driver, the termination and the bias
+
+Each of the four blocks is drawn by its own KLayout script and signs off alone in its own configuration, with the layout notes beside it in the documents folder. These are the failures met on the way, in the order they came.
+
+**Switch pairs.** The first DRC pass failed on gate contacts that stuck out past a poly bar drawn too short, on column and rail contacts that merged into contact bars, on a bottom-rail implant box whose y coordinates were swapped so that it collapsed to zero height, and on the 4-unit cell's tail via row, which lacked Metal1 end enclosure. All four were drawing slips, fixed in the script. LVS then caught a dummy widened on the `gp` side only. With the five cells extracted, `cell_skew` gave 23.9 ps at tt against 20 ps, the binary cells early. Magic makes every finger a device of its own, and the kit's model switches one device of `ng` fingers faster than `ng` single fingers with the same junction areas: splitting only the schematic's devices into single fingers moved the skew from 6.2 to 35.4 ps (ngspice on a copy of the `skew` run's deck at tt). The dummy fingers went from 1 um to 1.3 um, set on the extracted cells, which gave 4.5, 14.6 and 5.1 ps at tt, ss_cold and ff_hot. The schematic view now reads 28.8 ps at tt, so the skew rows hold on the extracted cells only, which are what every bench simulates.
+
+**Driver.** LVS first found the sources of the 0.15 um NMOS open, because the rail strip started 20 nm below the PCell's source strip; it now overlaps it. DRC found `pSD.b` notches between the PMOS PCells' own implant pieces, closed by one pSD box over the whole PMOS row, and an `M1.b` notch between the keeper drains' via pads on neighbouring tracks, closed by merging the pads. The first floorplan put each half's output inverter beside its own inner stage, so `pi` and `ni` ran the whole cell on neighbouring tracks with 3.4 fF between them, which counts twice because the two nodes move in opposite directions. The `skew` bench then gave 784 ps from the clock to the 16-unit cell's switching, against 396 ps for the schematic. Each side now holds an inner stage with the output inverter that its node drives, so `pi` and `ni` share one track. With unequal wiring on `pi` and `ni` the crossing differed between edges (0.943 against 0.923 of `vddd`), which the shared track also removed. The master latch's storage node `ma` first ran beside `ck`, whose rise lifted a stored 0 by 0.18 V (against 0.02 V in the schematic), and it moved to another track. The delay from the clock to the crossing then missed its budget at tt, which the section above records.
+
+**Termination.** The straight rsil bar passed DRC and LVS at the first run.
+
+**Bias.** The first DRC run gave 87 `pSD.b` errors, from PMOS pieces placed 0.6 um apart with 0.24 um between their implants and from a doubled tie, fixed with 0.7 um gaps and no tie beside another tie. It also gave 38 `LU.a` errors, because the PMOS rows had ties only at their ends and some fingers sat more than 20 um from one. A tie now comes at least every 12 um, and in the PMOS mirror at slot boundaries symmetric about the centre so that the centroids stay exact. The first floorplan gave every net its own track in every channel and was 278 um tall. Sharing lanes between nets whose spans leave room, regrouping the rows by function and dropping the supply columns at the block edges brought it to 154 um. `xmp1`'s 10.035 um fingers were expected to get no contacts, since the trap is known for fingers that are no multiple of 10 nm, but that applies only under 0.3 um, and the PCell draws them with the same contacts as 10 um fingers.
+
+**Probes of renumbered devices.** `fullscale` read the Vdsat of the bias's PMOS mirror and of the 16-unit switch by device name, which an extracted netlist renumbers. It now reads replicas of those devices in the bench, each biased by copies of the node voltages of the macro, so the figures are the same, and a test keeps the replicas at the schematic's sizes.
