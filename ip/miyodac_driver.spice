@@ -54,8 +54,8 @@ xknn ni pi vss vss sg13_lv_nmos w=0.15u l=0.13u ; loses to the clocked stage
 
 * output inverters, static so no clock edge reaches the switch gates
 xgpp gp ni vddd vddd sg13_lv_pmos w=3u l=0.15u ; fast rise into the switch gate
-xgpn gp ni vss vss sg13_lv_nmos w=0.7u l=0.13u ; slow fall, sets the crossing
+xgpn gp ni vss vss sg13_lv_nmos w=1.5u l=0.13u ; slow fall, sets the crossing; 1.5u from 0.7u holds a low gate against the clock kick, crossing 0.88 of vddd at ff_hot extracted
 xgnp gn pi vddd vddd sg13_lv_pmos w=3u l=0.15u ; mirror of xgpp
-xgnn gn pi vss vss sg13_lv_nmos w=0.7u l=0.13u ; mirror of xgpn
+xgnn gn pi vss vss sg13_lv_nmos w=1.5u l=0.13u ; mirror of xgpn
 
 .ends

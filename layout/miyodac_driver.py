@@ -25,6 +25,12 @@ PORTS = ["d", "clk", "pd", "gp", "gn"]
 KEEPERS = {"xkpp", "xkpn", "xknp", "xknn"}
 FLIPPED = {"xkpp", "xkpn"}
 
+# The output inverters take their gate contact beyond the source, on the far side from the
+# drain, so that the columns of pi and gn (and of ni and gp) run apart rather than side by
+# side. Side by side they coupled 1.27 fF, which passed each clock edge's kick on the inner
+# node on to the switch gates.
+GATE_OUTSIDE = {"xgnp", "xgnn", "xgpp", "xgpn"}
+
 # Tracks from the PMOS row down to the NMOS row. The clock nets have the outer tracks, next to the
 # row that holds most of their terminals and away from each other. pi and ni share the middle
 # track with their cross connections either side, and no other net that switches at the clock
@@ -133,8 +139,14 @@ class Driver:
         """Width of a device's activ and, for a gate contacted beyond its drain, the contact pad."""
         activ, strips, _ = self.shape(name)
         if self.devices[name][3] in ("vddd", "vss"):
-            return activ.width()
+            return activ.width() + self.lead(name)
         return strips[1] + GATE_BEYOND + 0.15
+
+    def lead(self, name):
+        """Room left of the activ for a gate contact beyond the source."""
+        if name not in GATE_OUTSIDE:
+            return 0.0
+        return max(0.0, GATE_BEYOND + 0.15 - self.shape(name)[1][0])
 
     def terminals(self, name, x, flip):
         """(role, net, x) of what a device brings to the channel, gate first.
@@ -149,6 +161,8 @@ class Driver:
             return x + (activ.width() - u if flip else u)
 
         source_x, drain_x = local(strips[0]), local(strips[1])
+        if source in ("vddd", "vss") and name in GATE_OUTSIDE:
+            return [("gate", gate, local(strips[0] - GATE_BEYOND)), ("drain", drain, drain_x)]
         if source in ("vddd", "vss"):
             return [("gate", gate, source_x), ("drain", drain, drain_x)]
         return [("gate", gate, local(strips[1] + GATE_BEYOND)), ("drain", drain, drain_x), ("source", source, source_x)]
@@ -200,8 +214,9 @@ def plan(driver, shared_names, half_names, start, axis):
         x += driver.extent(name) + GAP
     x = start
     for name in half_names:
-        places.append((name, x, name in FLIPPED))
-        places.append((MIRROR[name], axis - x - driver.shape(name)[0].width(), name not in FLIPPED))
+        left = x + driver.lead(name)
+        places.append((name, left, name in FLIPPED))
+        places.append((MIRROR[name], axis - left - driver.shape(name)[0].width(), name not in FLIPPED))
         x += driver.extent(name) + GAP
     return places
 

@@ -468,3 +468,13 @@ Each of the four blocks is drawn by its own KLayout script and signs off alone i
 **Bias.** The first DRC run gave 87 `pSD.b` errors, from PMOS pieces placed 0.6 um apart with 0.24 um between their implants and from a doubled tie, fixed with 0.7 um gaps and no tie beside another tie. It also gave 38 `LU.a` errors, because the PMOS rows had ties only at their ends and some fingers sat more than 20 um from one. A tie now comes at least every 12 um, and in the PMOS mirror at slot boundaries symmetric about the centre so that the centroids stay exact. The first floorplan gave every net its own track in every channel and was 278 um tall. Sharing lanes between nets whose spans leave room, regrouping the rows by function and dropping the supply columns at the block edges brought it to 154 um. `xmp1`'s 10.035 um fingers were expected to get no contacts, since the trap is known for fingers that are no multiple of 10 nm, but that applies only under 0.3 um, and the PCell draws them with the same contacts as 10 um fingers.
 
 **Probes of renumbered devices.** `fullscale` read the Vdsat of the bias's PMOS mirror and of the 16-unit switch by device name, which an extracted netlist renumbers. It now reads replicas of those devices in the bench, each biased by copies of the node voltages of the macro, so the figures are the same, and a test keeps the replicas at the schematic's sizes.
+
+## Clock feedthrough of the drawn driver
+
+The CI run with all five blocks extracted (capacitance only) failed three benches that had passed with the driver from its schematic: `settling` and `wake_step` gave 5.17 ns at ff_hot against 5 ns, `wake` stopped at tt and ff_hot because an output left its 1 LSB band in the final window, and `model` stopped at ss_cold because 2.38e-16 C of a cell's glitch fell after the fit span. All three are the same fault. At every clock edge, with the code held, the switch gates of all 19 cells are kicked by a few millivolts, and the off switches pass the kick to the outputs through their gate-drain capacitance: at code 255 `outn` swung by +1.08 and -0.89 LSB at each rising edge (`wake` at tt), and at code 128 both outputs moved by about 0.5 LSB at each falling edge (`settling` at ff_hot). The extracted driver couples `ckb` and `ck` to `gn` by 0.15 and 0.06 fF, `ma` by 0.15 fF, and `pi` to `gn` by 1.27 fF, where the gate contact and drain of the output inverters ran up the channel 0.3 um apart.
+
+A one-off deck (one driver holding its data, a 16-unit pair of kit devices, drains on an ideal source, ff_hot) measures the off switch's current kick: 2.0 uA peak with the schematic driver and 3.8 uA extracted. Deleting wiring capacitors from the extracted netlist gave 3.0 uA without those from `ck` and `ckb`, 2.8 uA without `pi` to `gn`, 1.6 uA without both and `ma`, and 0.73 uA without any.
+
+**First attempt: the clocked devices at the rails.** Putting the clocked device of each inner stack next to the rail and the data device next to `pi` and `ni` cut the schematic's kick from 2.0 to 0.7 uA, but only from 3.8 to 3.3 uA extracted, and it fixed `settling` at ff_hot (1.34 ns). `wake` still failed at tt (1.03 LSB in the final window), and the `model` fault grew to 4.46e-16 C, because with the data device next to `pi` each data change during the hold shares the inner node's charge with the floating stack node. It was taken back.
+
+**Second attempt: the layout and the output NMOS.** The output inverters now take their gate contact beyond the source, which brought `pi` to `gn` from 1.27 to 0.87 fF, and their NMOS went from 0.7 to 1.5 um, which holds a low gate harder. The crossing falls to 0.918 (tt), 0.942 (ss_cold) and 0.881 (ff_hot) of `vddd`, still above 0.85, and the delay is 374, 585 and 265 ps (`signoff run signoff/miyodac_driver.toml`, SIGNOFF PASS). The kick is 2.8 uA. `settling` at ff_hot gives 1.17 ns (`signoff sim` on that bench alone), but `model` at ss_cold still stops on 2.53e-16 C of late glitch. `wake` at tt had not finished when this was written. The whole of CI was not run again with this driver, so `signoff/pending` lists the three benches. A further attempt would shield `gn` and `gp` from `ckb`, `ck` and `ma`, which the single-kick deck puts at about half the remaining kick.
