@@ -35,7 +35,7 @@ The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file:
 
 ## Results
 
-The figures come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone of this revision, at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). Every bench that holds the array simulates the netlist extracted from its drawn layout (capacitance only), with the other blocks from their schematics, which the table marks "extracted array". `powerdown` and `launch` also hold the routed decoder on the kit's cell SPICE. The worst corner or sample is named. One LSB is 3.92 uA on each pin, and settling and wake are the worse of the two outputs. `doc/datasheet.md` has the same figures with the operating conditions and curves.
+The figures below come from the CI run before the driver, switch pairs, terminations and bias were drawn, and not from this revision: the last whole CI run, with all five blocks extracted, failed `settling`, `wake_step`, `wake` and `model` on the clock feedthrough of the drawn driver, which `signoff/pending` lists with the figures since (design notes, "Clock feedthrough of the drawn driver"). They come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone, at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). Every bench that holds the array simulates the netlist extracted from its drawn layout (capacitance only), with the other blocks from their schematics, which the table marks "extracted array". `powerdown` and `launch` also hold the routed decoder on the kit's cell SPICE. The worst corner or sample is named. One LSB is 3.92 uA on each pin, and settling and wake are the worse of the two outputs. `doc/datasheet.md` has the same figures with the operating conditions and curves.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
