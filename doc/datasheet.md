@@ -74,17 +74,17 @@ One LSB is 3.92 uA on each output. The settling and wake times are those of the 
 
 ## Area
 
-Every analog block is drawn, and the decoder is placed and routed. The areas come from the LVS check of each block's own configuration (`signoff run signoff/miyodac_<block>.toml` in the CI run) and from the stock flow for the decoder. The macro itself is not assembled yet, so the sum is of the blocks as the macro instantiates them, without the wiring between them.
+Every analog block is drawn, and the decoder is placed and routed. The areas come from the LVS check of each block's own configuration (`signoff run signoff/miyodac_<block>.toml` in the CI run, and for the driver in a run of its configuration on this revision, after its output stage was widened) and from the stock flow for the decoder. The macro itself is not assembled yet, so the sum is of the blocks as the macro instantiates them, without the wiring between them.
 
 | Part | One cell | In the macro | Source |
 |---|---|---|---|
 | Current-source array with its diode and dummy ring | 12,303 um2 (119.75 x 102.74 um) | 12,303 um2 | drawn layout |
 | Bias | 16,892 um2 (109.69 x 154.00 um) | 16,892 um2 | drawn layout |
 | Switch pair, one cell per weight, all on one pitch | 87.15 um2 (11.06 x 7.88 um) | 19 cells, 1,656 um2 | drawn layout |
-| Cell driver | 315 um2 (23.62 x 13.32 um) | 19 cells, 5,985 um2 | drawn layout |
+| Cell driver | 328 um2 (24.64 x 13.32 um) | 19 cells, 6,236 um2 | drawn layout |
 | Termination | 341 um2 (5.96 x 57.21 um) | 2 cells, 682 um2 | drawn layout |
 | Decoder and retiming register | 3,502 um2 (59.2 x 59.2 um), 751 um2 of cells | 3,502 um2 | stock flow, placed and routed |
-| Sum of the blocks | | 41,020 um2 | |
+| Sum of the blocks | | 41,271 um2 | |
 
 The bias is the largest block. Its 127 devices sit in seven rows with a routing channel of Metal2 tracks between each pair, and the channels and the 39-finger PMOS mirror with its cascode wells take most of its height. The plan's estimate of about 2,200 um2 counted only its gate area and a wiring share.
 

@@ -6,7 +6,7 @@ The driver is drawn by `layout/miyodac_driver.py`, a KLayout script that reads t
 
 ## Floorplan
 
-The PMOS devices form the upper row, in one NWell under the `vddd` rail and its n+ tie, and the NMOS devices the lower row, over the `vss` rail and its p+ tie. Every device is one finger at its schematic size, and each row is aligned on the diffusion edge that faces the channel. A source on a rail runs straight out to it, and the gate is then contacted under that source strip on the channel side. A device whose source is not on a rail (the transmission gate and the upper devices of the stacks) has its gate contact beyond its drain, so that gate, drain and source all reach the channel.
+The PMOS devices form the upper row, in one NWell under the `vddd` rail and its n+ tie, and the NMOS devices the lower row, over the `vss` rail and its p+ tie. Every device is one finger at its schematic size, and each row is aligned on the diffusion edge that faces the channel. A source on a rail runs straight out to it, and the gate is then contacted under that source strip on the channel side. A device whose source is not on a rail (the transmission gate and the upper devices of the stacks) has its gate contact beyond its drain, so that gate, drain and source all reach the channel. The four output inverters take their gate contact beyond the source instead, on the far side from the drain, so that the columns of `pi` and `gn` (and of `ni` and `gp`) do not run side by side: there they coupled 1.27 fF, which passed each clock edge's kick on the inner node on to the switch gates (design notes, "Clock feedthrough of the drawn driver"). This brought the coupling to 0.88 fF and made the cell 1 um wider.
 
 Between the rows runs a channel of seven Metal2 tracks at 0.5 um pitch. PMOS terminals drop to their track on Metal1 columns and NMOS terminals rise on Metal3 columns, so the columns of the two rows never cross each other. Which nets share a track is a table in the script, which refuses to draw when a net is missing or two spans on one track meet. The clock nets `ckb` and `ck` take the outer tracks, next to the row that holds most of their terminals. `ma`, which the master latch holds only weakly while `clk` is high, is kept off the track beside `ck`: there, the rising `ck` lifted a stored 0 by 0.18 V (crossing deck at tt, against 0.02 V in the schematic). In its present place a stored 1 dips by 0.11 V and a stored 0 is pulled towards `vss`.
 
@@ -33,15 +33,17 @@ Every inner net carries its schematic name as a Metal2 text on its track, so tha
 
 ## Results
 
-The cell is 23.62 x 13.32 um, 315 um2, with no error in the kit's DRC deck and an LVS match in netgen. The extracted figures below come from `signoff run signoff/miyodac_driver.toml`, which ends in SIGNOFF PASS, and the schematic figures (without the removed wire estimates) from `signoff sim signoff/miyodac_driver.toml crossing --schematic`. The bench drives a 16-unit switch pair's gates, drawn as two kit devices with their tail fed by 62.75 uA, and the delay runs from the clock's mid-level to the crossing. Its figure `delay_ps` is the later of the two data edges, held by the rows `driver_delay` (400 ps at tt and ff_hot) and `driver_delay_slow` (700 ps at ss_cold).
+The cell is 24.64 x 13.32 um, 328 um2, with no error in the kit's DRC deck and an LVS match in netgen. The extracted figures below come from `signoff run signoff/miyodac_driver.toml`, which ends in SIGNOFF PASS, and the schematic figures (without the removed wire estimates) from `signoff sim signoff/miyodac_driver.toml crossing --schematic`. The bench drives a 16-unit switch pair's gates, drawn as two kit devices with their tail fed by 62.75 uA, and the delay runs from the clock's mid-level to the crossing. Its figure `delay_ps` is the later of the two data edges, held by the rows `driver_delay` (400 ps at tt and ff_hot) and `driver_delay_slow` (700 ps at ss_cold).
 
 | Corner | Crossing, schematic | Crossing, extracted (row, at least 0.85) | Delay, schematic | Delay, extracted |
 |---|---|---|---|---|
-| tt | 0.924 | 0.948 (0.950 on the other edge) | 268 ps | 375 to 384 ps |
-| ss_cold | 0.933 | 0.960 (0.962) | 407 ps | 581 to 597 ps |
-| ff_hot | 0.909 | 0.929 (0.932) | 191 ps | 267 to 273 ps |
+| tt | 0.924 | 0.918 (0.922 on the other edge) | 268 ps | 364 to 374 ps |
+| ss_cold | 0.933 | 0.942 (0.945) | 407 ps | 568 to 585 ps |
+| ff_hot | 0.909 | 0.881 (0.885) | 191 ps | 258 to 265 ps |
 
-The crossing rises when extracted because the wiring on `pi` and `ni` slows the inner stage's rise, which holds the falling gate up for longer.
+The schematic columns are those of the output NMOS at 0.7 um, before it went to 1.5 um against the clock kick; the extracted columns are of the present cell.
+
+With the output NMOS at 0.7 um the crossing rose when extracted (0.948 at tt), because the wiring on `pi` and `ni` slows the inner stage's rise, which holds the falling gate up for longer; the 1.5 um NMOS pulls the falling gate down sooner and brings it back below the schematic's.
 
 A single-driver transient at ff_hot with `pd` high, the clock running and `d` held low or high (a one-off deck on the extracted netlist) draws 17.7 and 20.5 nA from `vddd`, against 16.4 and 19.1 nA with the first clock stage. The 1.4 nA more of each driver adds about 26 nA for the 19 drivers to the macro's power-down current at ff_hot, against the 2 uA row; `powerdown` was not run with the present driver.
 
