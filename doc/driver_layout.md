@@ -47,9 +47,9 @@ With the output NMOS at 0.7 um the crossing rose when extracted (0.948 at tt), b
 
 A single-driver transient at ff_hot with `pd` high, the clock running and `d` held low or high (a one-off deck on the extracted netlist) draws 17.7 and 20.5 nA from `vddd`, against 16.4 and 19.1 nA with the first clock stage. The 1.4 nA more of each driver adds about 26 nA for the 19 drivers to the macro's power-down current at ff_hot, against the 2 uA row; `powerdown` was not run with the present driver.
 
-Runs of `signoff sim signoff/miyodac.toml BENCH --corner X` with the array, switch pairs, driver and termination all extracted (capacitance only), with the driver's first clock stage (on a copy of the project with the earlier schematic, not kept) and with the present one:
+Runs of `signoff sim signoff/miyodac.toml BENCH --corner X` with the array, switch pairs, driver and termination all extracted (capacitance only), with the driver's first clock stage (on a copy of the project with the earlier schematic, not kept) and with the present one, both with the output NMOS at 0.7 um:
 
-| Bench | Corner | Figure | First clock stage | Present |
+| Bench | Corner | Figure | First clock stage | Present clock stage |
 |---|---|---|---|---|
 | `skew` | tt | 16-unit clock-to-switch delay | 611.6 ps | 553.9 ps |
 | `skew` | tt | `skew_ps` | 7.2 ps | 7.9 ps |
