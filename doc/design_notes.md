@@ -477,4 +477,4 @@ A one-off deck (one driver holding its data, a 16-unit pair of kit devices, drai
 
 **First attempt: the clocked devices at the rails.** Putting the clocked device of each inner stack next to the rail and the data device next to `pi` and `ni` cut the schematic's kick from 2.0 to 0.7 uA, but only from 3.8 to 3.3 uA extracted, and it fixed `settling` at ff_hot (1.34 ns). `wake` still failed at tt (1.03 LSB in the final window), and the `model` fault grew to 4.46e-16 C, because with the data device next to `pi` each data change during the hold shares the inner node's charge with the floating stack node. It was taken back.
 
-**Second attempt: the layout and the output NMOS.** The output inverters now take their gate contact beyond the source, which brought `pi` to `gn` from 1.27 to 0.87 fF, and their NMOS went from 0.7 to 1.5 um, which holds a low gate harder. The crossing falls to 0.918 (tt), 0.942 (ss_cold) and 0.881 (ff_hot) of `vddd`, still above 0.85, and the delay is 374, 585 and 265 ps (`signoff run signoff/miyodac_driver.toml`, SIGNOFF PASS). The kick is 2.8 uA. `settling` at ff_hot gives 1.17 ns (`signoff sim` on that bench alone), but `model` at ss_cold still stops on 2.53e-16 C of late glitch. `wake` at tt still stops: the 1.5 um NMOS brought `outn` at code 255 to +0.71 and -0.64 LSB in the final window, but `outp` now dips by 1.10 LSB, where it dipped by 0.86 LSB before (`signoff sim` of `wake` at tt, all four cases alike). The wider NMOS adds gate-drain capacitance from `ni` to `gp`, and `gp` is the gate of the switches that conduct at code 255. The whole of CI was not run again with this driver, so `signoff/pending` lists the three benches. A further attempt would shield `gn` and `gp` from `ckb`, `ck` and `ma`, which the single-kick deck puts at about half the remaining kick.
+**Second attempt: the layout and the output NMOS.** The output inverters now take their gate contact beyond the source, which brought `pi` to `gn` from 1.27 to 0.87 fF, and their NMOS went from 0.7 to 1.5 um, which holds a low gate harder. The crossing falls to 0.918 (tt), 0.942 (ss_cold) and 0.881 (ff_hot) of `vddd`, still above 0.85, and the delay is 374, 585 and 265 ps (`signoff run signoff/miyodac_driver.toml`, SIGNOFF PASS). The kick is 2.8 uA. `settling` at ff_hot gives 1.17 ns (`signoff sim` on that bench alone), but `model` at ss_cold still stops on 2.53e-16 C of late glitch. `wake` at tt still stops: the 1.5 um NMOS brought `outn` at code 255 to +0.71 and -0.64 LSB in the final window, but `outp` now dips by 1.10 LSB, where it dipped by 0.86 LSB before (`signoff sim` of `wake` at tt, all four cases alike). The wider NMOS adds gate-drain capacitance from `ni` to `gp`, and `gp` is the gate of the switches that conduct at code 255. The whole CI run with this driver (clean clone, empty HOME) then passed `settling` (1.35, 1.66 and 1.17 ns at tt, ss_cold and ff_hot) and `wake_step`, and every block's own configuration, but `wake` stopped at tt and ff_hot on `outp` in the final window, `wake` at ss_cold took 222.6 ns against 200 ns, and `model` at ss_cold stopped on 2.53e-16 C. The settled power-down current at ff_hot read 1.888 and 1.890 uA in its two windows. `signoff/pending` lists the fault as `driver:clock_feedthrough`. A further attempt would shield `gn` and `gp` from `ckb`, `ck` and `ma`, which the single-kick deck puts at about half the remaining kick.
