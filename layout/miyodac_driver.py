@@ -25,24 +25,31 @@ PORTS = ["d", "clk", "pd", "gp", "gn"]
 KEEPERS = {"xkpp", "xkpn", "xknp", "xknn"}
 FLIPPED = {"xkpp", "xkpn"}
 
-# The output inverters take their gate contact beyond the source, on the far side from the
-# drain, so that the columns of pi and gn (and of ni and gp) run apart rather than side by
-# side. Side by side they coupled 1.27 fF, which passed each clock edge's kick on the inner
-# node on to the switch gates.
-GATE_OUTSIDE = {"xgnp", "xgnn", "xgpp", "xgpn"}
+# The output inverters and the clocked devices of the inner stage take their gate contact
+# beyond the source, on the far side from the drain. For the output inverters this keeps the
+# columns of pi and gn (and of ni and gp) apart: side by side they coupled 1.27 fF, which
+# passed each clock edge's kick on the inner node on to the switch gates. For the clocked
+# devices it keeps the ck and ckb columns away from pi and ni: beyond the drain, ck coupled
+# 1.0 fF to pi and 1.28 fF to ni.
+GATE_OUTSIDE = {"xgnp", "xgnn", "xgpp", "xgpn", "xpip2", "xpin2", "xnip2", "xnin2"}
 
 # Tracks from the PMOS row down to the NMOS row. The clock nets have the outer tracks, next to the
-# row that holds most of their terminals and away from each other. pi and ni share the middle
-# track with their cross connections either side, and no other net that switches at the clock
-# edge runs beside them; side by side, their coupling would count twice against the slow rise
-# of the inner stage, which sets the clock-to-switch delay.
+# row that holds most of their terminals and away from each other. The switch gates gn and gp,
+# and the keepers' cross connection ni~, each keep a track free of other nets between them and
+# a clock track, across the pi and ni sides: one track apart, gn and gp took 0.15 fF from ckb
+# and ni~ ran 3 um beside ck. pi and ni share the middle track with their cross connections
+# either side, and no other net that switches at the clock edge runs beside them; side by side,
+# their coupling would count twice against the slow rise of the inner stage, which sets the
+# clock-to-switch delay.
 TRACKS = [
     ["ckb"],
-    ["pd", "mfp", "piu", "gn", "gp", "niu"],
+    ["pd", "mfp"],
+    ["piu", "gn", "gp", "niu"],
     ["ma"],
-    ["pdb", "d", "pi~"],
+    ["pdb", "d", "pis", "pi~", "nis"],
     ["clk", "mb", "pi", "ni"],
-    ["ckgs", "mfn", "pis", "ni~", "nis"],
+    ["ni~"],
+    ["ckgs", "mfn"],
     ["ck"],
 ]
 
@@ -138,7 +145,7 @@ class Driver:
     def extent(self, name):
         """Width of a device's activ and, for a gate contacted beyond its drain, the contact pad."""
         activ, strips, _ = self.shape(name)
-        if self.devices[name][3] in ("vddd", "vss"):
+        if self.devices[name][3] in ("vddd", "vss") or name in GATE_OUTSIDE:
             return activ.width() + self.lead(name)
         return strips[1] + GATE_BEYOND + 0.15
 
@@ -163,6 +170,8 @@ class Driver:
         source_x, drain_x = local(strips[0]), local(strips[1])
         if source in ("vddd", "vss") and name in GATE_OUTSIDE:
             return [("gate", gate, local(strips[0] - GATE_BEYOND)), ("drain", drain, drain_x)]
+        if name in GATE_OUTSIDE:
+            return [("gate", gate, local(strips[0] - GATE_BEYOND)), ("drain", drain, drain_x), ("source", source, source_x)]
         if source in ("vddd", "vss"):
             return [("gate", gate, source_x), ("drain", drain, drain_x)]
         return [("gate", gate, local(strips[1] + GATE_BEYOND)), ("drain", drain, drain_x), ("source", source, source_x)]

@@ -478,3 +478,5 @@ A one-off deck (one driver holding its data, a 16-unit pair of kit devices, drai
 **First attempt: the clocked devices at the rails.** Putting the clocked device of each inner stack next to the rail and the data device next to `pi` and `ni` cut the schematic's kick from 2.0 to 0.7 uA, but only from 3.8 to 3.3 uA extracted, and it fixed `settling` at ff_hot (1.34 ns). `wake` still failed at tt (1.03 LSB in the final window), and the `model` fault grew to 4.46e-16 C, because with the data device next to `pi` each data change during the hold shares the inner node's charge with the floating stack node. It was taken back.
 
 **Second attempt: the layout and the output NMOS.** The output inverters now take their gate contact beyond the source, which brought `pi` to `gn` from 1.27 to 0.87 fF, and their NMOS went from 0.7 to 1.5 um, which holds a low gate harder. The crossing falls to 0.918 (tt), 0.942 (ss_cold) and 0.881 (ff_hot) of `vddd`, still above 0.85, and the delay is 374, 585 and 265 ps (`signoff run signoff/miyodac_driver.toml`, SIGNOFF PASS). The kick is 2.8 uA. `settling` at ff_hot gives 1.17 ns (`signoff sim` on that bench alone), but `model` at ss_cold still stops on 2.53e-16 C of late glitch. `wake` at tt still stops: the 1.5 um NMOS brought `outn` at code 255 to +0.71 and -0.64 LSB in the final window, but `outp` now dips by 1.10 LSB, where it dipped by 0.86 LSB before (`signoff sim` of `wake` at tt, all four cases alike). The wider NMOS adds gate-drain capacitance from `ni` to `gp`, and `gp` is the gate of the switches that conduct at code 255. The whole CI run with this driver (clean clone, empty HOME) then passed `settling` (1.35, 1.66 and 1.17 ns at tt, ss_cold and ff_hot) and `wake_step`, and every block's own configuration, but `wake` stopped at tt and ff_hot on `outp` in the final window, `wake` at ss_cold took 222.6 ns against 200 ns, and `model` at ss_cold stopped on 2.53e-16 C. The settled power-down current at ff_hot read 1.888 and 1.890 uA in its two windows. `signoff/pending` lists the fault as `driver:clock_feedthrough`. A further attempt would shield `gn` and `gp` from `ckb`, `ck` and `ma`, which the single-kick deck puts at about half the remaining kick.
+
+**Third attempt: the clock tracks kept away from the switch gates and the inner nodes.** The one-off deck was extended with a 100 fF tail node and the termination's 0.2 ns (100 ohm, 2 pF) applied to each probe current, scaled to the whole array at code 255; it reads the current kick of the conducting side, which sets `outp` at code 255, in LSB. With the second driver it gave -1.91 LSB at tt against -1.03 with the schematic driver, and zeroing capacitors in the extracted netlist showed three parts of about equal weight: `ck` and `ckb` on `gn` and `gp`, `ck` on `pi` and `ni` (1.0 and 1.28 fF), and the rest. Two layout changes followed. The clocked devices of the inner stage (`xpip2`, `xpin2`, `xnip2`, `xnin2`) now take their gate contact beyond the source, as the output inverters do, which keeps the `ck` and `ckb` columns away from the `pi` and `ni` drain columns. And the track table gained two tracks: the switch gates have a track of their own with one free track between them and `ckb` across the pi and ni sides, and the keepers' cross connection `ni~`, which ran 3 um beside `ck`, moved up with a free track below it; the stack nodes `pis` and `nis` share the track of `pi~`. Extracted, `ckb` couples 0.072 fF to `gn` and 0.064 fF to `gp` (from 0.155 and 0.143), `ck` 0.37 fF to `pi` and 0.47 fF to `ni`, and `ckb` 0.11 fF to each (from 0.34 and 0.32). The one-off deck then gives -1.16 and +1.12 LSB at tt, -1.09 and +1.00 at ff_hot (the schematic driver: -1.09 and +1.04) and +1.48 and -1.18 at ss_cold (schematic: +1.14 and -1.01). The driver's own configuration ends SIGNOFF PASS with the crossing at 0.928, 0.949 and 0.893 of `vddd` and the delay at 369, 575 and 261 ps (tt, ss_cold, ff_hot); the cell grows from 24.64 x 13.32 to 24.64 x 14.32 um. With this driver extracted, `signoff sim` of `wake` gives 177.6 ns at tt, 172.7 ns at ss_cold and 177.6 ns at ff_hot, all four cases alike, with `outp` within +0.66 and -0.61 LSB of its final level in the final window at ss_cold and +0.55 and -0.77 LSB at ff_hot (read from the runs' `wake.dat`); `model` at ss_cold agrees within 4.7% with no late glitch; `settling` at ff_hot gives 1.18 ns. The second attempt's `wake` at ss_cold, 222.6 ns, was this fault: the kick kept `outp` outside its band until late. Moving the tracks 0.3 um further from the NMOS contact row took the one-off deck's ss_cold figure to +1.30 but left ff_hot at -1.07, so it was not kept. The clock feedthrough that remains is the schematic driver's own, about 0.8 LSB on `outp` at ff_hot in the final window.
