@@ -259,7 +259,8 @@ a failing case, how it was fixed, and the run that covers it now.
      - ``launch`` runs the routed decoder on the kit's cell SPICE into the drivers and
        switch pairs at ``ff_hot`` and ``ss_cold``: no wrong code, and ``launch_margin``
        holds the smallest time from a slave's closing to its input's change at 50 ps
-       or more (183 ps at ``ff_hot``).
+       or more (138 ps at ``ff_hot`` with the drivers and switch pairs extracted, in
+       the whole CI run of the present circuit).
    * - R27
      - ``powerdown`` took its window while the current still fell, and its guard
        ``let decoded = ... > 0.08`` was an output redirect.
@@ -335,7 +336,11 @@ a failing case, how it was fixed, and the run that covers it now.
        loaded the drivers about twice as much as the switches they stand in for, so
        the binary cells switched 66 to 94 ps after the 16-unit cell.
      - the skew budget, every driver's load
-     - The dummy pair is part of the binary cells' switch subcircuit,
-       ``miyodac_switch_binary``, with fingers half as wide as the switch's.
-     - ``cell_skew`` and ``cell_skew_slow``: 6.7, 13.1 and 3.5 ps at tt, ``ss_cold``
-       and ``ff_hot``.
+     - Each weight has a subcircuit of its own, ``miyodac_switch16`` to
+       ``miyodac_switch1``; the binary ones hold their dummy pair of weight 16 - w as
+       fingers of 1.3 um, set on the extracted cells. Each is drawn, with an LVS match
+       in its own configuration, and every bench simulates it extracted.
+     - ``cell_skew`` and ``cell_skew_slow`` on the extracted cells: 6.0, 10.9 and
+       2.7 ps at tt, ``ss_cold`` and ``ff_hot`` in the whole CI run of the present
+       circuit; the planted fault that leaves the dummy pair off the binary cells
+       fails ``cell_skew`` with 73 to 78 ps.

@@ -10,6 +10,10 @@ import numpy as np
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
+# What ngspice writes when a d_cosim instance runs without its co-simulator: the run goes on
+# with the instance's outputs at their initial level, so its data must not be read.
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+
 
 def parse_number(text, where):
     if not NUMBER.fullmatch(text):
@@ -18,6 +22,16 @@ def parse_number(text, where):
     if not math.isfinite(value):
         raise ValueError(f"{where}: '{text}' is not finite")
     return value
+
+
+def check_run_log(path):
+    """Refuse the data of a run whose log shows a decoder co-simulation that never ran."""
+    if not path.is_file():
+        return
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        for failure in COSIM_FAILURES:
+            if failure in line:
+                raise ValueError(f"{path} line {number}: the decoder's co-simulation did not run: {line.strip()}")
 
 
 def read_table(path, columns):
@@ -29,6 +43,7 @@ def read_table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
+    check_run_log(path.parent / "run.log")
     lines = path.read_text().splitlines()
 
     header = lines[0].split() if lines else []

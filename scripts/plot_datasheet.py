@@ -38,7 +38,7 @@ def linearity(sample, out):
     for axes, index, name in ((upper, 0, "DNL"), (lower, 1, "INL")):
         transistor = endpoint_dnl_inl(ip - in_)[index]
         modelled = endpoint_dnl_inl(model[:, 1] - model[:, 2])[index]
-        axes.plot(np.arange(256), transistor, color="tab:blue", linewidth=1.0, label="transistors, extracted array")
+        axes.plot(np.arange(256), transistor, color="tab:blue", linewidth=1.0, label="transistors, extracted")
         axes.plot(np.arange(256), modelled, color="tab:orange", linewidth=0.8, linestyle="--", label="model")
         axes.set_ylabel(f"{name} (LSB)")
         axes.grid(True, linewidth=0.4, alpha=0.6)
@@ -51,7 +51,7 @@ def linearity(sample, out):
 def step(model_run, out):
     """The 127 to 128 step on outp, transistors and model, from the clock edge."""
     fig, axes = figure()
-    for part, name, style in (("transistor", "transistors, extracted array", "-"), ("model", "model", "--")):
+    for part, name, style in (("transistor", "transistors, extracted", "-"), ("model", "model", "--")):
         table = timed_table(model_run / part, "settling", ("ip", "in"))
         marks = marks_of(model_run / part, "settling", dict.fromkeys(STEP_MARKS, 1))
         edge = marks["t_edge"]

@@ -96,3 +96,20 @@ def test_marks_refuse_missing_mark_and_file(tmp_path):
         read_marks(write(tmp_path, "m", "lsb = 1e-6\n"), {"lsb": 1, "t_edge": 1})
     with pytest.raises(ValueError, match="missing"):
         read_marks(tmp_path / "absent.marks", {"lsb": 1})
+
+
+@pytest.mark.parametrize("line", [
+    "./decoder_5a6888e8.vvp: Unable to open input file.",
+    "Instance: a.xdecoder.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 11/0.",
+])
+def test_table_of_a_run_without_its_decoder_is_refused(tmp_path, line):
+    (tmp_path / "wake.dat").write_text(TABLE)
+    (tmp_path / "run.log").write_text("Circuit: wake\n" + line + "\n")
+    with pytest.raises(ValueError, match="co-simulation did not run"):
+        read_table(tmp_path / "wake.dat", ("time", "ip"))
+
+
+def test_table_beside_a_clean_run_log_is_read(tmp_path):
+    (tmp_path / "wake.dat").write_text(TABLE)
+    (tmp_path / "run.log").write_text("Circuit: wake\nNo. of Data Rows : 3\n")
+    assert read_table(tmp_path / "wake.dat", ("time", "ip"))["ip"].size == 3

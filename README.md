@@ -35,52 +35,61 @@ The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file:
 
 ## Results
 
-The figures below come from the CI run before the driver, switch pairs, terminations and bias were drawn, and not from this revision: the last whole CI run, with all five blocks extracted, failed `settling`, `wake_step`, `wake` and `model` on the clock feedthrough of the drawn driver, which `signoff/pending` lists with the figures since (design notes, "Clock feedthrough of the drawn driver"). They come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone, at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). Every bench that holds the array simulates the netlist extracted from its drawn layout (capacitance only), with the other blocks from their schematics, which the table marks "extracted array". `powerdown` and `launch` also hold the routed decoder on the kit's cell SPICE. The worst corner or sample is named. One LSB is 3.92 uA on each pin, and settling and wake are the worse of the two outputs. `doc/datasheet.md` has the same figures with the operating conditions and curves.
+The figures below come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone with an empty HOME (the run of the driver with its clock tracks kept off the switch gates, before the documents were brought up to it), at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). Every transistor bench simulates all five analog blocks (bias, array, switch pairs, drivers and terminations) from the netlists extracted from their drawn layouts, capacitance only, which the table marks "extracted". `powerdown` and `launch` also hold the routed decoder on the kit's cell SPICE; `signoff` reports their rows as "met on the schematic" because those kit cells have no layout extracted. The wiring between the blocks is still the core netlist's estimate, because the macro is not assembled yet. The worst corner or sample is named. One LSB is 3.92 uA on each pin, and settling and wake are the worse of the two outputs. `doc/datasheet.md` has the same figures with the operating conditions and curves, and the design notes ("Schematic to extracted") give each figure's move from the run before the blocks were drawn.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| Full-scale current per output | 1.00 mA within 3% | 0.9936 to 1.0074 mA | ss_cold to ff_hot | `fullscale` | extracted array |
-| Full scale per output, every mismatch sample | 0.97 to 1.03 mA (our own) | 0.9843 to 1.0125 mA, sigma 0.77% | tt, 30 samples | `linearity` | extracted array |
-| Unit sigma_e, 1:1 mirror over sqrt(2) | at most 2% | 1.46% | tt, 200 samples | `mirror` | schematic |
-| Worst \|DNL\| | at most 0.5 LSB | 0.224 LSB | tt, sample 14 of 30 | `linearity` | extracted array |
-| Worst \|INL\|, endpoint fit | at most 0.5 LSB | 0.426 LSB | tt, sample 1 of 30 | `linearity` | extracted array |
-| Settling of 127 to 128 to 0.5 LSB | at most 5 ns | 1.54 ns | ss_cold | `settling` | extracted array |
-| The same step 200 ns after wake | at most 5 ns (our own) | 1.53 ns | ss_cold | `wake_step` | extracted array |
-| Wake to 1 LSB at code 255, worst of four cases | at most 200 ns | 147.7 ns | tt, `clk` low, pin drained | `wake` | extracted array |
-| Overshoot after wake, worst of four cases | at most 4 LSB (our own) | 0.43 LSB | ff_hot | `wake` | extracted array |
-| Power-down supply current once settled, decoder included | at most 2 uA | 1.825 uA | ff_hot | `powerdown` | extracted array, routed decoder |
-| Current into the `iref` pin in power-down, equal and split supplies | at most 0.1 uA (our own) | 0.018 uA | ff_hot | `powerdown`, `powerdown_split` | extracted array |
-| `vdda` current in power-down with `vddd` split, against equal supplies | within 5% (our own) | 3.4% | ff_hot | `powerdown_split` | extracted array |
-| Wrong codes at the switch gates, routed decoder into the drivers | 0 (our own) | 0 | ff_hot and ss_cold | `launch` | routed decoder, schematic drivers |
-| Margin from a driver's slave closing to its input's change | at least 50 ps (our own) | 183 ps | ff_hot | `launch` | routed decoder, schematic drivers |
-| Unit source Vds over its Vdsat at code 255 | at least 0 (our own) | 40 mV | ss_cold | `fullscale` | extracted array |
-| Active power, 1 MHz sine, decoder included | at most 3.5 mW | 1.68 mW (0.075 mW of it the decoder, from the flow's power report) | tt | `sine` | extracted array |
-| Sine, worst sampled error | at most 0.5 LSB | 0.0021 LSB | tt | `sine` | extracted array |
-| Code walk, worst settled error | at most 0.5 LSB | 0.0049 LSB | ff_hot | `codes` | extracted array |
-| Skew of the binary cells against the 16-unit cell | at most 20 ps, 30 ps at ss_cold (our own) | 6.2 ps, 18.1 ps at ss_cold | ss_cold | `skew` | extracted array |
-| Model against transistors, midscale settling, worst of each output and the difference | within 20% | 4.0 to 16.7% | ff_hot (difference) | `model` | model, extracted array |
-| Seeds with model SFDR of 55 dBc or more, with its dynamic terms (stretch) | share at least 0.55 | 20 of 20, median 67.4 dBc, lowest 57.3 dBc | tt, 20 samples | `spectrum` | model |
-| Model worst \|DNL\| and \|INL\| | at most 0.5 LSB (our own) | 0.224 and 0.426 LSB | tt, 20 samples | `spectrum` | model |
-| Model's sum of cell currents against the transistor sweep, any code | within 0.001 LSB (our own) | 0.000039 LSB DNL, 0.00012 LSB INL | tt, 20 samples | `spectrum` | model, extracted array |
+| Full-scale current per output | 1.00 mA within 3% | 0.9936 to 1.0074 mA | ss_cold to ff_hot | `fullscale` | extracted |
+| Full scale per output, every mismatch sample | 0.97 to 1.03 mA (our own) | 0.9856 to 1.0211 mA, sigma 0.86% | tt, 30 samples | `linearity` | extracted |
+| Unit sigma_e, 1:1 mirror over sqrt(2) | at most 2% | 1.46% | tt, 200 samples | `mirror` | schematic unit pair |
+| Worst \|DNL\| | at most 0.5 LSB | 0.240 LSB | tt, sample 23 of 30 | `linearity` | extracted |
+| Worst \|INL\|, endpoint fit | at most 0.5 LSB | 0.337 LSB | tt, sample 5 of 30 | `linearity` | extracted |
+| Settling of 127 to 128 to 0.5 LSB | at most 5 ns | 1.67 ns | ss_cold | `settling` | extracted |
+| The same step 200 ns after wake | at most 5 ns (our own) | 1.64 ns | ss_cold | `wake_step` | extracted |
+| Wake to 1 LSB at code 255, worst of four cases | at most 200 ns | 177.6 ns | tt, `clk` high | `wake` | extracted |
+| Overshoot after wake, worst of four cases | at most 4 LSB (our own) | 1.76 LSB (`outn`) | tt | `wake` | extracted |
+| Power-down supply current once settled, decoder included | at most 2 uA | 1.879 uA | ff_hot | `powerdown` | extracted, routed decoder |
+| Current into the `iref` pin in power-down, equal and split supplies | at most 0.1 uA (our own) | 0.018 uA | ff_hot | `powerdown`, `powerdown_split` | extracted |
+| `vdda` current in power-down with `vddd` split, against equal supplies | within 5% (our own) | 3.4% | ff_hot | `powerdown_split` | extracted |
+| Wrong codes at the switch gates, routed decoder into the drivers | 0 (our own) | 0 | ff_hot and ss_cold | `launch` | routed decoder, extracted drivers and switch pairs |
+| Margin from a driver's slave closing to its input's change | at least 50 ps (our own) | 137.9 ps | ff_hot | `launch` | routed decoder, extracted drivers and switch pairs |
+| Unit source Vds over its Vdsat at code 255 | at least 0 (our own) | 40 mV | ss_cold | `fullscale` | extracted |
+| Active power, 1 MHz sine, decoder included | at most 3.5 mW | 1.73 mW (0.075 mW of it the decoder, from the flow's power report) | tt | `sine` | extracted |
+| Sine, worst sampled error | at most 0.5 LSB | 0.0022 LSB | tt | `sine` | extracted |
+| Code walk, worst settled error | at most 0.5 LSB | 0.076 LSB | ss_cold | `codes` | extracted |
+| Skew of the binary cells against the 16-unit cell | at most 20 ps, 30 ps at ss_cold (our own) | 6.0 ps at tt, 10.9 ps at ss_cold | tt, ss_cold | `skew` | extracted |
+| Model against transistors, midscale settling, worst of each output and the difference | within 20% | 1.2 to 5.5% | ff_hot (difference) | `model` | model, extracted |
+| Seeds with model SFDR of 55 dBc or more, with its dynamic terms (stretch) | share at least 0.55 | 20 of 20, median 67.3 dBc, lowest 62.7 dBc | tt, 20 samples | `spectrum` | model |
+| Model worst \|DNL\| and \|INL\| | at most 0.5 LSB (our own) | 0.217 and 0.336 LSB | tt, 20 samples | `spectrum` | model |
+| Model's sum of cell currents against the transistor sweep, any code | within 0.001 LSB (our own) | 0.000031 LSB DNL, 0.00012 LSB INL | tt, 20 samples | `spectrum` | model, extracted |
 | Decoder bench failures, unknowns after reset | 0 | 0 and 0, in 11,857 checks | | `logic` | RTL and model in Icarus |
 | Decoder flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0 (the kit's full DRC deck and the router), 2.47 ns, 5.18 ns | slow and fast, 5% derate | `flow` | routed decoder |
-| Array area | reported | 12,303 um2 (119.75 x 102.74 um) | | `signoff run signoff/miyodac_array.toml` | drawn layout |
 
-The drawn array alone passes its own configuration, `signoff/miyodac_array.toml`, with zero DRC errors in the kit's deck, an LVS match in netgen, a full scale from its own diode of 1.000 to 1.002 mA over the three corners, and every cell within 2e-14 LSB of its weight without mismatch (`array`, extracted). The five planted faults are caught in the same CI run: the LSB's track run to the `tb1` trunk fails LVS, a thermometer unit whose drain via is left out fails `array_cell_weights`, an NMOS mirror output given the width of one finger fails `full_scale_p`, the binary cells' switch without its dummy pair fails `cell_skew`, and a `>=` in the decoder's thermometer compare fails `logic_bench`.
+Each drawn block passes its own configuration of kind analog in the same CI run, with zero DRC errors in the kit's deck, an LVS match in netgen and one row on the block alone, extracted:
 
-The wake bench releases `pd` 2.5 ns after a rising and after a falling edge of `clk`, each with the reference running through the sleep and with the reference starting at release, its pin drained to `vss`, all from the state of a long sleep with 0.3 pF on the pin. At release the bias presets its mirror gate, its PMOS gate and cascode, `vbn` and `vcas` from small replicas of its own diodes, each landing below its final level, so the wake no longer depends on the pin's history. The twelve cases wake in 137.6 to 147.7 ns, against 222.7 to 227.7 ns for the third-cut bias with the pin drained, and the margin to the plan's goal of 160 ns is 12.3 ns. At the slow, hot crossing (ss, 85 C, 1.08 V) the wake is 197.8 ns, 2.2 ns inside the row (`make crossings`, design notes). The `iref` pin may carry at most 0.3 pF.
+| Block | Configuration | Row | Result | Area |
+|---|---|---|---|---|
+| Current-source array | `signoff/miyodac_array.toml` | full scale from its own diode, 0.97 to 1.03 mA; every cell's weight within 0.25 LSB | 0.9999 to 1.0022 mA; 2e-14 LSB | 12,303 um2 (119.75 x 102.74 um) |
+| Bias | `signoff/miyodac_bias.toml` | current into a 51-unit diode, 200 uA within 0.8% | 198.78 to 200.14 uA | 16,892 um2 (109.69 x 154.00 um) |
+| Switch pairs, 16, 8, 4, 2 and 1 | `signoff/miyodac_switch.toml` | tail voltage margin at full current, at least 25 mV | 118.8 mV (ss_cold) to 376.7 mV | 87.15 um2 each (11.06 x 7.88 um) |
+| Cell driver | `signoff/miyodac_driver.toml` | `gp`/`gn` crossing at least 0.85 of `vddd`; delay at most 400 ps, 700 ps at ss_cold | 0.893 (ff_hot) to 0.949; 369 ps (tt), 575 ps (ss_cold) | 353 um2 (24.64 x 14.32 um) |
+| Termination | `signoff/miyodac_term.toml` | resistance at 1 mA, 70 to 135 ohm | 97.2 to 102.0 ohm | 341 um2 (5.96 x 57.21 um) |
 
-`pd` is level-shifted from `vddd` into the `vdda` domain inside the bias, with no static current, and while `vddd` is below about 0.5 V with `vdda` up the bias stays powered down (`make pd_ramp`, design notes). The two supplies may therefore sit anywhere in their range independently. `powerdown` sleeps 2 us with the clock stopped and then takes windows of four whole cycles with the clock and codes running, so its figure is the settled current: 1.825 uA at ff_hot leaves 8.7% of margin on the 2 uA row, where the window of the earlier bench read 1.96 uA while the current was still falling.
+With the decoder's 3,502 um2, the blocks as the macro instantiates them (19 drivers and switch pairs, two terminations) sum to 41,739 um2, without the wiring between them. The five planted faults are caught in the same CI run: the LSB's track run to the `tb1` trunk fails LVS and a thermometer unit whose drain via is left out fails `array_cell_weights` (array configuration), an NMOS mirror output given the width of one finger fails `full_scale_p`, the binary cells' switch without its dummy pair fails `cell_skew` (73 to 78 ps), and a `>=` in the decoder's thermometer compare fails `logic_bench`.
 
-The model (`model/miyodac_model.sv`) takes its parameters as a generated include from block runs at each corner: the cell currents, output conductance and termination, and for each edge and side of each cell weight a ramp and two glitch pulses, with the tail-to-tail coupling of the extracted array. Its 127 to 128 step agrees with the transistors within 4.0% at ss_cold, 6.1% at tt and 16.7% at ff_hot, the last on the difference (0.47 ns against 0.57 ns). `spectrum` runs the model with its dynamic terms on a full-scale sine of 41 cycles in 4,096 samples (1.00098 MHz), whose ideal codes give 67.4 dBc, and prints the static SFDR beside. `sine` prints `sfdr_dbc` 55.0 dBc beside `sfdr_ideal_dbc` 55.0 dBc, because its one period at exactly 1 MHz repeats 100 codes whose quantization alone sets the spur.
+The wake bench releases `pd` 2.5 ns after a rising and after a falling edge of `clk`, each with the reference running through the sleep and with the reference starting at release, its pin drained to `vss`, all from the state of a long sleep with 0.3 pF on the pin. At release the bias presets its mirror gate, its PMOS gate and cascode, `vbn` and `vcas` from small replicas of its own diodes, each landing below its final level, so the wake does not depend on the pin's history. The twelve cases wake in 172.7 to 177.6 ns, the four cases of each corner within 5 ns of each other. The plan's goal of 160 ns is missed by 17.6 ns: the same bench gave 147.7 ns before the blocks were drawn, 162.6 ns at tt with every block extracted but the bias, and 177.6 ns with the bias drawn, whose wiring slows the recharge of its nodes (design notes). The slow, hot crossing (ss, 85 C, 1.08 V) gave 197.8 ns with the blocks other than the array from their schematics (`make crossings`); it was not run with the drawn blocks. The `iref` pin may carry at most 0.3 pF.
+
+`pd` is level-shifted from `vddd` into the `vdda` domain inside the bias, with no static current, and while `vddd` is below about 0.5 V with `vdda` up the bias stays powered down (`make pd_ramp`, design notes). The two supplies may therefore sit anywhere in their range independently. `powerdown` sleeps 2 us with the clock stopped and then takes windows of four whole cycles with the clock and codes running, so its figure is the settled current: 1.879 uA at ff_hot (0.914 uA from `vdda`, 0.965 uA from `vddd`) leaves 6.0% of margin on the 2 uA row.
+
+The model (`model/miyodac_model.sv`) takes its parameters as a generated include from block runs at each corner: the cell currents, output conductance and termination, and for each edge and side of each cell weight a ramp and two glitch pulses, with the tail-to-tail coupling of the extracted array. Its 127 to 128 step agrees with the transistors within 1.2% at tt, 4.7% at ss_cold and 5.5% at ff_hot, the last two on the difference. `spectrum` runs the model with its dynamic terms on a full-scale sine of 41 cycles in 4,096 samples (1.00098 MHz), whose ideal codes give 67.4 dBc, and prints the static SFDR beside (lowest 62.1 dBc, median 67.3 dBc). `sine` prints `sfdr_dbc` 55.0 dBc beside `sfdr_ideal_dbc` 55.0 dBc, because its one period at exactly 1 MHz repeats 100 codes whose quantization alone sets the spur.
 
 The array's placement and switching sequence keep the INL that a 1% bowl, 1% gradients in x and y, bowls along each axis and a saddle would add at 0.013 LSB or less each (`make layout`), and `vss` is strapped along both sides. One `linearity` run with wire resistance, outside CI, gave 0.00078 LSB of INL from the rails and gate lines (design notes). The decoder goes through the stock OpenROAD flow on sg13g2_stdcell (`make flow`) with no buffer on a code pin or `clk` and plain fill cells only, into 751 um2 of cells on a 59.2 x 59.2 um block, and the `flow` bench runs the kit's full KLayout deck on its GDS without the density rules, which are rules of the filled chip.
 
-Two budgets of the architecture are still missed after three recorded attempts, the corner shift of full scale (+0.74% at ff_hot and -0.76% at the slow, hot crossing, against 0.8%, and 0.41% over supply against 0.2%) and the two mirror sigmas, and `signoff/pending` lists them. CI took 48 minutes on 8 cores against its 30-minute aim, which `signoff/pending` also keeps.
+`signoff/pending` lists what is still open: two budgets of the architecture missed after three recorded attempts, the corner shift of full scale (+0.74% at ff_hot and -0.76% at the slow, hot crossing, against 0.8%, and 0.41% over supply against 0.2%) and the two mirror sigmas; the plan's 160 ns wake goal; the macro's assembly; and CI time, 76 minutes on 8 cores against the 30-minute aim.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, KLayout with the kit's PCells, Magic and Netgen (for the array's DRC, extraction and LVS), Yosys and OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME` (for the decoder), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, KLayout with the kit's PCells, Magic and Netgen (for the drawn blocks' DRC, extraction and LVS), Yosys and OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME` (for the decoder), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the main job, the whole DAC on a 1 MHz sine at the typical corner, which prints its figures:
 
@@ -88,7 +97,7 @@ Run the main job, the whole DAC on a 1 MHz sine at the typical corner, which pri
 python3 -m pip install -r requirements.txt && make sine
 ```
 
-Run the tests (the pytest cases, then `signoff run` whole on `signoff/miyodac_array.toml` and `signoff/miyodac.toml`):
+Run the tests (the pytest cases, then `signoff run` whole on the configuration of each drawn block and on `signoff/miyodac.toml`):
 
 ```
 python3 -m pip install -r requirements.txt && make test

@@ -425,24 +425,25 @@ The supply sweep now steps the two supplies apart as well, and full scale follow
 
 ## CI time by bench
 
-The CI run of this revision on a clean clone took 48.3 minutes on 8 cores: 2.3 minutes of pytest, about 1 minute for the array's configuration, 40 minutes for the benches of `signoff/miyodac.toml` and 5 minutes for its three faults. The table sums, for each bench, the time from the start of each ngspice run to its last file in the CI run's folders. The machine ran at a load of 12 to 20 for most of the run, so these sums are about twice the CPU time of the same runs alone, which the last column gives where a bench was run alone with `signoff sim` at one corner.
+The CI run of the present circuit on a clean clone took 76 minutes on 8 cores: about 3.5 minutes to build the decoder, the layouts and the flow's netlist, 2 minutes of pytest, under a minute for the five block configurations, 64.7 minutes for the benches of `signoff/miyodac.toml` and 7.6 minutes for its three faults. The table sums, for each bench, the time from the start of each ngspice run to its last file in the CI run's folders. The machine ran at a load of about 20 for most of the run, so these sums are well over the CPU time of the same runs alone, which the last column gives where a bench was run alone with `signoff sim` at one corner.
 
-| Bench | Runs | Sum of run times in CI | CPU of one run alone |
+| Bench | Runs | Sum of run times in CI | One run alone |
 |---|---|---|---|
-| `wake` | 3 corners x 4 cases | 145 min | 240 to 300 s a case |
-| `spectrum` | 20 seeds x 4 decks | 98 min | about 200 s a seed |
-| `powerdown` | 3 | 56 min | 9 min at ff_hot, 8.6 min at tt |
-| `sine` | 4 quarters | 45 min | not run alone |
-| `linearity` | 30 | 33 min | about 35 s |
-| `model` | 3 x 6 decks | 22 min | 4.4 min at tt |
-| `codes` | 3 | 24 min | 5.2 min at tt |
-| `powerdown_split` | 3 | 23 min | 8 min at ff_hot |
-| `settling` | 3 | 22 min | 2.4 min at tt |
-| `fullscale` | 3 | 10 min | about 1 min |
-| `launch` | 2 | 8.5 min | 3.3 min |
-| `skew`, `flow`, `logic`, `mirror` | | 4 min | |
+| `wake` | 3 corners x 4 cases | 246 min | 6 to 10 min a corner, its four cases in parallel, beside other runs |
+| `spectrum` | 20 seeds x 4 decks | 237 min | about 200 s a seed (earlier revision) |
+| `powerdown` | 3 | 87 min | 9 min at ff_hot (earlier revision) |
+| `sine` | 4 quarters | 76 min | not run alone |
+| `linearity` | 30 | 44 min | about 35 s (earlier revision) |
+| `codes` | 3 | 41 min | 5.2 min at tt (earlier revision) |
+| `model` | 3 x 7 decks | 39 min | about 8 min at ss_cold, beside two other runs |
+| `powerdown_split` | 3 | 34 min | 8 min at ff_hot (earlier revision) |
+| `wake_step` | 3 | 30 min | not run alone |
+| `settling` | 3 | 28 min | about 4 min at ff_hot, beside another run |
+| `fullscale` | 3 | 11 min | about 1 min (earlier revision) |
+| `launch` | 2 | 11 min | 3.3 min (earlier revision) |
+| `skew`, `mirror`, `flow`, `logic` | | 4 min | |
 
-`wake`, `spectrum`, `powerdown` and `sine` take three quarters of the time. The new cases were aimed short (wake cases from the operating point in power-down at about half the CPU of the old cases, the split supplies with the decoder in d_cosim, `launch` without the array and bias at two corners), but four wake cases a corner, the switching block runs at every spectrum seed and the settled power-down still add about 100 CPU minutes, so CI stays over its 30-minute aim and `ci:time` stays listed.
+The extracted blocks made every transistor run longer than with the schematics: the benches of the earlier table summed about 490 minutes in the CI run before the blocks were drawn and 857 minutes now (887 with `wake_step`, which that table did not list), and CI went from 48 to 76 minutes. `wake`, `spectrum`, `powerdown` and `sine` take two thirds of it. `ci:time` stays listed.
 
 ## Model agreement after the new placement and bias
 
@@ -480,3 +481,42 @@ A one-off deck (one driver holding its data, a 16-unit pair of kit devices, drai
 **Second attempt: the layout and the output NMOS.** The output inverters now take their gate contact beyond the source, which brought `pi` to `gn` from 1.27 to 0.87 fF, and their NMOS went from 0.7 to 1.5 um, which holds a low gate harder. The crossing falls to 0.918 (tt), 0.942 (ss_cold) and 0.881 (ff_hot) of `vddd`, still above 0.85, and the delay is 374, 585 and 265 ps (`signoff run signoff/miyodac_driver.toml`, SIGNOFF PASS). The kick is 2.8 uA. `settling` at ff_hot gives 1.17 ns (`signoff sim` on that bench alone), but `model` at ss_cold still stops on 2.53e-16 C of late glitch. `wake` at tt still stops: the 1.5 um NMOS brought `outn` at code 255 to +0.71 and -0.64 LSB in the final window, but `outp` now dips by 1.10 LSB, where it dipped by 0.86 LSB before (`signoff sim` of `wake` at tt, all four cases alike). The wider NMOS adds gate-drain capacitance from `ni` to `gp`, and `gp` is the gate of the switches that conduct at code 255. The whole CI run with this driver (clean clone, empty HOME) then passed `settling` (1.35, 1.66 and 1.17 ns at tt, ss_cold and ff_hot) and `wake_step`, and every block's own configuration, but `wake` stopped at tt and ff_hot on `outp` in the final window, `wake` at ss_cold took 222.6 ns against 200 ns, and `model` at ss_cold stopped on 2.53e-16 C. The settled power-down current at ff_hot read 1.888 and 1.890 uA in its two windows. `signoff/pending` lists the fault as `driver:clock_feedthrough`. A further attempt would shield `gn` and `gp` from `ckb`, `ck` and `ma`, which the single-kick deck puts at about half the remaining kick.
 
 **Third attempt: the clock tracks kept away from the switch gates and the inner nodes.** The one-off deck was extended with a 100 fF tail node and the termination's 0.2 ns (100 ohm, 2 pF) applied to each probe current, scaled to the whole array at code 255; it reads the current kick of the conducting side, which sets `outp` at code 255, in LSB. With the second driver it gave -1.91 LSB at tt against -1.03 with the schematic driver, and zeroing capacitors in the extracted netlist showed three parts of about equal weight: `ck` and `ckb` on `gn` and `gp`, `ck` on `pi` and `ni` (1.0 and 1.28 fF), and the rest. Two layout changes followed. The clocked devices of the inner stage (`xpip2`, `xpin2`, `xnip2`, `xnin2`) now take their gate contact beyond the source, as the output inverters do, which keeps the `ck` and `ckb` columns away from the `pi` and `ni` drain columns. And the track table gained two tracks: the switch gates have a track of their own with one free track between them and `ckb` across the pi and ni sides, and the keepers' cross connection `ni~`, which ran 3 um beside `ck`, moved up with a free track below it; the stack nodes `pis` and `nis` share the track of `pi~`. Extracted, `ckb` couples 0.072 fF to `gn` and 0.064 fF to `gp` (from 0.155 and 0.143), `ck` 0.37 fF to `pi` and 0.47 fF to `ni`, and `ckb` 0.11 fF to each (from 0.34 and 0.32). The one-off deck then gives -1.16 and +1.12 LSB at tt, -1.09 and +1.00 at ff_hot (the schematic driver: -1.09 and +1.04) and +1.48 and -1.18 at ss_cold (schematic: +1.14 and -1.01). The driver's own configuration ends SIGNOFF PASS with the crossing at 0.928, 0.949 and 0.893 of `vddd` and the delay at 369, 575 and 261 ps (tt, ss_cold, ff_hot); the cell grows from 24.64 x 13.32 to 24.64 x 14.32 um. With this driver extracted, `signoff sim` of `wake` gives 177.6 ns at tt, 172.7 ns at ss_cold and 177.6 ns at ff_hot, all four cases alike, with `outp` within +0.66 and -0.61 LSB of its final level in the final window at ss_cold and +0.55 and -0.77 LSB at ff_hot (read from the runs' `wake.dat`); `model` at ss_cold agrees within 4.7% with no late glitch; `settling` at ff_hot gives 1.18 ns. The second attempt's `wake` at ss_cold, 222.6 ns, was this fault: the kick kept `outp` outside its band until late. Moving the tracks 0.3 um further from the NMOS contact row took the one-off deck's ss_cold figure to +1.30 but left ff_hot at -1.07, so it was not kept. The clock feedthrough that remains is the schematic driver's own, about 0.8 LSB on `outp` at ff_hot in the final window.
+
+## Schematic to extracted
+
+The table sets each figure of the CI run before the driver, switch pairs, terminations and bias were drawn (the array extracted, the other blocks from their schematics with estimated wire loads) beside the whole CI run of the present circuit, in which every bench simulates all five blocks extracted (capacitance only, clean clone, empty HOME, SIGNOFF PASS on every configuration). A move over 10% has its cause below the table.
+
+| Figure | Before the blocks were drawn | All five extracted | Move |
+|---|---|---|---|
+| Full scale per output | 0.9936 to 1.0074 mA | 0.9936 to 1.0074 mA | none |
+| Full scale over 30 mismatch samples | 0.9843 to 1.0125 mA, sigma 0.77% | 0.9856 to 1.0211 mA, sigma 0.86% | sigma +12% |
+| Worst \|DNL\|, \|INL\| (30 samples) | 0.224, 0.426 LSB | 0.240, 0.337 LSB | +7%, -21% |
+| sigma of DNL, INL at midscale | 0.074, 0.123 LSB | 0.089, 0.090 LSB | +20%, -27% |
+| Settling, tt / ss_cold / ff_hot | 1.28 / 1.54 / 1.13 ns | 1.37 / 1.67 / 1.18 ns | +7%, +8%, +4% |
+| Settling after wake, tt / ss_cold / ff_hot | 1.27 / 1.53 / 1.12 ns | 1.34 / 1.64 / 1.16 ns | +5%, +7%, +4% |
+| Wake, worst of four cases | 147.7 ns (tt) | 177.6 ns (tt) | +20% |
+| Overshoot after wake | 0.43 LSB (ff_hot) | 1.76 LSB (tt, `outn`) | x4 |
+| Power-down current, tt / ss_cold / ff_hot | 0.093 / 0.042 / 1.825 uA | 0.126 / 0.059 / 1.879 uA | +35%, +42%, +3% |
+| `iref` pin in power-down; `vdda` split | 0.018 uA; 3.4% | 0.018 uA; 3.4% | none |
+| Launch margin, ff_hot / ss_cold | 183 / 443 ps | 138 / 339 ps | -25%, -23% |
+| Unit headroom | 40 mV | 40 mV | none |
+| Active power | 1.68 mW | 1.73 mW | +3% |
+| Sine, worst sampled error | 0.0021 LSB | 0.0022 LSB | +3% |
+| Code walk, worst settled error | 0.0049 LSB (ff_hot) | 0.076 LSB (ss_cold) | x15 |
+| Cell skew, tt / ss_cold / ff_hot | 6.2 / 18.1 / 4.3 ps | 6.0 / 10.9 / 2.7 ps | -3%, -40%, -37% |
+| Model settling agreement, tt / ss_cold / ff_hot | 6.1 / 4.0 / 16.7% | 1.2 / 4.7 / 5.5% | |
+| Model SFDR with dynamic terms, lowest and median of 20 | 57.3, 67.4 dBc | 62.7, 67.3 dBc | |
+| Model superposition, DNL and INL | 0.000039, 0.00012 LSB | 0.000031, 0.00012 LSB | |
+
+- **Mismatch figures.** The extracted bias and switch pairs bring other devices into the same seeded runs (every finger a device of its own), so the 30 samples are other draws, and the worst samples are others (DNL sample 14 before, 23 now; INL sample 1 before, 5 now). Over 30 samples a sigma is known to about 13%, and the DNL and INL sigmas moved by less than two of that, in opposite directions. This was not traced device by device. The model's worst SFDR follows the same draws.
+- **Wake.** `wake` at tt on a copy of the models configuration without the bias's `layout` key (every block extracted but the bias) gave 162.6 ns, so the switch pairs, drivers and terminations add about 15 ns and the drawn bias another 15 ns. With the bias drawn, each bias node reaches its 0.1% band later (`iref` 103 to 124 ns, `ng` 114 to 132 ns, `vbn` 143 to 158 ns, `vcas` 148 to 163 ns at tt), from the wiring capacitance that the layout adds to those nodes. The row holds with 22 ns to spare; the plan's goal of 160 ns is missed and `signoff/pending` lists it.
+- **Overshoot.** The 1.76 LSB is on `outn`, which carries no current at code 255. It peaks 15 ns after the release, as the bias brings the tails up: the 16-unit switch cell couples 4.4 fF from `outn` to its tail in its wiring, and the off switches pass the tails' start-up to `outn` that way. The copy without the bias layout gave 1.83 LSB, so the drawn switch pairs, not the bias, set it. It stays within the 4 LSB row.
+- **Power-down current at tt and ss_cold.** These are tens of nA, and the windows of the settled figure still scatter at tt (0.118, 0.126 and 0.102 uA). The driver's clock stage and output NMOS grew for its drawn wiring (design notes, "Delay of the drawn driver" and "Clock feedthrough of the drawn driver"), which adds leakage; the split between that and the scatter was not traced. At ff_hot, where the row binds, the move is 3%.
+- **Launch margin.** The drawn driver's clock wiring delays the slave's closing at the falling edge (driver layout note), which eats into the decoder's launch margin. It stays over 50 ps.
+- **Code walk.** At ss_cold the walk's first window, code 0 at 62 ns, still drifts by 0.03 LSB across its 3 ns, where at tt and ff_hot it drifts by 0.001 LSB. The endpoint line that it sets then sits about 0.07 LSB low, and every later code reads that much high (0.058 LSB at code 1, 0.069 to 0.075 LSB from code 2 to code 32, falling to 0.008 LSB at code 240; the errors were recomputed from the run's `codes.dat`). The later windows are flat. The bench reads code 0 too early after the start at ss_cold; the row holds with its 0.5 LSB, and the bench was not changed.
+- **Cell skew.** The dummy fingers of the binary cells were set at 1.3 um on the extracted cells (section "Drawing the switch pairs, the driver, the termination and the bias"), which brought the binary cells' delay closer to the 16-unit cell's at ss_cold and ff_hot.
+- **Model agreement.** The model takes its parameters from block runs of the same extracted blocks at each corner, so it follows them; the better agreement at ff_hot (16.7% to 5.5%, both on the difference) was not traced further.
+
+## A decoder that never ran
+
+A `wake` run on a copy of the project without `make rtl` found the decoder's compiled file missing: ngspice wrote "Unable to open input file" and "mismatched XSPICE/co-simulator input counts: 11/0", ran on with the decoder's outputs at their initial level, and the bench printed a wake of 167.6 ns with 300 LSB of overshoot, as if measured. CI builds the decoder first, so no CI run was affected (the run logs of the last CI run hold neither message). The reader of every bench's data now refuses a table whose run log holds either message, with a test of both.
