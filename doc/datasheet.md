@@ -94,7 +94,7 @@ The curves are drawn by `scripts/plot_datasheet.py` from the runs that `make plo
 
 ![DNL and INL of one mismatch sample](plot_linearity.png)
 
-The DNL and INL of mismatch sample 1 at tt, from the transistor DC sweep and from the model with that sample's cell currents. The two agree within 0.0001 LSB at every code on that sample, and within 0.00012 LSB over the 20 seeds of the CI run.
+The DNL and INL of mismatch sample 1 at tt, from the transistor DC sweep and from the model with that sample's cell currents. The two agree within 0.00011 LSB at every code on that sample (INL; 0.000025 LSB in DNL, the run of `make plots`), and within 0.00012 LSB over the 20 seeds of the CI run.
 
 ![127 to 128 step](plot_step.png)
 
