@@ -28,7 +28,7 @@ erep_pcas rep_pcas 0 xcore.xbias.pcas 0 1
 erep_xp1 rep_xp1 0 xcore.xbias.xp1 0 1
 erep_xp3 rep_xp3 0 xcore.xbias.xp3 0 1
 erep_vbn rep_vbn 0 xcore.vbn 0 1
-xrep_mp1 rep_xp1 rep_pg vdda vdda sg13_lv_pmos w=50.175u l=1.25u ng=5
+xrep_mp1 rep_xp1 rep_pg vdda vdda sg13_lv_pmos w=50.25u l=1.25u ng=5
 xrep_mp3 rep_xp3 rep_pg vdda vdda sg13_lv_pmos w=50u l=1.25u ng=5
 xrep_mp4 rep_vbn rep_pcas rep_xp3 rep_xp3 sg13_lv_pmos w=200u l=0.3u ng=16
 

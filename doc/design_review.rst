@@ -344,3 +344,8 @@ a failing case, how it was fixed, and the run that covers it now.
        2.7 ps at tt, ``ss_cold`` and ``ff_hot`` in the whole CI run of the present
        circuit; the planted fault that leaves the dummy pair off the binary cells
        fails ``cell_skew`` with 73 to 78 ps.
+   * - R36
+     - ``wake`` at ss, 85 C and 1.08 V took 222.7 ns with the blocks drawn; no configured corner ran it.
+     - blocks ``wake``
+     - Window gates three times the minimum, NMOS 1:4 at 4u/4.5u.
+     - ``wake_slow_hot``.

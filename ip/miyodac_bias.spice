@@ -13,10 +13,10 @@ xlsp2 lsy lsx vdda vdda sg13_lv_pmos w=0.3u l=0.3u ; latch, weak
 xlsd lsy vddd vdda vdda sg13_lv_pmos w=0.15u l=2u ; default, weak enough for xlsn2 above about 0.5 V
 
 * pda and pdab at vdda levels
-xpdbp pdab lsy vdda vdda sg13_lv_pmos w=0.6u l=0.3u ; L 0.3 um for leakage
-xpdbn pdab lsy vss vss sg13_lv_nmos w=0.3u l=0.13u ; off in power-down, small for leakage
-xpdap pda pdab vdda vdda sg13_lv_pmos w=1u l=0.3u ; drives xsrp and the parking gates
-xpdan pda pdab vss vss sg13_lv_nmos w=0.5u l=0.13u ; same
+xpdbp pdab lsy vdda vdda sg13_lv_pmos w=1.8u l=0.3u ; L 0.3 um for leakage
+xpdbn pdab lsy vss vss sg13_lv_nmos w=0.9u l=0.13u
+xpdap pda pdab vdda vdda sg13_lv_pmos w=3u l=0.3u ; drives xsrp and the parking gates
+xpdan pda pdab vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * reference switch, opens the iref path in power-down
 * A transmission gate, because the pin sits too close to vdda at ss_cold for an NMOS alone.
@@ -30,13 +30,13 @@ xsrp iref pda gt vdda sg13_lv_pmos w=4u l=0.13u
 * of 0.3 to 0.5 /V turned the cascode mismatch and the output's extra 15 mV of Vds at
 * ff_hot into ratio error.
 xrin gt ng vss rppd w=0.5u l=20u ; about 10 kohm
-xmi1 ni ng vss vss sg13_lv_nmos w=3u l=6u ; 18 um2, a compromise of the 1:4 sigma and the wake time
+xmi1 ni ng vss vss sg13_lv_nmos w=4u l=4.5u ; 18 um2 for the 1:4 sigma, W/L 0.9 for a low overdrive and so a short T0
 xmi2 ng gt ni vss sg13_lv_nmos w=16u l=0.4u
 
 * NMOS 1:4 into the PMOS diode, 40 uA
 * Same L as the input and four times its width. Equal-area devices with the ratio in L
 * moved by 5 to 14 percent over the corners in this kit.
-xmn1 nn ng vss vss sg13_lv_nmos w=12u l=6u ng=4 ; 4 x xmi1
+xmn1 nn ng vss vss sg13_lv_nmos w=16u l=4.5u ng=4 ; 4 x xmi1
 xmn2 pcas gt nn vss sg13_lv_nmos w=64u l=0.4u ng=4 ; 4 x xmi2
 
 * PMOS diode, 40 uA, wide-swing cascode biased by the drop across xrp
@@ -45,9 +45,9 @@ xmn2 pcas gt nn vss sg13_lv_nmos w=64u l=0.4u ng=4 ; 4 x xmi2
 * effect their Vsg is about 35 mV lower, which the 1.08 V corners need. At W/L 667 their
 * Vsg is low enough for a small xrp drop, which leaves pcas high enough for the NMOS
 * output stack at 1.08 V and still gives every mirror device 50 mV over Vdsat at ff.
-* xmp1 is 0.35% wider than its copies. That centres full scale, because the array's outputs
+* xmp1 is 0.5% wider than its copies. That centres full scale, because the array's outputs
 * sit above its diode at vbn and mirror 0.3% high at tt and 0.7% high at ff_hot.
-xmp1 xp1 pg vdda vdda sg13_lv_pmos w=50.175u l=1.25u ng=5
+xmp1 xp1 pg vdda vdda sg13_lv_pmos w=50.25u l=1.25u ng=5
 xmp2 pg pcas xp1 xp1 sg13_lv_pmos w=200u l=0.3u ng=16
 xrp pg pcas vss rppd w=0.5u l=4.5u ; about 2.4 kohm
 
@@ -96,70 +96,72 @@ xvcn vcas pda vss vss sg13_lv_nmos w=1u l=0.13u
 * preset windows
 * link falls when dly crosses the threshold of xd1, and feed about 2 ns later, so the
 * presets end as the links open and no replica without its feed pulls a node down.
-* link2 and feed2 repeat that from d2.
+* link2 and feed2 repeat that from d2. The gates are three times the minimum, because
+* dly and dly2 cross their thresholds slowly: at the minimum the drawn wiring on d1, e1
+* and the links made both windows end 13 and 21 ns late at ss, 85 C and 1.08 V.
 xdlr pdab dly vss rppd w=0.5u l=77u ; about 40 kohm, sets the window
 xdlc vss dly vss vss sg13_lv_nmos w=6u l=10u ; about 0.9 pF, at vss in power-down because its gate leaks 0.2 uA at vdda
-xd1p d1 dly vdda vdda sg13_lv_pmos w=0.3u l=0.3u ; L 0.3 um for leakage
-xd1n d1 dly vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
-xd2p d2 d1 vdda vdda sg13_lv_pmos w=0.3u l=0.3u
-xd2n d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xlkp1 lkm pda vdda vdda sg13_lv_pmos w=0.6u l=0.3u ; NOR of pda and d2
-xlkp2 linkn d2 lkm vdda sg13_lv_pmos w=0.6u l=0.3u
-xlkn1 linkn pda vss vss sg13_lv_nmos w=0.15u l=0.13u
-xlkn2 linkn d2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xlbp linkb linkn vdda vdda sg13_lv_pmos w=1u l=0.3u ; drives the link PMOS gates
-xlbn linkb linkn vss vss sg13_lv_nmos w=0.3u l=0.13u ; off in power-down, small for leakage
-xlap link linkb vdda vdda sg13_lv_pmos w=1u l=0.3u ; drives the link NMOS gates
-xlan link linkb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xd1p d1 dly vdda vdda sg13_lv_pmos w=0.9u l=0.3u ; L 0.3 um for leakage
+xd1n d1 dly vss vss sg13_lv_nmos w=0.45u l=0.13u
+xd2p d2 d1 vdda vdda sg13_lv_pmos w=0.9u l=0.3u
+xd2n d2 d1 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xlkp1 lkm pda vdda vdda sg13_lv_pmos w=1.8u l=0.3u ; NOR of pda and d2
+xlkp2 linkn d2 lkm vdda sg13_lv_pmos w=1.8u l=0.3u
+xlkn1 linkn pda vss vss sg13_lv_nmos w=0.45u l=0.13u
+xlkn2 linkn d2 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xlbp linkb linkn vdda vdda sg13_lv_pmos w=3u l=0.3u ; drives the link PMOS gates
+xlbn linkb linkn vss vss sg13_lv_nmos w=0.9u l=0.13u
+xlap link linkb vdda vdda sg13_lv_pmos w=3u l=0.3u ; drives the link NMOS gates
+xlan link linkb vss vss sg13_lv_nmos w=1.8u l=0.13u
 xhr d2 he vss rppd w=0.5u l=38u ; about 20 kohm, with xhc the 2 ns from link to feed
 xhc vss he vss vss sg13_lv_nmos w=1u l=6u ; about 0.1 pF, at vss in power-down
-xh1p h1 he vdda vdda sg13_lv_pmos w=0.3u l=0.3u
-xh1n h1 he vss vss sg13_lv_nmos w=0.15u l=0.13u
-xh2p h2 h1 vdda vdda sg13_lv_pmos w=0.3u l=0.3u
-xh2n h2 h1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xfdp1 fdm pda vdda vdda sg13_lv_pmos w=0.6u l=0.3u ; NOR of pda and h2
-xfdp2 feedn h2 fdm vdda sg13_lv_pmos w=0.6u l=0.3u
-xfdn1 feedn pda vss vss sg13_lv_nmos w=0.15u l=0.13u
-xfdn2 feedn h2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xfbp feedb feedn vdda vdda sg13_lv_pmos w=0.6u l=0.3u ; drives the feed PMOS gates
-xfbn feedb feedn vss vss sg13_lv_nmos w=0.3u l=0.13u ; off in power-down, small for leakage
-xfsp feed feedb vdda vdda sg13_lv_pmos w=0.6u l=0.3u ; drives the pg feed
-xfsn feed feedb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xh1p h1 he vdda vdda sg13_lv_pmos w=0.9u l=0.3u
+xh1n h1 he vss vss sg13_lv_nmos w=0.45u l=0.13u
+xh2p h2 h1 vdda vdda sg13_lv_pmos w=0.9u l=0.3u
+xh2n h2 h1 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xfdp1 fdm pda vdda vdda sg13_lv_pmos w=1.8u l=0.3u ; NOR of pda and h2
+xfdp2 feedn h2 fdm vdda sg13_lv_pmos w=1.8u l=0.3u
+xfdn1 feedn pda vss vss sg13_lv_nmos w=0.45u l=0.13u
+xfdn2 feedn h2 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xfbp feedb feedn vdda vdda sg13_lv_pmos w=1.8u l=0.3u ; drives the feed PMOS gates
+xfbn feedb feedn vss vss sg13_lv_nmos w=0.9u l=0.13u
+xfsp feed feedb vdda vdda sg13_lv_pmos w=1.8u l=0.3u ; drives the pg feed
+xfsn feed feedb vss vss sg13_lv_nmos w=0.9u l=0.13u
 
 * later window for pg, pcas, vbn and vcas
 xdlr2 d2 dly2 vss rppd w=0.5u l=58u ; about 30 kohm, sets the delay of link2
 xdlc2 vss dly2 vss vss sg13_lv_nmos w=6u l=10u ; about 0.9 pF, at vss in power-down
-xe1p e1 dly2 vdda vdda sg13_lv_pmos w=0.3u l=0.3u
-xe1n e1 dly2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xe2p e2 e1 vdda vdda sg13_lv_pmos w=0.3u l=0.3u
-xe2n e2 e1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xlk2p1 lk2m pda vdda vdda sg13_lv_pmos w=0.6u l=0.3u ; NOR of pda and e2
-xlk2p2 link2n e2 lk2m vdda sg13_lv_pmos w=0.6u l=0.3u
-xlk2n1 link2n pda vss vss sg13_lv_nmos w=0.15u l=0.13u
-xlk2n2 link2n e2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xlb2p linkb2 link2n vdda vdda sg13_lv_pmos w=1u l=0.3u
-xlb2n linkb2 link2n vss vss sg13_lv_nmos w=0.3u l=0.13u
-xla2p link2 linkb2 vdda vdda sg13_lv_pmos w=1u l=0.3u
-xla2n link2 linkb2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xe1p e1 dly2 vdda vdda sg13_lv_pmos w=0.9u l=0.3u
+xe1n e1 dly2 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xe2p e2 e1 vdda vdda sg13_lv_pmos w=0.9u l=0.3u
+xe2n e2 e1 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xlk2p1 lk2m pda vdda vdda sg13_lv_pmos w=1.8u l=0.3u ; NOR of pda and e2
+xlk2p2 link2n e2 lk2m vdda sg13_lv_pmos w=1.8u l=0.3u
+xlk2n1 link2n pda vss vss sg13_lv_nmos w=0.45u l=0.13u
+xlk2n2 link2n e2 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xlb2p linkb2 link2n vdda vdda sg13_lv_pmos w=3u l=0.3u
+xlb2n linkb2 link2n vss vss sg13_lv_nmos w=0.9u l=0.13u
+xla2p link2 linkb2 vdda vdda sg13_lv_pmos w=3u l=0.3u
+xla2n link2 linkb2 vss vss sg13_lv_nmos w=1.8u l=0.13u
 xhr2 e2 he2 vss rppd w=0.5u l=38u ; about 20 kohm, with xhc2 the 2 ns from link2 to feed2
 xhc2 vss he2 vss vss sg13_lv_nmos w=1u l=6u ; about 0.1 pF, at vss in power-down
-xk1p k1 he2 vdda vdda sg13_lv_pmos w=0.3u l=0.3u
-xk1n k1 he2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xk2p k2 k1 vdda vdda sg13_lv_pmos w=0.3u l=0.3u
-xk2n k2 k1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xfd2p1 fd2m pda vdda vdda sg13_lv_pmos w=0.6u l=0.3u ; NOR of pda and k2
-xfd2p2 feed2n k2 fd2m vdda sg13_lv_pmos w=0.6u l=0.3u
-xfd2n1 feed2n pda vss vss sg13_lv_nmos w=0.15u l=0.13u
-xfd2n2 feed2n k2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xfb2p feedb2 feed2n vdda vdda sg13_lv_pmos w=0.6u l=0.3u
-xfb2n feedb2 feed2n vss vss sg13_lv_nmos w=0.3u l=0.13u
-xfs2p feed2 feedb2 vdda vdda sg13_lv_pmos w=0.6u l=0.3u
-xfs2n feed2 feedb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk1p k1 he2 vdda vdda sg13_lv_pmos w=0.9u l=0.3u
+xk1n k1 he2 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xk2p k2 k1 vdda vdda sg13_lv_pmos w=0.9u l=0.3u
+xk2n k2 k1 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xfd2p1 fd2m pda vdda vdda sg13_lv_pmos w=1.8u l=0.3u
+xfd2p2 feed2n k2 fd2m vdda sg13_lv_pmos w=1.8u l=0.3u
+xfd2n1 feed2n pda vss vss sg13_lv_nmos w=0.45u l=0.13u
+xfd2n2 feed2n k2 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xfb2p feedb2 feed2n vdda vdda sg13_lv_pmos w=1.8u l=0.3u
+xfb2n feedb2 feed2n vss vss sg13_lv_nmos w=0.9u l=0.13u
+xfs2p feed2 feedb2 vdda vdda sg13_lv_pmos w=1.8u l=0.3u
+xfs2n feed2 feedb2 vss vss sg13_lv_nmos w=0.9u l=0.13u
 
 * ng and gt preset
 * The replica and xgqr are the input branch scaled up 9.4 times, so gtq sits 0.1 V above ngq
 * as gt does above ng. L of 2 um keeps the ratio to xmi1 within 3.5% over the corners.
-xngr ngq ngq vss vss sg13_lv_nmos w=10u l=2u ng=2 ; replica, 9.1 to 9.7 times xmi1 at final ng
+xngr ngq ngq vss vss sg13_lv_nmos w=17.8u l=2u ng=2 ; replica, about 9.4 times xmi1 at final ng
 xgqr gtq ngq vss rppd w=1u l=4.1u ; xrin over 9.4
 xnip1 nia feedb vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2 ; stacked against leakage, 12% of the feed resistance
 xnip2 nib feedb nia vdda sg13_lv_pmos w=12u l=0.3u ng=2

@@ -26,22 +26,22 @@ GATE_BAR = (-0.70, -0.40)
 ROW_CLEARANCE = 0.4
 
 # wide wires on the supplies, the large gate nodes and the 200 uA output path
-WIDE = {"vss": (1.0, 2.0), "vdda": (1.0, 2.0), "pg": (0.8, 1.5), "pcas": (0.8, 1.5), "ng": (0.6, 1.0),
-        "gt": (0.6, 1.0), "vbn": (1.0, 2.0), "vcas": (0.6, 1.0), "xp3": (1.0, 1.0), "iref": (0.3, 0.6)}
+WIDE = {"vss": (1.0, 2.0), "vdda": (1.0, 2.0), "pg": (0.8, 1.5), "pcas": (0.8, 1.5), "ng": (0.3, 0.5),
+        "gt": (0.3, 0.5), "vbn": (1.0, 2.0), "vcas": (0.6, 1.0), "xp3": (1.0, 1.0), "iref": (0.3, 0.6)}
 
-# NMOS 1:4, in fingers of 3u/6u: the input, one output of four fingers, dummies at both ends
-MIRROR_L = 6.0
-XMI1 = (3.0, 1)
-XMN1 = (12.0, 4)
+# NMOS 1:4, in fingers of 4u/4.5u: the input, one output of four fingers, dummies at both ends
+MIRROR_L = 4.5
+XMI1 = (4.0, 1)
+XMN1 = (16.0, 4)
 CASCODE_L = 0.4
 XMI2 = (16.0, 1)
 XMN2 = (64.0, 4)
 NMOS_ORDER = "DMMIMMD"
 
-# PMOS 1:5 and its copy, in fingers of 10u/1.25u in one row. xmp1 is 0.35% wider than its copies.
+# PMOS 1:5 and its copy, in fingers of 10u/1.25u in one row. xmp1 is 0.5% wider than its copies.
 # Each device's fingers sum to zero offset from the middle finger, so the three share one centroid.
 PMOS_L = 1.25
-XMP1_FINGER = 10.035
+XMP1_FINGER = 10.05
 XMP_FINGER = 10.0
 XMP1_SLOTS = (-14, -7, 0, 7, 14)
 XMP5_SLOTS = (-11, -3, 2, 4, 8)
@@ -132,13 +132,13 @@ def nmos_input():
         nmos(0.15, 0.13, "pdd", "pd", "vss"),
         nmos(0.6, 0.13, "lsx", "pd", "vss"),
         nmos(0.6, 0.13, "lsy", "pdd", "vss"),
-        nmos(0.3, 0.13, "pdab", "lsy", "vss"),
-        nmos(0.5, 0.13, "pda", "pdab", "vss"),
+        nmos(0.9, 0.13, "pdab", "lsy", "vss"),
+        nmos(1.5, 0.13, "pda", "pdab", "vss"),
         # reference switch, parking, ng and gt presets
         nmos(2, 0.13, "iref", "pdab", "gt"),
         nmos(0.5, 0.13, "gt", "pda", "vss"),
         nmos(0.5, 0.13, "ng", "pda", "vss"),
-        nmos(10, 2, "ngq", "ngq", "vss", ng=2),
+        nmos(17.8, 2, "ngq", "ngq", "vss", ng=2),
         nmos(1, 0.13, "ng", "link", "ngq"),
         nmos(3, 0.13, "gt", "link", "gtq"),
     ], True)]
@@ -151,35 +151,35 @@ def window_capacitors():
 
 def nmos_first_window():
     return [("vss", [
-        nmos(0.15, 0.13, "d1", "dly", "vss"),
-        nmos(0.15, 0.13, "d2", "d1", "vss"),
-        nmos(0.15, 0.13, "linkn", "pda", "vss"),
-        nmos(0.15, 0.13, "linkn", "d2", "vss"),
-        nmos(0.3, 0.13, "linkb", "linkn", "vss"),
-        nmos(0.6, 0.13, "link", "linkb", "vss"),
-        nmos(0.15, 0.13, "h1", "he", "vss"),
-        nmos(0.15, 0.13, "h2", "h1", "vss"),
-        nmos(0.15, 0.13, "feedn", "pda", "vss"),
-        nmos(0.15, 0.13, "feedn", "h2", "vss"),
-        nmos(0.3, 0.13, "feedb", "feedn", "vss"),
-        nmos(0.3, 0.13, "feed", "feedb", "vss"),
+        nmos(0.45, 0.13, "d1", "dly", "vss"),
+        nmos(0.45, 0.13, "d2", "d1", "vss"),
+        nmos(0.45, 0.13, "linkn", "pda", "vss"),
+        nmos(0.45, 0.13, "linkn", "d2", "vss"),
+        nmos(0.9, 0.13, "linkb", "linkn", "vss"),
+        nmos(1.8, 0.13, "link", "linkb", "vss"),
+        nmos(0.45, 0.13, "h1", "he", "vss"),
+        nmos(0.45, 0.13, "h2", "h1", "vss"),
+        nmos(0.45, 0.13, "feedn", "pda", "vss"),
+        nmos(0.45, 0.13, "feedn", "h2", "vss"),
+        nmos(0.9, 0.13, "feedb", "feedn", "vss"),
+        nmos(0.9, 0.13, "feed", "feedb", "vss"),
     ], True)]
 
 
 def nmos_second_window():
     return [("vss", [
-        nmos(0.15, 0.13, "e1", "dly2", "vss"),
-        nmos(0.15, 0.13, "e2", "e1", "vss"),
-        nmos(0.15, 0.13, "link2n", "pda", "vss"),
-        nmos(0.15, 0.13, "link2n", "e2", "vss"),
-        nmos(0.3, 0.13, "linkb2", "link2n", "vss"),
-        nmos(0.6, 0.13, "link2", "linkb2", "vss"),
-        nmos(0.15, 0.13, "k1", "he2", "vss"),
-        nmos(0.15, 0.13, "k2", "k1", "vss"),
-        nmos(0.15, 0.13, "feed2n", "pda", "vss"),
-        nmos(0.15, 0.13, "feed2n", "k2", "vss"),
-        nmos(0.3, 0.13, "feedb2", "feed2n", "vss"),
-        nmos(0.3, 0.13, "feed2", "feedb2", "vss"),
+        nmos(0.45, 0.13, "e1", "dly2", "vss"),
+        nmos(0.45, 0.13, "e2", "e1", "vss"),
+        nmos(0.45, 0.13, "link2n", "pda", "vss"),
+        nmos(0.45, 0.13, "link2n", "e2", "vss"),
+        nmos(0.9, 0.13, "linkb2", "link2n", "vss"),
+        nmos(1.8, 0.13, "link2", "linkb2", "vss"),
+        nmos(0.45, 0.13, "k1", "he2", "vss"),
+        nmos(0.45, 0.13, "k2", "k1", "vss"),
+        nmos(0.45, 0.13, "feed2n", "pda", "vss"),
+        nmos(0.45, 0.13, "feed2n", "k2", "vss"),
+        nmos(0.9, 0.13, "feedb2", "feed2n", "vss"),
+        nmos(0.9, 0.13, "feed2", "feedb2", "vss"),
     ], True)]
 
 
@@ -214,8 +214,8 @@ def pmos_logic_row():
             pmos(0.3, 0.3, "lsx", "lsy", "vdda"),
             pmos(0.3, 0.3, "lsy", "lsx", "vdda"),
             pmos(0.15, 2, "lsy", "vddd", "vdda"),
-            pmos(0.6, 0.3, "pdab", "lsy", "vdda"),
-            pmos(1, 0.3, "pda", "pdab", "vdda"),
+            pmos(1.8, 0.3, "pdab", "lsy", "vdda"),
+            pmos(3, 0.3, "pda", "pdab", "vdda"),
             pmos(4, 0.13, "iref", "pda", "gt"),
             pmos(1, 0.13, "pg", "pdab", "vdda"),
             pmos(1, 0.13, "pcas", "pdab", "vdda"),
@@ -224,30 +224,30 @@ def pmos_logic_row():
             pmos(12, 0.3, "nib", "feedb", "nia", ng=2),
             pmos(4, 0.3, "ng", "linkb", "ngq"),
             pmos(8, 0.3, "gt", "linkb", "gtq"),
-            pmos(0.3, 0.3, "d1", "dly", "vdda"),
-            pmos(0.3, 0.3, "d2", "d1", "vdda"),
-            pmos(0.6, 0.3, "lkm", "pda", "vdda"),
-            pmos(0.6, 0.3, "linkn", "d2", "lkm"),
-            pmos(1, 0.3, "linkb", "linkn", "vdda"),
-            pmos(1, 0.3, "link", "linkb", "vdda"),
-            pmos(0.3, 0.3, "h1", "he", "vdda"),
-            pmos(0.3, 0.3, "h2", "h1", "vdda"),
-            pmos(0.6, 0.3, "fdm", "pda", "vdda"),
-            pmos(0.6, 0.3, "feedn", "h2", "fdm"),
-            pmos(0.6, 0.3, "feedb", "feedn", "vdda"),
-            pmos(0.6, 0.3, "feed", "feedb", "vdda"),
-            pmos(0.3, 0.3, "e1", "dly2", "vdda"),
-            pmos(0.3, 0.3, "e2", "e1", "vdda"),
-            pmos(0.6, 0.3, "lk2m", "pda", "vdda"),
-            pmos(0.6, 0.3, "link2n", "e2", "lk2m"),
-            pmos(1, 0.3, "linkb2", "link2n", "vdda"),
-            pmos(1, 0.3, "link2", "linkb2", "vdda"),
-            pmos(0.3, 0.3, "k1", "he2", "vdda"),
-            pmos(0.3, 0.3, "k2", "k1", "vdda"),
-            pmos(0.6, 0.3, "fd2m", "pda", "vdda"),
-            pmos(0.6, 0.3, "feed2n", "k2", "fd2m"),
-            pmos(0.6, 0.3, "feedb2", "feed2n", "vdda"),
-            pmos(0.6, 0.3, "feed2", "feedb2", "vdda"),
+            pmos(0.9, 0.3, "d1", "dly", "vdda"),
+            pmos(0.9, 0.3, "d2", "d1", "vdda"),
+            pmos(1.8, 0.3, "lkm", "pda", "vdda"),
+            pmos(1.8, 0.3, "linkn", "d2", "lkm"),
+            pmos(3, 0.3, "linkb", "linkn", "vdda"),
+            pmos(3, 0.3, "link", "linkb", "vdda"),
+            pmos(0.9, 0.3, "h1", "he", "vdda"),
+            pmos(0.9, 0.3, "h2", "h1", "vdda"),
+            pmos(1.8, 0.3, "fdm", "pda", "vdda"),
+            pmos(1.8, 0.3, "feedn", "h2", "fdm"),
+            pmos(1.8, 0.3, "feedb", "feedn", "vdda"),
+            pmos(1.8, 0.3, "feed", "feedb", "vdda"),
+            pmos(0.9, 0.3, "e1", "dly2", "vdda"),
+            pmos(0.9, 0.3, "e2", "e1", "vdda"),
+            pmos(1.8, 0.3, "lk2m", "pda", "vdda"),
+            pmos(1.8, 0.3, "link2n", "e2", "lk2m"),
+            pmos(3, 0.3, "linkb2", "link2n", "vdda"),
+            pmos(3, 0.3, "link2", "linkb2", "vdda"),
+            pmos(0.9, 0.3, "k1", "he2", "vdda"),
+            pmos(0.9, 0.3, "k2", "k1", "vdda"),
+            pmos(1.8, 0.3, "fd2m", "pda", "vdda"),
+            pmos(1.8, 0.3, "feed2n", "k2", "fd2m"),
+            pmos(1.8, 0.3, "feedb2", "feed2n", "vdda"),
+            pmos(1.8, 0.3, "feed2", "feedb2", "vdda"),
         ], True)]
 
 

@@ -1,6 +1,6 @@
 # Bias layout
 
-The bias block is drawn by `layout/miyodac_bias.py`, a KLayout script that places the kit's `nmos`, `pmos` and `rppd` PCells in seven rows and wires them with straight tracks. `make` writes `build/gds/miyodac_bias.gds`, and `make plot` redraws the picture below from it. Every schematic size is drawn as it stands, including the 50.175 um of `xmp1`, whose 10.035 um fingers the PCell draws with contacts.
+The bias block is drawn by `layout/miyodac_bias.py`, a KLayout script that places the kit's `nmos`, `pmos` and `rppd` PCells in seven rows and wires them with straight tracks. `make` writes `build/gds/miyodac_bias.gds`, and `make plot` redraws the picture below from it. Every schematic size is drawn as it stands, including the 50.25 um of `xmp1`, whose 10.05 um fingers the PCell draws with contacts.
 
 ![miyodac_bias layout](miyodac_bias.png)
 
@@ -8,7 +8,7 @@ The bias block is drawn by `layout/miyodac_bias.py`, a KLayout script that place
 
 | Row, from the bottom | Content |
 |---|---|
-| 1 | NMOS 1:4, seven 3u/6u fingers in the order D M M I M M D (`xmi1` in the middle, `xmn1` as four fingers, dummies on `vss`), a substrate tie between every two fingers; the resistors of the bias and presets in segments of at most 6 um |
+| 1 | NMOS 1:4, seven 4u/4.5u fingers in the order D M M I M M D (`xmi1` in the middle, `xmn1` as four fingers, dummies on `vss`), a substrate tie between every two fingers; the resistors of the bias and presets in segments of at most 6 um |
 | 2 | the cascodes `xmi2` and `xmn2` as seven 16u/0.4u fingers in the same order; the `pg`, `pcas`, `vbn` and `vcas` presets and parking devices, the `vcas` stack; the second window's MOS capacitors |
 | 3 | level shifter, `pd` buffers, reference switch, `ng` and `gt` parking and presets, the logic of both windows, the first window's capacitors |
 | 4 | the level shifter's input PMOS in a well at `vddd`; the PMOS of the latch, the `pd` buffers, the reference switch, the parking devices, the `ng` and `gt` presets and both windows in one well at `vdda` |
@@ -27,7 +27,8 @@ Each row's gates and resistor ends drop on Metal1 to Metal2 tracks under the row
 | `vss`, `vdda` | 1.0 um | 2.0 um, down the centre of the NMOS or the PMOS mirror |
 | `vbn` | 1.0 um | 2.0 um |
 | `pg`, `pcas` | 0.8 um | 1.5 um |
-| `ng`, `gt`, `vcas` | 0.6 um | 1.0 um |
+| `vcas` | 0.6 um | 1.0 um |
+| `ng`, `gt` | 0.3 um | 0.5 um |
 | `xp3` | 1.0 um | 1.0 um |
 | others | 0.3 um | 0.3 um (`iref` 0.6 um) |
 
@@ -37,10 +38,10 @@ Each supply comes down one column at the centre of its mirror, so the source dro
 
 | Figure | Result |
 |---|---|
-| Area | 16,892 um2 (109.69 x 154.00 um) |
+| Area | 16,553 um2 (109.69 x 150.91 um) |
 | DRC, kit deck | 0 errors |
 | LVS, netgen | match, 127 devices after merging |
-| Current into the 51-unit diode | 198.78 uA (ss_cold), 199.61 uA (tt), 200.14 uA (ff_hot) |
-| Wiring capacitance | 1.57 pF in all; `ng` 76 fF, `gt` 56 fF, `pg` 183 fF, `pcas` 172 fF, `vbn` 167 fF, `vcas` 84 fF |
+| Current into the 51-unit diode | 198.66 uA (ss_cold), 199.66 uA (tt), 200.40 uA (ff_hot) |
+| Wiring capacitance | 1.56 pF in all; `ng` 66 fF, `gt` 50 fF, `pg` 179 fF, `pcas` 176 fF, `vbn` 167 fF, `vcas` 84 fF |
 
-The current and the area are from `signoff run signoff/miyodac_bias.toml`, on the netlist extracted from the layout (capacitance only), and match the schematic's to the printed digits. The wiring capacitance is that run's figure, split by net from the same extraction (`signoff extract`). The row holds the current within 0.8% of 200 uA, the corner shift that the full-scale budget allows the whole chain.
+The current and the area are from `signoff run signoff/miyodac_bias.toml`, on the netlist extracted from the layout (capacitance only), and match the schematic's within 0.02 uA. The wiring capacitance is summed by net from the same extraction. The row holds the current within 0.8% of 200 uA, the corner shift that the full-scale budget allows the whole chain.

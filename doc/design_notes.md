@@ -520,3 +520,39 @@ The table sets each figure of the CI run before the driver, switch pairs, termin
 ## A decoder that never ran
 
 A `wake` run on a copy of the project without `make rtl` found the decoder's compiled file missing: ngspice wrote "Unable to open input file" and "mismatched XSPICE/co-simulator input counts: 11/0", ran on with the decoder's outputs at their initial level, and the bench printed a wake of 167.6 ns with 300 LSB of overshoot, as if measured. CI builds the decoder first, so no CI run was affected (the run logs of the last CI run hold neither message). The reader of every bench's data now refuses a table whose run log holds either message, with a test of both.
+
+## Wake at the slow, hot crossing with the drawn blocks
+
+The specification's ranges include slow transistors at 1.08 V and 85 C, where the presets' feeds are weakest against their replicas and `ng` recovers slowest. The configuration's corners never ran that crossing, and `make crossings` had run it only before the blocks were drawn (197.8 ns). With every block extracted it missed the wake row: `signoff sim signoff/miyodac.toml wake --corner ss_cold --at temp=85` gave 217.7 to 222.7 ns over the four cases, with `ng` 100 mV below final at the end of its preset and T0 of 60.1 ns. The row `wake_slow_hot` in `signoff/miyodac.toml` now runs `wake` at that crossing and holds it to 200 ns.
+
+A shorter deck of the bias, the array, the switch pairs held at code 255, the terminations and a drained reference (no drivers or decoder, 40 s a run, not committed) reproduced it at 216.7 ns with the extracted bias and 194 ns with the bias from its schematic. Past 100 ns the output decays as one exponential of 29 ns, the C/gm of `ng` and `gt` (xmi1 gives 47 uS at 10 uA there, against about 1.35 pF of mirror gates, cascode gates, the pin and wiring). Removing capacitors from the extracted bias split the 23 ns that the drawing added: the wiring of the window logic alone was worth 10 ns, and `ng`, `gt` and `iref` 9 ns.
+
+**The windows ran late.** At the minimum sizes, the gates that follow the two RC delays drove their drawn wiring (14 to 36 fF a net) so slowly from the slow ramps on `dly` and `dly2` that `link` and `link2` fell at 39.5 and 67.6 ns after the release, against 26.5 and 46.3 ns with the schematic bias, and `link` rose 6.3 ns after the release instead of 1.6 ns. Every preset meanwhile held its node at its weak level. The `pda` and `pdab` buffers, the inverters, NOR gates and buffers of both windows and both feeds are now three times the minimum width, and the windows end at 26.8 and 48.0 ns at the crossing (19.0 and 34.3 ns at ff_hot), as the schematic did. This adds about 20 nA of leakage in power-down at ff_hot (the short deck in power-down, 0.896 against 0.916 uA from `vdda`).
+
+**The feeds cannot land closer.** A DC run of the bias with the `ng` preset held on lands `xmi1` at 0.57 of its final current at the crossing and 0.90 at ff, -20 C and 1.32 V, the highest, which must stay below 1. The spread comes from the feed resistor's headroom (`vdda` less `gtq`) and from the rppd corner. A feed from a PMOS mirror of a resistor current would remove the node voltage but keep the supply and resistor spread, about 1.7 by hand estimate, so the feeds were left as they are.
+
+**The pin's capacitance.** The short deck with 1 fF in place of the 0.3 pF on `iref` woke 29 ns sooner. A common-gate PMOS between the pin and `gt` would hide that capacitance from `ng`, but at 10 uA its Vsg with the body at `vdda` put the pin at 0.87 to 1.09 V over the corners (DC runs with 0.5u/1u to 2u/2u in place of the reference switch), and the reference then lost up to 30% of its current at 1.08 V, so it was not taken.
+
+**First attempt: shorter mirror devices.** With the wider window logic, `ng` and `gt` on 0.3 um tracks and 0.5 um trunks, and the NMOS 1:4 at 3u/5u (15 um2), `wake` at the crossing gave 177.7 to 197.7 ns, inside the row by 2.3 ns, and 162.6 ns at tt. The margin was too small for the layout and bench changes still to come.
+
+**Second attempt: the same area at a lower overdrive.** The 1:4 is now 4u/4.5u and four such fingers, the same 18 um2 a device as the 3u/6u before it, at W/L of 0.9 in place of 0.5. The lower overdrive shortens T0 (C Vov over 10 uA) while the mismatch, which grows with gm/Id at a fixed area, grows by less: over 100 seeded samples of a DC run of the bias at tt, the 1:4 sigma is 0.70% against 0.66% for 3u/6u with the same seeds (3u/4.5u gave 0.89%). The `ng` replica `xngr` follows at 17.8u/2u. Runs of `signoff sim signoff/miyodac.toml wake`, every block extracted:
+
+| Corner | `clk` high, running | `clk` high, drained | `clk` low, running | `clk` low, drained | Overshoot | T0 of `ng` | `ng` at the end of its preset |
+|---|---|---|---|---|---|---|---|
+| tt | 157.6 ns | 157.6 ns | 152.6 ns | 152.6 ns | 2.16 LSB | 37.9 ns | -40.1 mV |
+| ss_cold | 137.7 ns | 137.7 ns | 132.7 ns | 132.7 ns | 1.33 LSB | 30.6 ns | -47.5 mV |
+| ff_hot | 137.6 ns | 137.6 ns | 142.6 ns | 142.6 ns | 1.67 LSB | 39.2 ns | -17.9 mV |
+| ss, 85 C, 1.08 V | 177.7 ns | 177.7 ns | 182.6 ns | 182.7 ns | 1.29 LSB | 43.4 ns | -75.6 mV |
+
+The wake row holds with 17 ns to spare at the crossing, and the plan's goal of 160 ns is now met at the three corners (157.6 ns at tt). The lower `ng` gives the NMOS output cascode more room at 1.08 V, but the 1:4 now mirrors 0.5% high at ff_hot against 0.3% before, because its drains sit 21 mV apart there. `xmp1` went from 0.35% to 0.5% wider than its copies to centre full scale again, which leaves the bias alone at 198.66 to 200.40 uA (`signoff run signoff/miyodac_bias.toml`).
+
+`make crossings` ran once with this bias and every block drawn and extracted (58 minutes, 154 CPU minutes beside the `make plots` runs). Every row held.
+
+| Crossing | fullscale | settling | other |
+|---|---|---|---|
+| ss, rsil high, 85 C, 1.08 V | 0.99448 to 0.99516 mA | 1.85 ns | wake 182.7 ns (worst of the four cases), overshoot 1.29 LSB, unit margin 42.5 mV |
+| ff, rsil low, -20 C, 1.32 V | 1.0069 mA | 1.03 ns | unit margin 49 mV |
+| ff, rsil low, 85 C, 1.08 V | 1.0023 mA | 1.36 ns | powerdown 1.722 uA settled, pin 0.015 uA, unit margin 47 mV |
+| ss, -20 C, `vdda` and `vddd` each 1.08 to 1.20 V | 0.99299 to 0.99729 mA | | unit margin 40 mV at 1.08 V |
+
+Full scale follows `vdda` by about 0.29% and `vddd` by about 0.15% over 0.12 V at ss and -20 C.
