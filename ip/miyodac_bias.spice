@@ -159,13 +159,13 @@ xfs2p feed2 feedb2 vdda vdda sg13_lv_pmos w=1.8u l=0.3u
 xfs2n feed2 feedb2 vss vss sg13_lv_nmos w=0.9u l=0.13u
 
 * ng and gt preset
-* The replica and xgqr are the input branch scaled up 9.4 times, so gtq sits 0.1 V above ngq
-* as gt does above ng. L of 2 um keeps the ratio to xmi1 within 3.5% over the corners.
-xngr ngq ngq vss vss sg13_lv_nmos w=17.8u l=2u ng=2 ; replica, about 9.4 times xmi1 at final ng
+* The replica and xgqr are the input branch scaled up about ten times, so gtq sits 0.1 V above ngq
+* as gt does above ng. L of 2 um keeps the ratio to xmi1 within 4% over the corners.
+xngr ngq ngq vss vss sg13_lv_nmos w=17.8u l=2u ng=2 ; replica, 10.2 to 10.6 times xmi1 at final ng
 xgqr gtq ngq vss rppd w=1u l=4.1u ; xrin over 9.4
 xnip1 nia feedb vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2 ; stacked against leakage, 12% of the feed resistance
 xnip2 nib feedb nia vdda sg13_lv_pmos w=12u l=0.3u ng=2
-xnir nib gtq vss rppd w=0.5u l=17.5u ; feed, 0.34 to 0.88 of the replica current
+xnir nib gtq vss rppd w=0.5u l=17.5u ; feed, lands xmi1 at 0.58 to 0.90 of its final current
 xnln ng link ngq vss sg13_lv_nmos w=1u l=0.13u ; link, small because its leakage off moves ng
 xnlp ng linkb ngq vdda sg13_lv_pmos w=4u l=0.3u
 xgln gt link gtq vss sg13_lv_nmos w=3u l=0.13u ; link, charges the drained pin, so stronger at ss_cold

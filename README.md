@@ -70,14 +70,14 @@ Each drawn block passes its own configuration of kind analog in the same CI run,
 | Block | Configuration | Row | Result | Area |
 |---|---|---|---|---|
 | Current-source array | `signoff/miyodac_array.toml` | full scale from its own diode, 0.97 to 1.03 mA; every cell's weight within 0.25 LSB | 0.9999 to 1.0022 mA; 2e-14 LSB | 12,303 um2 (119.75 x 102.74 um) |
-| Bias | `signoff/miyodac_bias.toml` | current into a 51-unit diode, 200 uA within 0.8% | 198.78 to 200.14 uA | 16,892 um2 (109.69 x 154.00 um) |
+| Bias | `signoff/miyodac_bias.toml` | current into a 51-unit diode, 200 uA within 0.8% | 198.66 to 200.40 uA | 16,553 um2 (109.69 x 150.91 um) |
 | Switch pairs, 16, 8, 4, 2 and 1 | `signoff/miyodac_switch.toml` | tail voltage margin at full current, at least 25 mV | 118.8 mV (ss_cold) to 376.7 mV | 87.15 um2 each (11.06 x 7.88 um) |
 | Cell driver | `signoff/miyodac_driver.toml` | `gp`/`gn` crossing at least 0.85 of `vddd`; delay at most 400 ps, 700 ps at ss_cold | 0.893 (ff_hot) to 0.949; 369 ps (tt), 575 ps (ss_cold) | 353 um2 (24.64 x 14.32 um) |
 | Termination | `signoff/miyodac_term.toml` | resistance at 1 mA, 70 to 135 ohm | 97.2 to 102.0 ohm | 341 um2 (5.96 x 57.21 um) |
 
-With the decoder's 3,502 um2, the blocks as the macro instantiates them (19 drivers and switch pairs, two terminations) sum to 41,739 um2, without the wiring between them. The five planted faults are caught in the same CI run: the LSB's track run to the `tb1` trunk fails LVS and a thermometer unit whose drain via is left out fails `array_cell_weights` (array configuration), an NMOS mirror output given the width of one finger fails `full_scale_p`, the binary cells' switch without its dummy pair fails `cell_skew` (73 to 78 ps), and a `>=` in the decoder's thermometer compare fails `logic_bench`.
+With the decoder's 3,502 um2, the blocks as the macro instantiates them (19 drivers and switch pairs, two terminations) sum to 41,400 um2, without the wiring between them. The five planted faults are caught in the same CI run: the LSB's track run to the `tb1` trunk fails LVS and a thermometer unit whose drain via is left out fails `array_cell_weights` (array configuration), an NMOS mirror output given the width of one finger fails `full_scale_p`, the binary cells' switch without its dummy pair fails `cell_skew` (73 to 78 ps), and a `>=` in the decoder's thermometer compare fails `logic_bench`.
 
-The wake bench releases `pd` 2.5 ns after a rising and after a falling edge of `clk`, each with the reference running through the sleep and with the reference starting at release, its pin drained to `vss`, all from the state of a long sleep with 0.3 pF on the pin. At release the bias presets its mirror gate, its PMOS gate and cascode, `vbn` and `vcas` from small replicas of its own diodes, each landing below its final level, so the wake does not depend on the pin's history. The twelve cases wake in 172.7 to 177.6 ns, the four cases of each corner within 5 ns of each other. The plan's goal of 160 ns is missed by 17.6 ns: the same bench gave 147.7 ns before the blocks were drawn, 162.6 ns at tt with every block extracted but the bias, and 177.6 ns with the bias drawn, whose wiring slows the recharge of its nodes (design notes). The slow, hot crossing (ss, 85 C, 1.08 V) gave 197.8 ns with the blocks other than the array from their schematics (`make crossings`); it was not run with the drawn blocks. The `iref` pin may carry at most 0.3 pF.
+The wake bench releases `pd` 2.5 ns after a rising and after a falling edge of `clk`, each with the reference running through the sleep and with the reference starting at release, its pin drained to `vss`, all from the state of a long sleep with 0.3 pF on the pin. At release the bias presets its mirror gate, its PMOS gate and cascode, `vbn` and `vcas` from small replicas of its own diodes, each landing below its final level, so the wake does not depend on the pin's history. The twelve cases wake in 132.7 to 157.6 ns, the four cases of each corner within 5 ns of each other, so the plan's goal of 160 ns is met. At the slow, hot crossing (ss, 85 C, 1.08 V), where the presets land furthest below final and the mirror gate recovers slowest, the four cases wake in 177.7 to 182.7 ns, which the row `wake_slow_hot` holds to 200 ns in every run. The mirror gate's recovery sets the tail, so the NMOS 1:4 runs at a low overdrive for its area, and the gates that time the preset windows are sized to drive their drawn wiring (design notes). The `iref` pin may carry at most 0.3 pF.
 
 `pd` is level-shifted from `vddd` into the `vdda` domain inside the bias, with no static current, and while `vddd` is below about 0.5 V with `vdda` up the bias stays powered down (`make pd_ramp`, design notes). The two supplies may therefore sit anywhere in their range independently. `powerdown` sleeps 2 us with the clock stopped and then takes windows of four whole cycles with the clock and codes running, so its figure is the settled current: 1.879 uA at ff_hot (0.914 uA from `vdda`, 0.965 uA from `vddd`) leaves 6.0% of margin on the 2 uA row.
 

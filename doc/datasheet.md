@@ -6,7 +6,7 @@ miyodac is an 8-bit, 100 MS/s segmented current-steering DAC hard macro for IHP 
 
 The four MSBs of `code` are decoded into a thermometer code for fifteen cells of 16 unit sources, and the four LSBs drive binary cells of 8, 4, 2 and 1 units. The decoder register captures the code on the falling edge of `clk`, and each cell's flip-flop takes it over on the next rising edge and drives the cell's switch pair, so the output changes about 0.5 ns after a rising edge of `clk` (0.489 to 0.495 ns from the clock edge to the middle of each cell's switching edge in `skew` at tt, extracted). A unit is 1.000 mA / 255 = 3.92 uA. Code 255 puts 1.000 mA into `outp` and none into `outn`, and code 0 the reverse. Full scale is set by the ratio chain from the 10 uA reference (4 x 5 x 255 / 51) with no trim.
 
-When `pd` is high, the reference pin is opened, every bias gate is parked, the register and the cell flip-flops stop clocking and keep their state, and both outputs rise to `vdda`. When `pd` falls, the bias presets its nodes from replicas of its own diodes for 16 to 42 ns and the output approaches its final value from below, whether the reference ran through the sleep or starts with the release. `pd` is level-shifted from `vddd` into the `vdda` domain inside the bias with no static current, so the two supplies may sit anywhere in their range independently, and while `vddd` is below about 0.5 V with `vdda` up the bias stays powered down. `rst_n` clears the register to code 0. After power-up, `rst_n` must be pulsed and three codes clocked in before the output is valid.
+When `pd` is high, the reference pin is opened, every bias gate is parked, the register and the cell flip-flops stop clocking and keep their state, and both outputs rise to `vdda`. When `pd` falls, the bias presets its nodes from replicas of its own diodes for 19 to 48 ns and the output approaches its final value from below, whether the reference ran through the sleep or starts with the release. `pd` is level-shifted from `vddd` into the `vdda` domain inside the bias with no static current, so the two supplies may sit anywhere in their range independently, and while `vddd` is below about 0.5 V with `vdda` up the bias stays powered down. `rst_n` clears the register to code 0. After power-up, `rst_n` must be pulsed and three codes clocked in before the output is valid.
 
 ## Pins
 
@@ -40,7 +40,7 @@ With 1 pF on the `iref` pin the wake took 248 ns with 103 LSB of overshoot at ff
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow transistors and resistors) and ff_hot (1.32 V, 85 C, fast). A figure marked "extracted" comes from a transistor simulation with all five analog blocks (bias, current-source array, switch pairs, drivers and terminations) extracted from their drawn layouts, capacitance only; the wiring between the blocks is the core netlist's estimate until the macro is assembled. "Schematic" has every block from its schematic, and "model" comes from the real-number model with parameters from block runs at the same corner. One LSB is 3.92 uA on each output, and the settling and wake times are those of the worse output.
 
-All figures come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone (the run of the present circuit, before the documents were brought up to it), except the slow, hot crossing, which comes from `make crossings` on an earlier revision whose blocks other than the array were simulated from their schematics. The planted faults and the logic rows are held to the same run.
+All figures come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone (the run of the present circuit, before the documents were brought up to it). The slow, hot crossing (ss, 85 C, 1.08 V) of the wake is the row `wake_slow_hot` of the same run. The planted faults and the logic rows are held to the same run.
 
 | Parameter | Condition | Min | Typ (tt) | Max | Limit | Source, bench |
 |---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ All figures come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/r
 | sigma of INL at midscale | 30 samples | | 0.090 LSB (0.117 predicted) | | | extracted, `linearity` |
 | Settling of 127 to 128 to 0.5 LSB | from the rising edge of `clk` | 1.18 ns (ff_hot) | 1.37 ns | 1.67 ns (ss_cold) | at most 5 ns | extracted, `settling` |
 | Settling of the same step 200 ns after wake | | 1.16 ns (ff_hot) | 1.34 ns | 1.64 ns (ss_cold) | at most 5 ns | extracted, `wake_step` |
-| Wake to 1 LSB of final | code 255, worst of both `clk` phases, reference running or starting at release | 172.7 ns (ss_cold) | 177.6 ns | 177.6 ns (tt) | at most 200 ns | extracted, `wake` |
-| Overshoot after wake | worst of the four cases, each output against its own LSB | 1.41 LSB (ss_cold) | 1.76 LSB | 1.76 LSB (tt) | at most 4 LSB | extracted, `wake` |
+| Wake to 1 LSB of final | code 255, worst of both `clk` phases, reference running or starting at release | 137.7 ns (ss_cold) | 157.6 ns | 182.7 ns (ss, 85 C, 1.08 V) | at most 200 ns | extracted, `wake` |
+| Overshoot after wake | worst of the four cases, each output against its own LSB | 1.29 LSB (ss, 85 C, 1.08 V) | 2.16 LSB | 2.16 LSB (tt) | at most 4 LSB | extracted, `wake` |
 | Power-down supply current | settled, clock and codes running, decoder included | 0.059 uA (ss_cold) | 0.126 uA | 1.879 uA (ff_hot) | at most 2 uA | extracted, routed decoder, `powerdown` |
 | Current into `iref` in power-down | equal supplies, and `vdda` and `vddd` 0.24 V apart either way | | | 0.018 uA (ff_hot) | at most 0.1 uA | extracted, `powerdown`, `powerdown_split` |
 | `vdda` current in power-down with the supplies split | against equal supplies at the same `vdda` | | | 3.4% (ff_hot) | within 5% | extracted, `powerdown_split` |
@@ -70,7 +70,7 @@ All figures come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/r
 | Launch margin of the decoder against the cell flip-flops | routed decoder into the drivers | 138 ps (ff_hot) | | 339 ps (ss_cold) | at least 50 ps, no wrong code | routed decoder, extracted drivers and switch pairs, `launch` |
 | Decoder timing at 100 MHz | slow and fast Liberty, 5% derate | setup slack 2.47 ns, hold slack 5.18 ns | | | at least 0 | routed decoder, `flow` |
 
-One LSB is 3.92 uA on each output. The settling and wake times are those of the worse output against its own LSB, and the differential output settles faster because the switching glitch is common mode (0.78 ns at tt in `settling`). The wake holds whether the system's reference ran through the sleep or starts with the release of `pd`, its pin drained, because the bias presets its large nodes from replicas of its own diodes. At the slow, hot crossing (ss, 85 C, 1.08 V) the wake was 197.8 ns (`make crossings`, blocks other than the array from their schematics, where `wake` at tt gave 147.7 ns); it was not run with the drawn blocks, which add 30 ns at tt. The overshoot is that of `outn`, which carries no current at code 255: the off switch pairs' drain-to-tail wiring (4.4 fF in the 16-unit cell) couples the tails' start-up into it. The power-down current is taken once settled, after a sleep of 2 us, so the 1.879 uA at ff_hot leaves 6.0% of margin. No noise figure is given, because ngspice has no periodic noise analysis and none was estimated.
+One LSB is 3.92 uA on each output. The settling and wake times are those of the worse output against its own LSB, and the differential output settles faster because the switching glitch is common mode (0.78 ns at tt in `settling`). The wake holds whether the system's reference ran through the sleep or starts with the release of `pd`, its pin drained, because the bias presets its large nodes from replicas of its own diodes. At the slow, hot crossing (ss, 85 C, 1.08 V), where the presets land furthest below final, the wake is 182.7 ns. The overshoot is that of `outn`, which carries no current at code 255: the off switch pairs' drain-to-tail wiring (4.4 fF in the 16-unit cell) couples the tails' start-up into it. The power-down current is taken once settled, after a sleep of 2 us, so the 1.879 uA at ff_hot leaves 6.0% of margin. No noise figure is given, because ngspice has no periodic noise analysis and none was estimated.
 
 ## Area
 
@@ -79,12 +79,12 @@ Every analog block is drawn, and the decoder is placed and routed. The areas com
 | Part | One cell | In the macro | Source |
 |---|---|---|---|
 | Current-source array with its diode and dummy ring | 12,303 um2 (119.75 x 102.74 um) | 12,303 um2 | drawn layout |
-| Bias | 16,892 um2 (109.69 x 154.00 um) | 16,892 um2 | drawn layout |
+| Bias | 16,553 um2 (109.69 x 150.91 um) | 16,553 um2 | drawn layout |
 | Switch pair, one cell per weight, all on one pitch | 87.15 um2 (11.06 x 7.88 um) | 19 cells, 1,656 um2 | drawn layout |
 | Cell driver | 353 um2 (24.64 x 14.32 um) | 19 cells, 6,704 um2 | drawn layout |
 | Termination | 341 um2 (5.96 x 57.21 um) | 2 cells, 682 um2 | drawn layout |
 | Decoder and retiming register | 3,502 um2 (59.2 x 59.2 um), 751 um2 of cells | 3,502 um2 | stock flow, placed and routed |
-| Sum of the blocks | | 41,739 um2 | |
+| Sum of the blocks | | 41,400 um2 | |
 
 The bias is the largest block. Its 127 devices sit in seven rows with a routing channel of Metal2 tracks between each pair, and the channels and the 39-finger PMOS mirror with its cascode wells take most of its height. The plan's estimate of about 2,200 um2 counted only its gate area and a wiring share.
 

@@ -484,7 +484,7 @@ A one-off deck (one driver holding its data, a 16-unit pair of kit devices, drai
 
 ## Schematic to extracted
 
-The table sets each figure of the CI run before the driver, switch pairs, terminations and bias were drawn (the array extracted, the other blocks from their schematics with estimated wire loads) beside the whole CI run of the present circuit, in which every bench simulates all five blocks extracted (capacitance only, clean clone, empty HOME, SIGNOFF PASS on every configuration). A move over 10% has its cause below the table.
+The table sets each figure of the CI run before the driver, switch pairs, terminations and bias were drawn (the array extracted, the other blocks from their schematics with estimated wire loads) beside the whole CI run once all five were drawn (before the repair of the wake at the slow, hot crossing, in the last section), in which every bench simulates all five blocks extracted (capacitance only, clean clone, empty HOME, SIGNOFF PASS on every configuration). A move over 10% has its cause below the table.
 
 | Figure | Before the blocks were drawn | All five extracted | Move |
 |---|---|---|---|
@@ -509,7 +509,7 @@ The table sets each figure of the CI run before the driver, switch pairs, termin
 | Model superposition, DNL and INL | 0.000039, 0.00012 LSB | 0.000031, 0.00012 LSB | |
 
 - **Mismatch figures.** The extracted bias and switch pairs bring other devices into the same seeded runs (every finger a device of its own), so the 30 samples are other draws, and the worst samples are others (DNL sample 14 before, 23 now; INL sample 1 before, 5 now). Over 30 samples a sigma is known to about 13%, and the DNL and INL sigmas moved by less than two of that, in opposite directions. This was not traced device by device. The model's worst SFDR follows the same draws.
-- **Wake.** `wake` at tt on a copy of the models configuration without the bias's `layout` key (every block extracted but the bias) gave 162.6 ns, so the switch pairs, drivers and terminations add about 15 ns and the drawn bias another 15 ns. With the bias drawn, each bias node reaches its 0.1% band later (`iref` 103 to 124 ns, `ng` 114 to 132 ns, `vbn` 143 to 158 ns, `vcas` 148 to 163 ns at tt), from the wiring capacitance that the layout adds to those nodes. The row holds with 22 ns to spare; the plan's goal of 160 ns is missed and `signoff/pending` lists it.
+- **Wake.** `wake` at tt on a copy of the models configuration without the bias's `layout` key (every block extracted but the bias) gave 162.6 ns, so the switch pairs, drivers and terminations add about 15 ns and the drawn bias another 15 ns. With the bias drawn, each bias node reaches its 0.1% band later (`iref` 103 to 124 ns, `ng` 114 to 132 ns, `vbn` 143 to 158 ns, `vcas` 148 to 163 ns at tt), from the wiring capacitance that the layout adds to those nodes. In that run the row held with 22 ns to spare at the three corners and the plan's goal of 160 ns was missed.
 - **Overshoot.** The 1.76 LSB is on `outn`, which carries no current at code 255. It peaks 15 ns after the release, as the bias brings the tails up: the 16-unit switch cell couples 4.4 fF from `outn` to its tail in its wiring, and the off switches pass the tails' start-up to `outn` that way. The copy without the bias layout gave 1.83 LSB, so the drawn switch pairs, not the bias, set it. It stays within the 4 LSB row.
 - **Power-down current at tt and ss_cold.** These are tens of nA, and the windows of the settled figure still scatter at tt (0.118, 0.126 and 0.102 uA). The driver's clock stage and output NMOS grew for its drawn wiring (design notes, "Delay of the drawn driver" and "Clock feedthrough of the drawn driver"), which adds leakage; the split between that and the scatter was not traced. At ff_hot, where the row binds, the move is 3%.
 - **Launch margin.** The drawn driver's clock wiring delays the slave's closing at the falling edge (driver layout note), which eats into the decoder's launch margin. It stays over 50 ps.
@@ -529,7 +529,7 @@ A shorter deck of the bias, the array, the switch pairs held at code 255, the te
 
 **The windows ran late.** At the minimum sizes, the gates that follow the two RC delays drove their drawn wiring (14 to 36 fF a net) so slowly from the slow ramps on `dly` and `dly2` that `link` and `link2` fell at 39.5 and 67.6 ns after the release, against 26.5 and 46.3 ns with the schematic bias, and `link` rose 6.3 ns after the release instead of 1.6 ns. Every preset meanwhile held its node at its weak level. The `pda` and `pdab` buffers, the inverters, NOR gates and buffers of both windows and both feeds are now three times the minimum width, and the windows end at 26.8 and 48.0 ns at the crossing (19.0 and 34.3 ns at ff_hot), as the schematic did. This adds about 20 nA of leakage in power-down at ff_hot (the short deck in power-down, 0.896 against 0.916 uA from `vdda`).
 
-**The feeds cannot land closer.** A DC run of the bias with the `ng` preset held on lands `xmi1` at 0.57 of its final current at the crossing and 0.90 at ff, -20 C and 1.32 V, the highest, which must stay below 1. The spread comes from the feed resistor's headroom (`vdda` less `gtq`) and from the rppd corner. A feed from a PMOS mirror of a resistor current would remove the node voltage but keep the supply and resistor spread, about 1.7 by hand estimate, so the feeds were left as they are.
+**The feeds cannot land closer.** A DC run of the bias with the `ng` preset held on lands `xmi1` at 0.58 of its final current at the crossing and 0.90 at ff, -20 C and 1.32 V, the highest, which must stay below 1. The spread comes from the feed resistor's headroom (`vdda` less `gtq`) and from the rppd corner. A feed from a PMOS mirror of a resistor current would remove the node voltage but keep the supply and resistor spread, about 1.7 by hand estimate, so the feeds were left as they are.
 
 **The pin's capacitance.** The short deck with 1 fF in place of the 0.3 pF on `iref` woke 29 ns sooner. A common-gate PMOS between the pin and `gt` would hide that capacitance from `ng`, but at 10 uA its Vsg with the body at `vdda` put the pin at 0.87 to 1.09 V over the corners (DC runs with 0.5u/1u to 2u/2u in place of the reference switch), and the reference then lost up to 30% of its current at 1.08 V, so it was not taken.
 
