@@ -3,7 +3,9 @@
 BUILD := build
 IVERILOG := iverilog
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Each KLayout run gets a temporary folder of its own, because the kit's PCell library writes
+# its preprocessed modules under fixed names there, and runs in parallel copies collided.
+KLAYOUT = TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all rtl layout flow clean
 .DELETE_ON_ERROR:

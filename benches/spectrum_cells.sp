@@ -88,6 +88,9 @@ vcn_b3 outn cn_b3 0
 .control
 set num_threads=1
 option numdgt=12
+* Source stepping in place of gmin stepping, which ran for over 30 minutes without
+* converging on the first operating point of one mismatch sample.
+option gminsteps=0
 set cells = ( t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 )
 
 * all cells on outp

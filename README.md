@@ -35,30 +35,30 @@ The circuit is hand-written SPICE on sg13_lv devices in `ip/`, one block a file:
 
 ## Results
 
-The figures below come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone with an empty HOME (the run of the driver with its clock tracks kept off the switch gates, before the documents were brought up to it), at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). Every transistor bench simulates all five analog blocks (bias, array, switch pairs, drivers and terminations) from the netlists extracted from their drawn layouts, capacitance only, which the table marks "extracted". `powerdown` and `launch` also hold the routed decoder on the kit's cell SPICE; `signoff` reports their rows as "met on the schematic" because those kit cells have no layout extracted. The wiring between the blocks is still the core netlist's estimate, because the macro is not assembled yet. The worst corner or sample is named. One LSB is 3.92 uA on each pin, and settling and wake are the worse of the two outputs. `doc/datasheet.md` has the same figures with the operating conditions and curves, and the design notes ("Schematic to extracted") give each figure's move from the run before the blocks were drawn.
+The figures below come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/run` on a clean clone with an empty HOME (the run of the bias with its NMOS 1:4 at 4u/4.5u and its window gates sized for their wiring, before the documents were brought up to it), at the three corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow resistors) and ff_hot (1.32 V, 85 C, fast resistors). Every transistor bench simulates all five analog blocks (bias, array, switch pairs, drivers and terminations) from the netlists extracted from their drawn layouts, capacitance only, which the table marks "extracted". `powerdown` and `launch` also hold the routed decoder on the kit's cell SPICE; `signoff` reports their rows as "met on the schematic" because those kit cells have no layout extracted. The wiring between the blocks is still the core netlist's estimate, because the macro is not assembled yet. The worst corner or sample is named. One LSB is 3.92 uA on each pin, and settling and wake are the worse of the two outputs. `doc/datasheet.md` has the same figures with the operating conditions and curves, and the design notes ("Schematic to extracted") give each figure's move from the run before the blocks were drawn.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| Full-scale current per output | 1.00 mA within 3% | 0.9936 to 1.0074 mA | ss_cold to ff_hot | `fullscale` | extracted |
-| Full scale per output, every mismatch sample | 0.97 to 1.03 mA (our own) | 0.9856 to 1.0211 mA, sigma 0.86% | tt, 30 samples | `linearity` | extracted |
+| Full-scale current per output | 1.00 mA within 3% | 0.9930 to 1.0087 mA | ss_cold to ff_hot | `fullscale` | extracted |
+| Full scale per output, every mismatch sample | 0.97 to 1.03 mA (our own) | 0.9892 to 1.0126 mA, sigma 0.67% | tt, 30 samples | `linearity` | extracted |
 | Unit sigma_e, 1:1 mirror over sqrt(2) | at most 2% | 1.46% | tt, 200 samples | `mirror` | schematic unit pair |
 | Worst \|DNL\| | at most 0.5 LSB | 0.240 LSB | tt, sample 23 of 30 | `linearity` | extracted |
-| Worst \|INL\|, endpoint fit | at most 0.5 LSB | 0.337 LSB | tt, sample 5 of 30 | `linearity` | extracted |
+| Worst \|INL\|, endpoint fit | at most 0.5 LSB | 0.336 LSB | tt, sample 5 of 30 | `linearity` | extracted |
 | Settling of 127 to 128 to 0.5 LSB | at most 5 ns | 1.67 ns | ss_cold | `settling` | extracted |
-| The same step 200 ns after wake | at most 5 ns (our own) | 1.64 ns | ss_cold | `wake_step` | extracted |
-| Wake to 1 LSB at code 255, worst of four cases | at most 200 ns | 177.6 ns | tt, `clk` high | `wake` | extracted |
-| Overshoot after wake, worst of four cases | at most 4 LSB (our own) | 1.76 LSB (`outn`) | tt | `wake` | extracted |
-| Power-down supply current once settled, decoder included | at most 2 uA | 1.879 uA | ff_hot | `powerdown` | extracted, routed decoder |
+| The same step 200 ns after wake | at most 5 ns (our own) | 1.65 ns | ss_cold | `wake_step` | extracted |
+| Wake to 1 LSB at code 255, worst of four cases | at most 200 ns | 157.6 ns at the three corners; 182.7 ns at ss, 85 C, 1.08 V | tt, `clk` high; the crossing, `clk` low | `wake` | extracted |
+| Overshoot after wake, worst of four cases | at most 4 LSB (our own) | 2.16 LSB (`outn`) | tt | `wake` | extracted |
+| Power-down supply current once settled, decoder included | at most 2 uA | 1.926 uA | ff_hot | `powerdown` | extracted, routed decoder |
 | Current into the `iref` pin in power-down, equal and split supplies | at most 0.1 uA (our own) | 0.018 uA | ff_hot | `powerdown`, `powerdown_split` | extracted |
-| `vdda` current in power-down with `vddd` split, against equal supplies | within 5% (our own) | 3.4% | ff_hot | `powerdown_split` | extracted |
+| `vdda` current in power-down with `vddd` split, against equal supplies | within 5% (our own) | 3.3% | ff_hot | `powerdown_split` | extracted |
 | Wrong codes at the switch gates, routed decoder into the drivers | 0 (our own) | 0 | ff_hot and ss_cold | `launch` | routed decoder, extracted drivers and switch pairs |
 | Margin from a driver's slave closing to its input's change | at least 50 ps (our own) | 137.9 ps | ff_hot | `launch` | routed decoder, extracted drivers and switch pairs |
 | Unit source Vds over its Vdsat at code 255 | at least 0 (our own) | 40 mV | ss_cold | `fullscale` | extracted |
 | Active power, 1 MHz sine, decoder included | at most 3.5 mW | 1.73 mW (0.075 mW of it the decoder, from the flow's power report) | tt | `sine` | extracted |
 | Sine, worst sampled error | at most 0.5 LSB | 0.0022 LSB | tt | `sine` | extracted |
-| Code walk, worst settled error | at most 0.5 LSB | 0.076 LSB | ss_cold | `codes` | extracted |
-| Skew of the binary cells against the 16-unit cell | at most 20 ps, 30 ps at ss_cold (our own) | 6.0 ps at tt, 10.9 ps at ss_cold | tt, ss_cold | `skew` | extracted |
-| Model against transistors, midscale settling, worst of each output and the difference | within 20% | 1.2 to 5.5% | ff_hot (difference) | `model` | model, extracted |
+| Code walk, worst settled error | at most 0.5 LSB | 0.081 LSB | ss_cold | `codes` | extracted |
+| Skew of the binary cells against the 16-unit cell | at most 20 ps, 30 ps at ss_cold (our own) | 6.5 ps at tt, 11.0 ps at ss_cold | tt, ss_cold | `skew` | extracted |
+| Model against transistors, midscale settling, worst of each output and the difference | within 20% | 0.9 to 5.6% | ff_hot (difference) | `model` | model, extracted |
 | Seeds with model SFDR of 55 dBc or more, with its dynamic terms (stretch) | share at least 0.55 | 20 of 20, median 67.3 dBc, lowest 62.7 dBc | tt, 20 samples | `spectrum` | model |
 | Model worst \|DNL\| and \|INL\| | at most 0.5 LSB (our own) | 0.217 and 0.336 LSB | tt, 20 samples | `spectrum` | model |
 | Model's sum of cell currents against the transistor sweep, any code | within 0.001 LSB (our own) | 0.000031 LSB DNL, 0.00012 LSB INL | tt, 20 samples | `spectrum` | model, extracted |
@@ -79,9 +79,9 @@ With the decoder's 3,502 um2, the blocks as the macro instantiates them (19 driv
 
 The wake bench releases `pd` 2.5 ns after a rising and after a falling edge of `clk`, each with the reference running through the sleep and with the reference starting at release, its pin drained to `vss`, all from the state of a long sleep with 0.3 pF on the pin. At release the bias presets its mirror gate, its PMOS gate and cascode, `vbn` and `vcas` from small replicas of its own diodes, each landing below its final level, so the wake does not depend on the pin's history. The twelve cases wake in 132.7 to 157.6 ns, the four cases of each corner within 5 ns of each other, so the plan's goal of 160 ns is met. At the slow, hot crossing (ss, 85 C, 1.08 V), where the presets land furthest below final and the mirror gate recovers slowest, the four cases wake in 177.7 to 182.7 ns, which the row `wake_slow_hot` holds to 200 ns in every run. The mirror gate's recovery sets the tail, so the NMOS 1:4 runs at a low overdrive for its area, and the gates that time the preset windows are sized to drive their drawn wiring (design notes). The `iref` pin may carry at most 0.3 pF.
 
-`pd` is level-shifted from `vddd` into the `vdda` domain inside the bias, with no static current, and while `vddd` is below about 0.5 V with `vdda` up the bias stays powered down (`make pd_ramp`, design notes). The two supplies may therefore sit anywhere in their range independently. `powerdown` sleeps 2 us with the clock stopped and then takes windows of four whole cycles with the clock and codes running, so its figure is the settled current: 1.879 uA at ff_hot (0.914 uA from `vdda`, 0.965 uA from `vddd`) leaves 6.0% of margin on the 2 uA row.
+`pd` is level-shifted from `vddd` into the `vdda` domain inside the bias, with no static current, and while `vddd` is below about 0.5 V with `vdda` up the bias stays powered down (`make pd_ramp`, design notes). The two supplies may therefore sit anywhere in their range independently. `powerdown` sleeps 2 us with the clock stopped and then takes windows of four whole cycles with the clock and codes running, so its figure is the settled current: 1.926 uA at ff_hot (0.954 uA from `vdda`, 0.972 uA from `vddd`) leaves 3.7% of margin on the 2 uA row. The `vdda` share rose by 40 nA with the present bias, whose window gates were widened for the wake at the slow, hot crossing; a short deck of the bias and array in power-down puts about 20 nA of that on the wider gates, and the rest was not traced.
 
-The model (`model/miyodac_model.sv`) takes its parameters as a generated include from block runs at each corner: the cell currents, output conductance and termination, and for each edge and side of each cell weight a ramp and two glitch pulses, with the tail-to-tail coupling of the extracted array. Its 127 to 128 step agrees with the transistors within 1.2% at tt, 4.7% at ss_cold and 5.5% at ff_hot, the last two on the difference. `spectrum` runs the model with its dynamic terms on a full-scale sine of 41 cycles in 4,096 samples (1.00098 MHz), whose ideal codes give 67.4 dBc, and prints the static SFDR beside (lowest 62.1 dBc, median 67.3 dBc). `sine` prints `sfdr_dbc` 55.0 dBc beside `sfdr_ideal_dbc` 55.0 dBc, because its one period at exactly 1 MHz repeats 100 codes whose quantization alone sets the spur.
+The model (`model/miyodac_model.sv`) takes its parameters as a generated include from block runs at each corner: the cell currents, output conductance and termination, and for each edge and side of each cell weight a ramp and two glitch pulses, with the tail-to-tail coupling of the extracted array. Its 127 to 128 step agrees with the transistors within 0.9% at tt, 5.2% at ss_cold and 5.6% at ff_hot, each on the difference. `spectrum` runs the model with its dynamic terms on a full-scale sine of 41 cycles in 4,096 samples (1.00098 MHz), whose ideal codes give 67.4 dBc, and prints the static SFDR beside (lowest 62.1 dBc, median 67.3 dBc). `sine` prints `sfdr_dbc` 55.0 dBc beside `sfdr_ideal_dbc` 55.0 dBc, because its one period at exactly 1 MHz repeats 100 codes whose quantization alone sets the spur.
 
 The array's placement and switching sequence keep the INL that a 1% bowl, 1% gradients in x and y, bowls along each axis and a saddle would add at 0.013 LSB or less each (`make layout`), and `vss` is strapped along both sides. One `linearity` run with wire resistance, outside CI, gave 0.00078 LSB of INL from the rails and gate lines (design notes). The decoder goes through the stock OpenROAD flow on sg13g2_stdcell (`make flow`) with no buffer on a code pin or `clk` and plain fill cells only, into 751 um2 of cells on a 59.2 x 59.2 um block, and the `flow` bench runs the kit's full KLayout deck on its GDS without the density rules, which are rules of the filled chip.
 

@@ -46,31 +46,31 @@ All figures come from `signoff run signoff/miyodac.toml` in one CI run of `.ci/r
 |---|---|---|---|---|---|---|
 | Resolution | | | 8 bits | | | |
 | Sample rate | | | 100 MS/s | | | |
-| Full-scale current per output | code 255 (`outp`), code 0 (`outn`) | 0.9936 mA (ss_cold) | 1.0010 mA | 1.0074 mA (ff_hot) | 0.97 to 1.03 mA | extracted, `fullscale` |
-| Full scale over 30 mismatch samples | tt | 0.9856 mA | sigma 0.86% | 1.0211 mA | 0.97 to 1.03 mA | extracted, `linearity` |
+| Full-scale current per output | code 255 (`outp`), code 0 (`outn`) | 0.9930 mA (ss_cold) | 1.0012 mA | 1.0087 mA (ff_hot) | 0.97 to 1.03 mA | extracted, `fullscale` |
+| Full scale over 30 mismatch samples | tt | 0.9892 mA | sigma 0.67% | 1.0126 mA | 0.97 to 1.03 mA | extracted, `linearity` |
 | Unit current mismatch sigma_e | 1:1 mirror over sqrt(2), 200 samples | | 1.46% | | at most 2% | schematic, `mirror` |
 | \|DNL\| | worst of 30 samples | | | 0.240 LSB | at most 0.5 LSB | extracted, `linearity` |
-| \|INL\|, endpoint fit | worst of 30 samples | | | 0.337 LSB | at most 0.5 LSB | extracted, `linearity` |
+| \|INL\|, endpoint fit | worst of 30 samples | | | 0.336 LSB | at most 0.5 LSB | extracted, `linearity` |
 | sigma of DNL at midscale | 30 samples | | 0.089 LSB (0.082 predicted) | | | extracted, `linearity` |
 | sigma of INL at midscale | 30 samples | | 0.090 LSB (0.117 predicted) | | | extracted, `linearity` |
 | Settling of 127 to 128 to 0.5 LSB | from the rising edge of `clk` | 1.18 ns (ff_hot) | 1.37 ns | 1.67 ns (ss_cold) | at most 5 ns | extracted, `settling` |
-| Settling of the same step 200 ns after wake | | 1.16 ns (ff_hot) | 1.34 ns | 1.64 ns (ss_cold) | at most 5 ns | extracted, `wake_step` |
+| Settling of the same step 200 ns after wake | | 1.16 ns (ff_hot) | 1.34 ns | 1.65 ns (ss_cold) | at most 5 ns | extracted, `wake_step` |
 | Wake to 1 LSB of final | code 255, worst of both `clk` phases, reference running or starting at release | 137.7 ns (ss_cold) | 157.6 ns | 182.7 ns (ss, 85 C, 1.08 V) | at most 200 ns | extracted, `wake` |
 | Overshoot after wake | worst of the four cases, each output against its own LSB | 1.29 LSB (ss, 85 C, 1.08 V) | 2.16 LSB | 2.16 LSB (tt) | at most 4 LSB | extracted, `wake` |
-| Power-down supply current | settled, clock and codes running, decoder included | 0.059 uA (ss_cold) | 0.126 uA | 1.879 uA (ff_hot) | at most 2 uA | extracted, routed decoder, `powerdown` |
+| Power-down supply current | settled, clock and codes running, decoder included | 0.063 uA (ss_cold) | 0.129 uA | 1.926 uA (ff_hot) | at most 2 uA | extracted, routed decoder, `powerdown` |
 | Current into `iref` in power-down | equal supplies, and `vdda` and `vddd` 0.24 V apart either way | | | 0.018 uA (ff_hot) | at most 0.1 uA | extracted, `powerdown`, `powerdown_split` |
-| `vdda` current in power-down with the supplies split | against equal supplies at the same `vdda` | | | 3.4% (ff_hot) | within 5% | extracted, `powerdown_split` |
+| `vdda` current in power-down with the supplies split | against equal supplies at the same `vdda` | | | 3.3% (ff_hot) | within 5% | extracted, `powerdown_split` |
 | Active power | 1 MHz full-scale sine, 100 MS/s | | 1.73 mW | | at most 3.5 mW | extracted, `sine`, with 0.075 mW of decoder power from the flow's power report |
 | Sampled error of a 1 MHz sine | one period | | 0.0022 LSB | | at most 0.5 LSB | extracted, `sine` |
-| Settled error, code walk | codes 0 to 255 through every cell weight | | | 0.076 LSB (ss_cold) | at most 0.5 LSB | extracted, `codes` |
+| Settled error, code walk | codes 0 to 255 through every cell weight | | | 0.081 LSB (ss_cold) | at most 0.5 LSB | extracted, `codes` |
 | SFDR, 1.00098 MHz, 41 cycles in 4,096 samples | 20 mismatch seeds, with the dynamic terms | 62.7 dBc | median 67.3 dBc | 67.5 dBc | median at least 55 dBc | model, `spectrum` (static: lowest 62.1 dBc, median 67.3 dBc; ideal codes 67.4 dBc) |
 | Model \|DNL\| and \|INL\| | worst of 20 seeds | | | 0.217 and 0.336 LSB | | model, `spectrum` |
-| Model against transistors, settling | worst of `outp`, `outn` and the difference | 1.2% (tt) | 1.2% | 5.5% (ff_hot) | within 20% | model and extracted, `model` |
-| Skew of the binary cells against the 16-unit cell | | 2.7 ps (ff_hot) | 6.0 ps | 10.9 ps (ss_cold) | 20 ps, 30 ps at ss_cold | extracted, `skew` |
+| Model against transistors, settling | worst of `outp`, `outn` and the difference | 0.9% (tt) | 0.9% | 5.6% (ff_hot) | within 20% | model and extracted, `model` |
+| Skew of the binary cells against the 16-unit cell | | 2.7 ps (ff_hot) | 6.5 ps | 11.0 ps (ss_cold) | 20 ps, 30 ps at ss_cold | extracted, `skew` |
 | Launch margin of the decoder against the cell flip-flops | routed decoder into the drivers | 138 ps (ff_hot) | | 339 ps (ss_cold) | at least 50 ps, no wrong code | routed decoder, extracted drivers and switch pairs, `launch` |
 | Decoder timing at 100 MHz | slow and fast Liberty, 5% derate | setup slack 2.47 ns, hold slack 5.18 ns | | | at least 0 | routed decoder, `flow` |
 
-One LSB is 3.92 uA on each output. The settling and wake times are those of the worse output against its own LSB, and the differential output settles faster because the switching glitch is common mode (0.78 ns at tt in `settling`). The wake holds whether the system's reference ran through the sleep or starts with the release of `pd`, its pin drained, because the bias presets its large nodes from replicas of its own diodes. At the slow, hot crossing (ss, 85 C, 1.08 V), where the presets land furthest below final, the wake is 182.7 ns. The overshoot is that of `outn`, which carries no current at code 255: the off switch pairs' drain-to-tail wiring (4.4 fF in the 16-unit cell) couples the tails' start-up into it. The power-down current is taken once settled, after a sleep of 2 us, so the 1.879 uA at ff_hot leaves 6.0% of margin. No noise figure is given, because ngspice has no periodic noise analysis and none was estimated.
+One LSB is 3.92 uA on each output. The settling and wake times are those of the worse output against its own LSB, and the differential output settles faster because the switching glitch is common mode (0.78 ns at tt in `settling`). The wake holds whether the system's reference ran through the sleep or starts with the release of `pd`, its pin drained, because the bias presets its large nodes from replicas of its own diodes. At the slow, hot crossing (ss, 85 C, 1.08 V), where the presets land furthest below final, the wake is 182.7 ns. The overshoot is that of `outn`, which carries no current at code 255: the off switch pairs' drain-to-tail wiring (4.4 fF in the 16-unit cell) couples the tails' start-up into it. The power-down current is taken once settled, after a sleep of 2 us, so the 1.926 uA at ff_hot leaves 3.7% of margin. No noise figure is given, because ngspice has no periodic noise analysis and none was estimated.
 
 ## Area
 
@@ -94,7 +94,7 @@ The curves are drawn by `scripts/plot_datasheet.py` from the runs that `make plo
 
 ![DNL and INL of one mismatch sample](plot_linearity.png)
 
-The DNL and INL of mismatch sample 1 at tt, from the transistor DC sweep and from the model with that sample's cell currents. The two agree within 0.00011 LSB at every code on that sample (INL; 0.000025 LSB in DNL, the run of `make plots`), and within 0.00012 LSB over the 20 seeds of the CI run.
+The DNL and INL of mismatch sample 1 at tt, from the transistor DC sweep and from the model with that sample's cell currents. The two agree within 0.00019 LSB at every code on that sample (INL; 0.00011 LSB in DNL, the run of `make plots`), and within 0.00012 LSB over the 20 seeds of the CI run.
 
 ![127 to 128 step](plot_step.png)
 

@@ -556,3 +556,5 @@ The wake row holds with 17 ns to spare at the crossing, and the plan's goal of 1
 | ss, -20 C, `vdda` and `vddd` each 1.08 to 1.20 V | 0.99299 to 0.99729 mA | | unit margin 40 mV at 1.08 V |
 
 Full scale follows `vdda` by about 0.29% and `vddd` by about 0.15% over 0.12 V at ss and -20 C.
+
+The first whole CI run of this bias failed on two things that were not the circuit's rows. The first operating point of `spectrum_cells.sp` at mismatch sample 2 hit a singular matrix, and ngspice's gmin stepping then ran past the bench's 30 minutes. The deck now steps the sources in place of gmin (`option gminsteps=0`), which converged in 14 s to the values that a run with a 1e12 ohm shunt on every node gave, to six digits. And the planted mirror fault's build failed, because the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, and the fault copies ran KLayout at the same time. Every KLayout run in the Makefile now gets a temporary folder of its own.
